@@ -1,0 +1,50 @@
+# OVERT: characterise, merge, test and sign off
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+OVERT := $(BIN)/overt
+JOBS ?= $(shell nproc)
+CONFIGS := signoff/sky130hd.toml signoff/ihp-sg13g2.toml
+
+.PHONY: all characterise merge test unit checks signoff pending clean
+
+all: characterise merge
+
+# Install the package and its test tools into a local environment
+$(OVERT): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+# Characterise the default corners and cells
+characterise: $(OVERT)
+	$(OVERT) run --jobs $(JOBS)
+
+# Merge one library per corner from the per-cell files
+merge: $(OVERT)
+	@for folder in build/lib/*/*/; do $(OVERT) merge $${folder%/} || exit 1; done
+
+test: unit all checks signoff pending
+
+unit: $(OVERT)
+	$(BIN)/pytest -v tests --ignore=tests/built
+
+# Compare written figures that signoff judges only roughly with hand-written simulations
+checks: $(OVERT)
+	$(BIN)/pytest -v tests/built
+
+# Run every sign-off configuration whole; SIGNOFF FAIL or ERROR stops the build
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

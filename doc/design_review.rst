@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any design work. Each finding below gives the failing case the reviewers showed, the fix that the design carries, and the test or run that covers it. A second set of cases, found later by reading the plan, follows the first. Where the part is not built yet, the row says so and names its row in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - A sky130 die loaded from the kit's ``mc`` section has no mismatch, and ngspice draws its process terms again for every device. On IHP, ``mos_tt_stat`` loaded before ``mos_tt_mismatch`` gives every device the nominal current.
+     - The adapter builds the die model. On sky130 each ``AGAUSS`` process term becomes one normal variate per die, written into the deck, and ``tt_mm`` supplies mismatch. On IHP the mismatch section is loaded first. A redefinition or ignored-model warning fails the run.
+     - The warning rule is built and tested (``tests/test_pool.py``, redefined subcircuit and ignored lines). The die model is not built yet: ``overt:figure:variability``.
+   * - 2
+     - high
+     - A die needs its balance offset to 1e-17 s, which takes about 20 sequential steps, and copies of one cell under mismatch are different flip-flops.
+     - One ngspice process per die runs its searches in a ``.control`` loop with ``alterparam``, after the oscillators are measured once and switched off.
+     - The ``.control`` loop with ``alterparam`` and ``reset`` is built for setup and hold (``overt/measure/constraints.py``). Dies are not built yet: ``overt:figure:variability``.
+   * - 3
+     - high
+     - On dfxtp_1 the rising and falling data edges fit tau 44.0 and 40.7 ps, windows 6.8 and 14.1 ps. The summary pair predicts the rising edge about 19 ps late at every unseen offset.
+     - Each edge's tau and window are written. The unseen-offset check predicts each edge from its own pair, and MTBF sums both edges' terms.
+     - Not built yet: ``overt:figure:metastability`` and ``overt:check:unseen-offsets``.
+   * - 4
+     - high
+     - With the ss fit missing, the worst case over tt, ss and ff is printed from tt and ff alone, many decades too optimistic.
+     - The report reads per-cell files and fit records. A corner without a fit makes the worst case "not determined" and is named with its error.
+     - Not built yet: ``overt:figure:mtbf``.
+   * - 5
+     - high
+     - The first plan's sample needed 576 setup and hold searches, K-ary rounds and 15 s of oscillator analysis per die, more than 60 minutes on 2 cores.
+     - Plain bisection, all searches of a cell and corner in one deck, a CI sample of every cell at its reference corner and one cell per kit at one absent corner, faults that re-make one cell.
+     - The CPU seconds and transients of each step are written in the report of every corner, and the closing note of each issue gives them with the CI time under ``taskset -c 0,1``. Bracket seeding from the neighbouring grid point is not met: ``overt:method:bracket-seeding``.
+   * - 6
+     - medium
+     - One search bisected to a 7.5e-18 s bracket in two decks of different contents gave balance points 1.5e-16 s apart at the default reltol.
+     - Metastability decks run at reltol 1e-5, and the reported resolution is the measured agreement of two decks of different contents.
+     - Not built yet: ``overt:figure:metastability``.
+   * - 7
+     - medium
+     - With sky130 WID near 0.9 % and process spread near 0.15 %, the sigma of die means of 16 oscillators is mostly WID noise, and 50 dies cannot show the Pelgrom correlation.
+     - D2D is corrected by the WID share of a mean of n oscillators, the uncorrected figure is printed beside it, and the Pelgrom check reports its power.
+     - Not built yet: ``overt:figure:variability`` and ``overt:check:spread``.
+   * - 8
+     - medium
+     - Yosys ``dfflibmap`` stops on an asynchronous-reset counter with a library that holds no flip-flop with clear.
+     - The synchroniser is always mapped, the asynchronous-reset counter only where a flip-flop with clear is present.
+     - Not built yet: ``overt:check:mapping``.
+   * - 9
+     - medium
+     - The unseen-offset check built its decks from the plain sky130 netlist while the fit used the Magic extraction, whose delays are about 50 % longer.
+     - The check reads the characterised netlist as a file with its own reader.
+     - The characterised sky130 netlist is the file that ``signoff extract`` writes, and signoff simulates the same extraction. The check is not built yet: ``overt:check:unseen-offsets``.
+   * - 10
+     - medium
+     - ff_n40C_1v80, fast_1p32V_125C and FF 0.77 V -40 C were built but listed in no signoff configuration.
+     - Release configurations list every cell at every corner of the list, and ``make release`` runs them.
+     - Not built yet: ``overt:config:release``. No corner is built that no configuration judges: ``make`` builds the reference corners, and each is in its kit's configuration.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 26
+
+   * - Case
+     - Failing case
+     - Rule
+     - Status
+   * - 1
+     - At 100 MHz and 50 % duty the slave latch resolves after the clock falls, with its own tau. A fit that sees only the master's tau overstates MTBF, the summary pair included.
+     - Fit the slave's tau with the clock falling while the cell is metastable, state the duty cycle, and give each latch's tau its own part of t_r in both MTBF formulas.
+     - Not built yet: ``overt:method:slave-tau``.
+   * - 2
+     - When both data edges lead to the same metastable point, one edge's late transitions lie on the other side of balance, so a fit on the capturing side alone finds no three decades.
+     - Measure Q's last threshold crossing on both sides of balance, fit the side where it grows late, and make the window the sum of the windows found, without the factor 2.
+     - Not built yet: ``overt:method:both-sides``.
+   * - 3
+     - With two flip-flops a die, pooling the values about each die's mean halves the WID variance, and the D2D correction then leaves part of WID in D2D.
+     - Divide the summed squares about the die means by dies x (n - 1), and use that WID in the D2D correction in both paths and for MTBF.
+     - Not built yet: ``overt:method:wid-estimator``.
+   * - 4
+     - signoff's ``wider`` setting can double the arc bound, so a cell whose delays are 8 % off would pass and be written.
+     - No configuration sets ``models.wider``. A cell, arc or corner whose model misses is left out of the written library and listed in ``signoff/pending`` with its measured error.
+     - Fixed. ``tests/test_configurations.py`` fails when a configuration sets ``wider``.
+   * - 5
+     - A die with its flip-flop searches costs about 46 s on sky130, so 50 dies of each kit overrun the CI budget.
+     - Budget from a measured die with its searches, and in CI run the searches on a fixed subset of dies in a deck without oscillators.
+     - Not built yet: ``overt:method:die-budget``.

@@ -1,0 +1,116 @@
+# Characterisation of cells at corners
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import pool
+from .bench import Thresholds
+from .cell import describe
+from .errors import ConfigError, OvertError, SpiceError
+from .kits import adapter
+from .kits.liberty_header import read_header
+from .measure import Context, constraints, nldm, pins, reset
+
+STEPS = ("clock-to-q", "clear", "pins", "leakage", "setup-hold")
+
+
+@dataclass
+class CellResult:
+    cell: object
+    corner: object
+    header: object
+    slews: list
+    loads: list
+    constraint_slews: list
+    clock_to_q: dict = field(default_factory=dict)
+    clear: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)
+    constraints: dict = field(default_factory=dict)
+    searches: list = field(default_factory=list)
+    cpu: dict = field(default_factory=dict)
+    transients: dict = field(default_factory=dict)
+    decks: dict = field(default_factory=dict)
+    error: str = ""
+
+
+def grids(cell, header):
+    """(slews, loads, constraint slews) in seconds and farads, on the kit's own index grid of this cell."""
+    time, cap = header.time_scale, header.capacitance_scale
+    timed = [arc for arc in cell.view.arcs if arc["related_pin"] == cell.clock and arc["timing_type"] == "rising_edge"
+             and "cell_rise" in arc["tables"]]
+    if not timed:
+        raise ConfigError(f"cell {cell.name}: the kit's Liberty has no clock-to-output table to take the index grid from")
+    index_1, index_2 = timed[0]["tables"]["cell_rise"]
+    constrained = [arc for arc in cell.view.arcs if arc["timing_type"] == "setup_rising" and arc["related_pin"] == cell.clock]
+    if not constrained:
+        raise ConfigError(f"cell {cell.name}: the kit's Liberty has no setup table to take the constraint slews from")
+    kind = next(iter(constrained[0]["tables"]))
+    shipped = sorted(set(constrained[0]["tables"][kind][0]))
+    # three slews: the first, the middle and the last of the kit's index
+    chosen = [shipped[0], shipped[len(shipped) // 2], shipped[-1]] if len(shipped) > 3 else shipped
+    return [value * time for value in index_1], [value * cap for value in index_2], [value * time for value in chosen]
+
+
+def context_of(corner, name, root):
+    kit = adapter(corner.kit)
+    header = read_header(kit.reference_library())
+    cell = describe(kit, name, root)
+    slews, loads, constraint_slews = grids(cell, header)
+    return Context(cell, corner, kit, header, Thresholds.from_header(header), slews, loads, constraint_slews, str(root))
+
+
+def decks_of(context):
+    return {
+        "clock-to-q": nldm.decks(context),
+        "clear": reset.decks(context),
+        "pins": pins.decks(context),
+        "leakage": [pins.leakage_deck(context)],
+        "setup-hold": [constraints.deck(context)],
+    }
+
+
+def characterise(corners, cells, root, jobs=1, progress=print):
+    """[CellResult] for every cell of every corner's kit. A cell whose run or measure fails keeps its error and no tables."""
+    work = []
+    for corner in corners:
+        for name in cells.get(corner.kit, []):
+            context = context_of(corner, name, root)
+            work.append((context, decks_of(context)))
+    # Start the long search decks first, so that the short ones fill the cores at the end
+    every = [deck for step in ("setup-hold", "clear", "clock-to-q", "pins", "leakage") for _, steps in work for deck in steps[step]]
+    results = {}
+    try:
+        for deck, result in zip(every, pool.run(every, Path(root) / "build", jobs=jobs, progress=progress)):
+            results[deck.name] = result
+    except SpiceError:
+        # Take each cell alone, so that one failed run leaves the others' results; the good runs come from the cache
+        for context, steps in work:
+            own = [deck for decks in steps.values() for deck in decks]
+            try:
+                for deck, result in zip(own, pool.run(own, Path(root) / "build", jobs=jobs, progress=progress)):
+                    results[deck.name] = result
+            except SpiceError as error:
+                results.update({deck.name: error for deck in own})
+
+    found = []
+    for context, steps in work:
+        entry = CellResult(context.cell, context.corner, context.header, context.slews, context.loads, context.constraint_slews)
+        entry.decks = {step: [deck.name for deck in decks] for step, decks in steps.items()}
+        try:
+            outcome = {step: [results[deck.name] for deck in decks] for step, decks in steps.items()}
+            for step, step_results in outcome.items():
+                failed = [result for result in step_results if isinstance(result, Exception)]
+                if failed:
+                    raise failed[0]
+                entry.cpu[step] = sum(result.cpu_seconds for result in step_results)
+                entry.transients[step] = sum(result.transients for result in step_results)
+            entry.clock_to_q = nldm.parse(context, outcome["clock-to-q"])
+            entry.clear = reset.parse(context, outcome["clear"]) if outcome["clear"] else {}
+            entry.pins = pins.parse(context, outcome["pins"])
+            entry.leakage = pins.leakage_parse(context, outcome["leakage"][0])
+            entry.constraints, entry.searches = constraints.parse(context, outcome["setup-hold"][0])
+        except OvertError as error:
+            entry.error = str(error)
+        found.append(entry)
+    return found

@@ -1,0 +1,206 @@
+# Corner and cell lists
+
+import math
+import re
+import tomllib
+from pathlib import Path
+
+from .corner import Corner
+from .errors import ConfigError
+from .kits import adapter
+
+NAME = re.compile(r"[A-Za-z0-9_.]+")
+CORNER_FIELDS = ("name", "kit", "process", "vdd", "temp", "extrapolated")
+CELL_FIELDS = ("kit", "name")
+TOLERANCE = 1e-9
+
+
+def shown(value):
+    """A value the way it is written in TOML."""
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, float):
+        return f"{value:g}"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"').replace("\n", "\\n") + '"'
+    return str(value).replace("\n", " ")
+
+
+def read_list(path, key):
+    """The [[key]] tables of a TOML file."""
+    path = Path(path)
+    file = path.name
+    if not path.is_file():
+        raise ConfigError(f"{path}: no such file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        reason = str(error).replace("\n", " ")
+        raise ConfigError(f"{file}: not valid TOML, {reason}") from None
+
+    for unknown in data:
+        if unknown != key:
+            raise ConfigError(f"{file}: {unknown} is not a known key; the file holds [[{key}]] tables only")
+    tables = data.get(key, [])
+    if not isinstance(tables, list):
+        raise ConfigError(f"{file}: {key} = {shown(tables)} is not a list of [[{key}]] tables")
+    if not tables:
+        raise ConfigError(f"{file}: {key} is empty; give at least one [[{key}]] table")
+    for index, table in enumerate(tables, 1):
+        if not isinstance(table, dict):
+            raise ConfigError(f"{file}: {key}[{index}] = {shown(table)} is not a table")
+    return tables
+
+
+class Entry:
+    """One [[corner]] or [[cell]] table, refused in the one-line form."""
+
+    def __init__(self, file, label, table, known):
+        self.file = file
+        self.label = label
+        self.table = table
+        for key in table:
+            if key not in known:
+                self.fail(f"{label}.{key} is not a known field; the fields are {', '.join(known)}")
+
+    def fail(self, text):
+        raise ConfigError(f"{self.file}: {text}".replace("\n", " "))
+
+    def value(self, key):
+        if key not in self.table:
+            self.fail(f"{self.label}.{key} is missing")
+        return self.table[key]
+
+    def text(self, key):
+        value = self.value(key)
+        if not isinstance(value, str):
+            self.fail(f"{self.label}.{key} = {shown(value)} is not a string")
+        return value
+
+    def name(self, key):
+        value = self.text(key)
+        if not NAME.fullmatch(value):
+            self.fail(f"{self.label}.{key} = {shown(value)} may hold only letters, digits, _ and .")
+        return value
+
+    def number(self, key):
+        value = self.value(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            self.fail(f"{self.label}.{key} = {shown(value)} is not a number")
+        if not math.isfinite(value):
+            self.fail(f"{self.label}.{key} = {shown(value)} is not a finite number")
+        return float(value)
+
+    def flag(self, key):
+        value = self.table.get(key, False)
+        if not isinstance(value, bool):
+            self.fail(f"{self.label}.{key} = {shown(value)} is not true or false")
+        return value
+
+    def kit(self, key):
+        name = self.text(key)
+        try:
+            return adapter(name, f"{self.label}.{key}")
+        except ConfigError as error:
+            self.fail(str(error))
+
+
+def load_corners(root, path=None):
+    path = Path(path) if path else Path(root) / "config/corners.toml"
+    corners, seen = [], {}
+    for index, table in enumerate(read_list(path, "corner"), 1):
+        label = f"corner[{index}]"
+        entry = Entry(path.name, label, table, CORNER_FIELDS)
+
+        # Check fields and types
+        name = entry.name("name")
+        kit_name = entry.text("kit")
+        process = entry.text("process")
+        vdd = entry.number("vdd")
+        temp = entry.number("temp")
+        extrapolated = entry.flag("extrapolated")
+
+        # Check kit and process
+        kit = entry.kit("kit")
+        if process not in kit.processes:
+            entry.fail(f"{label}.process = {shown(process)} is not a process of {kit_name}; use {', '.join(kit.processes)}")
+        if (kit_name, name) in seen:
+            entry.fail(f"{label}.name = {shown(name)} repeats {seen[kit_name, name]} of kit {kit_name}")
+        seen[kit_name, name] = label
+
+        # Check temperature and supply ranges
+        if vdd <= 0:
+            entry.fail(f"{label}.vdd = {vdd:g} is not positive")
+        coldest, hottest = kit.temp_range
+        hot_or_cold = temp < coldest - TOLERANCE or temp > hottest + TOLERANCE
+        if hot_or_cold and not extrapolated:
+            entry.fail(f"{label}.temp = {temp:g} is outside {coldest:g} to {hottest:g} C; set extrapolated = true")
+        if not kit.shipped:
+            entry.fail(f"{label}.kit = {shown(kit_name)} has no shipped Liberty files to take its supply range from")
+        lowest, highest = kit.vdd_range()
+        off_supply = vdd < lowest - TOLERANCE or vdd > highest + TOLERANCE
+        if off_supply and not extrapolated:
+            entry.fail(f"{label}.vdd = {vdd:g} is outside the shipped {lowest:g} to {highest:g} V of {kit_name}; set extrapolated = true")
+        if extrapolated and not (hot_or_cold or off_supply):
+            entry.fail(
+                f"{label}.extrapolated = true, but {temp:g} C and {vdd:g} V lie inside the ranges of {kit_name}; remove the flag"
+            )
+
+        corners.append(Corner(name=name, kit=kit_name, process=process, vdd=vdd, temp=temp, extrapolated=extrapolated))
+    return corners
+
+
+class CellList(dict):
+    """Cell names by kit, in file order, with the table each one came from."""
+
+    def __init__(self, source="cells.toml"):
+        super().__init__()
+        self.source = source
+        self.labels = {}
+
+
+def load_cells(root, path=None):
+    path = Path(path) if path else Path(root) / "config/cells.toml"
+    cells = CellList(path.name)
+    for index, table in enumerate(read_list(path, "cell"), 1):
+        label = f"cell[{index}]"
+        entry = Entry(path.name, label, table, CELL_FIELDS)
+        kit_name = entry.text("kit")
+        name = entry.name("name")
+        if (kit_name, name) in cells.labels:
+            entry.fail(f"{label}.name = {shown(name)} repeats {cells.labels[kit_name, name]} of kit {kit_name}")
+        cells.setdefault(kit_name, []).append(name)
+        cells.labels[kit_name, name] = label
+    return cells
+
+
+def validate(corners, cells):
+    source = getattr(cells, "source", "cells.toml")
+    labels = getattr(cells, "labels", {})
+    if not corners:
+        raise ConfigError("corners.toml: corner is empty; give at least one [[corner]] table")
+    if not any(cells.values()):
+        raise ConfigError(f"{source}: cell is empty; give at least one [[cell]] table")
+
+    # Find every cell in its kit netlist
+    for kit_name, names in cells.items():
+        for name in names:
+            label = labels.get((kit_name, name), f"cell {kit_name}/{name}")
+            try:
+                kit = adapter(kit_name, f"{label}.kit")
+            except ConfigError as error:
+                raise ConfigError(f"{source}: {error}") from None
+            try:
+                present = kit.has_cell(name)
+            except OSError:
+                raise ConfigError(f"{source}: {label}.kit = {shown(kit_name)} has no readable netlist at {kit.netlist_source()}") from None
+            if not present:
+                netlist = Path(kit.netlist_source()).name
+                raise ConfigError(f"{source}: {label}.name = {shown(name)} is not in the {kit_name} netlist {netlist}")
+
+
+def load(root, corners_path=None, cells_path=None):
+    corners = load_corners(root, corners_path)
+    cells = load_cells(root, cells_path)
+    validate(corners, cells)
+    return corners, cells

@@ -1,0 +1,17 @@
+# Corner record
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    kit: str
+    process: str
+    vdd: float
+    temp: float
+    extrapolated: bool = False
+
+    @property
+    def label(self):
+        return f"{self.kit}/{self.name}"

@@ -1,0 +1,132 @@
+# Common adapter parts
+
+import functools
+import hashlib
+import os
+import re
+from pathlib import Path
+
+from ..errors import ConfigError
+
+POWER = re.compile(r"VDD|VPWR|VPB|KAPWR", re.I)
+GROUND = re.compile(r"VSS|VGND|VNB", re.I)
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def subcircuit(text, name):
+    """The .subckt block of one cell, continuation lines joined, or None."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    found, inside = [], False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside = True
+        if inside:
+            found.append(line)
+            if head == ".ends":
+                return "\n".join(found) + "\n"
+    return None
+
+
+def subcircuit_names(text):
+    return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def ports_of(block):
+    """Port names of a .subckt block, in order."""
+    words = block.splitlines()[0].split()[2:]
+    return [word for word in words if "=" not in word]
+
+
+@functools.cache
+def digest(*paths):
+    """A short content hash of the files, for the version line of each deck."""
+    hasher = hashlib.sha256()
+    for path in paths:
+        hasher.update(Path(path).read_bytes())
+    return hasher.hexdigest()[:12]
+
+
+class Kit:
+    name = ""
+    signoff_kit = ""
+    processes = ()
+    temp_range = (-40.0, 125.0)
+    reference_corner = ""
+
+    # Liberty files of the kit
+
+    def shipped_library_paths(self):
+        raise NotImplementedError
+
+    @functools.cached_property
+    def shipped(self):
+        """Shipped corners read from the kit's Liberty headers."""
+        from .liberty_header import shipped_corners
+        return shipped_corners(self.shipped_library_paths())
+
+    def shipped_match(self, corner):
+        """The shipped corner of the same process, supply and temperature, or None."""
+        for found in self.shipped:
+            if found.process == corner.process and abs(found.vdd - corner.vdd) < 1e-3 and abs(found.temp - corner.temp) < 0.5:
+                return found
+        return None
+
+    def vdd_range(self):
+        volts = [found.vdd for found in self.shipped]
+        return min(volts), max(volts)
+
+    def reference_library(self):
+        for found in self.shipped:
+            if found.name == self.reference_corner:
+                return found.path
+        raise ConfigError(f"kit {self.name}: its reference corner {self.reference_corner} is not among its shipped Liberty files")
+
+    # Netlists
+
+    def netlist_source(self):
+        """The kit netlist that holds every cell, as a path."""
+        raise NotImplementedError
+
+    @functools.cached_property
+    def netlist_text(self):
+        return Path(self.netlist_source()).read_text(errors="replace")
+
+    def has_cell(self, cell):
+        return cell.lower() in subcircuit_names(self.netlist_text)
+
+    def cell_netlist(self, cell, root):
+        """(path, text) of the netlist that is characterised."""
+        raise NotImplementedError
+
+    def ports(self, cell, root):
+        _, text = self.cell_netlist(cell, root)
+        return ports_of(subcircuit(text, cell))
+
+    def supply(self, port, corner):
+        """Volts of a supply port, or None for a signal."""
+        if POWER.fullmatch(port):
+            return corner.vdd
+        if GROUND.fullmatch(port):
+            return 0.0
+        return None
+
+    # ngspice set-up
+
+    def model_lines(self, corner):
+        raise NotImplementedError
+
+    def spiceinit(self):
+        raise NotImplementedError
+
+    def environment(self):
+        return {"PDK_ROOT": str(pdk_root())}
+
+    def version(self, corner):
+        raise NotImplementedError

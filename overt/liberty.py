@@ -1,0 +1,287 @@
+# Liberty writer
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import __version__
+
+GENERATED = "Written by overt/liberty.py (OVERT {version}) from the project's own ngspice runs. Do not edit; run make to rebuild."
+DELAY_TEMPLATE = "overt_delay"
+POWER_TEMPLATE = "overt_power"
+INPUT_POWER_TEMPLATE = "overt_input_power"
+CONSTRAINT_TEMPLATE = "overt_constraint"
+
+
+def number(value):
+    return f"{value:.7g}"
+
+
+def numbers(values):
+    return ", ".join(number(value) for value in values)
+
+
+class Writer:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+        self.templates = set()
+
+    def line(self, text):
+        self.lines.append("  " * self.depth + text)
+
+    def attribute(self, key, value, quoted=False):
+        self.line(f'{key} : "{value}";' if quoted else f"{key} : {value};")
+
+    def open(self, text):
+        self.line(text + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def table(self, kind, template, values, index_1, index_2=None):
+        self.open(f"{kind} ({template})")
+        self.line(f'index_1 ("{numbers(index_1)}");')
+        if index_2 is not None:
+            self.line(f'index_2 ("{numbers(index_2)}");')
+        rows = np.atleast_2d(values)
+        if index_2 is None:
+            self.line(f'values ("{numbers(rows.ravel())}");')
+        else:
+            text = ", \\\n".join("  " * (self.depth + 1) + f'"{numbers(row)}"' for row in rows)
+            self.line("values ( \\")
+            self.lines.append(text + ");")
+        self.close()
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def library_name(corner):
+    return re.sub(r"\W", "_", f"overt_{corner.kit}_{corner.name}")
+
+
+def header(writer, corner, scale, grids, cell_views):
+    """The library group's opening: the kit's units and thresholds, this corner's conditions."""
+    writer.line("/* " + GENERATED.format(version=__version__) + " */")
+    writer.open(f"library ({library_name(corner)})")
+    writer.attribute("delay_model", "table_lookup")
+    for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
+        writer.attribute(key, getattr(scale, key), quoted=True)
+    amount, unit = scale.capacitive_load_unit
+    writer.line(f"capacitive_load_unit ({number(amount)}, {unit});")
+    for key, percent in scale.thresholds.items():
+        writer.attribute(key, number(percent))
+    writer.attribute("slew_derate_from_library", number(scale.slew_derate_from_library))
+    writer.attribute("nom_process", number(1.0))
+    writer.attribute("nom_voltage", number(corner.vdd / scale.voltage_scale))
+    writer.attribute("nom_temperature", number(corner.temp))
+    writer.open(f"operating_conditions ({corner.name})")
+    writer.attribute("process", number(1.0))
+    writer.attribute("voltage", number(corner.vdd / scale.voltage_scale))
+    writer.attribute("temperature", number(corner.temp))
+    writer.close()
+    writer.attribute("default_operating_conditions", corner.name)
+    writer.line("define (overt_extrapolated, library, string);")
+    writer.attribute("overt_extrapolated", "true" if corner.extrapolated else "false", quoted=True)
+    names = sorted({pg["voltage_name"] for view in cell_views for pg in view.pg_pins.values() if pg.get("voltage_name")})
+    for name in names:
+        volts = corner.vdd if re.search(r"PWR|VDD|VPB", name, re.I) else 0.0
+        writer.line(f"voltage_map ({name}, {number(volts / scale.voltage_scale)});")
+    for slews, loads, constraint in sorted(set(grids)):
+        sizes = f"{slews}x{loads}"
+        template(writer, "lu_table_template", f"{DELAY_TEMPLATE}_{sizes}", ("input_net_transition", slews), ("total_output_net_capacitance", loads))
+        template(writer, "power_lut_template", f"{POWER_TEMPLATE}_{sizes}", ("input_transition_time", slews), ("total_output_net_capacitance", loads))
+        template(writer, "power_lut_template", f"{INPUT_POWER_TEMPLATE}_{slews}", ("input_transition_time", slews))
+        template(writer, "lu_table_template", f"{CONSTRAINT_TEMPLATE}_{constraint}x{constraint}",
+                 ("related_pin_transition", constraint), ("constrained_pin_transition", constraint))
+
+
+def template(writer, kind, name, *variables):
+    """A table template whose indices are placeholders; every table states its own."""
+    if name in writer.templates:
+        return
+    writer.templates.add(name)
+    writer.open(f"{kind} ({name})")
+    for number, (variable, _) in enumerate(variables, 1):
+        writer.attribute(f"variable_{number}", variable)
+    for number, (_, size) in enumerate(variables, 1):
+        writer.line(f'index_{number} ("{numbers(range(1, size + 1))}");')
+    writer.close()
+
+
+def cell_group(writer, result):
+    """One cell from its measured tables; result is overt.characterise.CellResult."""
+    cell, units = result.cell, result.header
+    time, cap, energy = units.time_scale, units.capacitance_scale, units.capacitance_scale * units.voltage_scale ** 2
+    slews = [slew / time for slew in result.slews]
+    loads = [load / cap for load in result.loads]
+    constraint = [slew / time for slew in result.constraint_slews]
+    view = cell.view
+    delay_template = f"{DELAY_TEMPLATE}_{len(slews)}x{len(loads)}"
+    power_template = f"{POWER_TEMPLATE}_{len(slews)}x{len(loads)}"
+    input_template = f"{INPUT_POWER_TEMPLATE}_{len(slews)}"
+    constraint_template = f"{CONSTRAINT_TEMPLATE}_{len(constraint)}x{len(constraint)}"
+    writer.open(f"cell ({cell.name})")
+    writer.attribute("area", number(view.area))
+    if view.footprint:
+        writer.attribute("cell_footprint", view.footprint, quoted=True)
+
+    # leakage
+    watts = [power for _, power in result.leakage]
+    writer.attribute("cell_leakage_power", number(np.mean(watts) / units.leakage_scale))
+    for condition, power in result.leakage:
+        writer.open("leakage_power ()")
+        writer.attribute("when", condition, quoted=True)
+        writer.attribute("value", number(power / units.leakage_scale))
+        writer.close()
+
+    # supplies
+    for name, pg in view.pg_pins.items():
+        writer.open(f"pg_pin ({name})")
+        writer.attribute("pg_type", pg["pg_type"])
+        if pg.get("voltage_name"):
+            writer.attribute("voltage_name", pg["voltage_name"])
+        writer.close()
+
+    # storage
+    storage = view.storage
+    writer.open(f"ff ({', '.join(storage['names'])})")
+    for key in ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+        if storage.get(key):
+            writer.attribute(key, storage[key].strip('"'), quoted=True)
+    writer.close()
+
+    # inputs
+    for pin in cell.inputs:
+        entry = view.pins[pin]
+        pins = result.pins[pin]
+        writer.open(f"pin ({pin})")
+        writer.attribute("direction", "input")
+        if pin == cell.clock:
+            writer.attribute("clock", "true")
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            writer.attribute(key, number(pins[key] / cap))
+        writer.attribute("max_transition", number(max(slews)))
+        for key in ("related_power_pin", "related_ground_pin"):
+            if getattr(entry, key):
+                writer.attribute(key, getattr(entry, key), quoted=True)
+        for kind in ("setup", "hold"):
+            tables = {edge: table for (data, found_kind, edge), table in result.constraints.items() if data == pin and found_kind == kind}
+            if tables:
+                writer.open("timing ()")
+                writer.attribute("related_pin", cell.clock, quoted=True)
+                writer.attribute("timing_type", f"{kind}_rising")
+                for edge, word in ((1, "rise"), (0, "fall")):
+                    writer.table(f"{word}_constraint", constraint_template, tables[edge] / time, constraint, constraint)
+                writer.close()
+        for condition, rises, falls in pins["energy"]:
+            writer.open("internal_power ()")
+            if condition:
+                writer.attribute("when", condition, quoted=True)
+            writer.table("rise_power", input_template, rises / energy, slews)
+            writer.table("fall_power", input_template, falls / energy, slews)
+            writer.close()
+        writer.close()
+
+    # outputs
+    for pin in cell.outputs:
+        entry = view.pins[pin]
+        writer.open(f"pin ({pin})")
+        writer.attribute("direction", "output")
+        writer.attribute("function", entry.function.strip('"'), quoted=True)
+        writer.attribute("max_capacitance", number(max(loads)))
+        for key in ("related_power_pin", "related_ground_pin"):
+            if getattr(entry, key):
+                writer.attribute(key, getattr(entry, key), quoted=True)
+        tables = result.clock_to_q[pin]
+        writer.open("timing ()")
+        writer.attribute("related_pin", cell.clock, quoted=True)
+        writer.attribute("timing_type", "rising_edge")
+        writer.attribute("timing_sense", "non_unate")
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            writer.table(kind, delay_template, tables[kind] / time, slews, loads)
+        writer.close()
+        if cell.clear:
+            tables = result.clear[pin]
+            rises = "cell_rise" in tables
+            clear_edge_rises = cell.clear_active == 1
+            writer.open("timing ()")
+            writer.attribute("related_pin", cell.clear, quoted=True)
+            writer.attribute("timing_type", "preset" if rises else "clear")
+            writer.attribute("timing_sense", "positive_unate" if rises == clear_edge_rises else "negative_unate")
+            edge = "rise" if rises else "fall"
+            writer.table(f"cell_{edge}", delay_template, tables[f"cell_{edge}"] / time, slews, loads)
+            writer.table(f"{edge}_transition", delay_template, tables[f"{edge}_transition"] / time, slews, loads)
+            writer.close()
+        writer.open("internal_power ()")
+        writer.attribute("related_pin", cell.clock, quoted=True)
+        writer.table("rise_power", power_template, result.clock_to_q[pin]["rise_power"] / energy, slews, loads)
+        writer.table("fall_power", power_template, result.clock_to_q[pin]["fall_power"] / energy, slews, loads)
+        writer.close()
+        if cell.clear:
+            tables = result.clear[pin]
+            edge = "rise" if "cell_rise" in tables else "fall"
+            writer.open("internal_power ()")
+            writer.attribute("related_pin", cell.clear, quoted=True)
+            writer.table(f"{edge}_power", power_template, tables[f"{edge}_power"] / energy, slews, loads)
+            writer.close()
+        writer.close()
+    writer.close()
+
+
+def write(path, corner, results):
+    """One library file holding the given cell results of one corner."""
+    writer = Writer()
+    first = results[0]
+    sizes = [(len(result.slews), len(result.loads), len(result.constraint_slews)) for result in results]
+    header(writer, corner, first.header, sizes, [result.cell.view for result in results])
+    for result in results:
+        cell_group(writer, result)
+    writer.close()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(writer.text())
+    return path
+
+
+# Merge
+
+def groups(text):
+    """(header text before the first cell, [cell group texts]) of one library file."""
+    starts = [match.start() for match in re.finditer(r"(?m)^\s*cell\s*\(", text)]
+    if not starts:
+        raise ValueError("no cell group")
+    found = []
+    for start in starts:
+        depth, at = 0, text.index("{", start)
+        for at in range(at, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[at], 0)
+            if depth == 0:
+                break
+        found.append(text[start:at + 1])
+    return text[:starts[0]], found
+
+
+def merge(paths, target):
+    """One library of a corner from its per-cell files; the header of the first file is kept."""
+    paths = sorted(Path(path) for path in paths)
+    if not paths:
+        raise ValueError(f"no per-cell Liberty files for {target}")
+    head, cells = None, []
+    for path in paths:
+        top, found = groups(path.read_text())
+        if head is None:
+            head = top
+        else:
+            # add the templates of other grid sizes
+            for match in re.finditer(r"(?ms)^\s*(?:lu_table|power_lut)_template \((\w+)\) \{.*?^\s*\}\n", top):
+                if f"({match[1]})" not in head:
+                    head += match[0]
+        cells += found
+    text = head + "\n".join(cells) + "\n}\n"
+    Path(target).write_text(text)
+    return Path(target)

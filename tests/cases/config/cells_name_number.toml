@@ -1,0 +1,3 @@
+[[cell]]
+kit = "sky130"
+name = 1

@@ -1,0 +1,2 @@
+[[cell]
+kit = "sky130"

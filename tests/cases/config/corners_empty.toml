@@ -1,0 +1,2 @@
+# No corners listed.
+corner = []

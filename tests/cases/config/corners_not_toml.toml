@@ -1,0 +1,4 @@
+[[corner]]
+name = "tt_025C_1v80"
+kit = "sky130
+process = "tt"

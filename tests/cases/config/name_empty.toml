@@ -1,0 +1,6 @@
+[[corner]]
+name = ""
+kit = "sky130"
+process = "tt"
+vdd = 1.80
+temp = 25

@@ -1,0 +1,6 @@
+[[corners]]
+name = "tt_025C_1v80"
+kit = "sky130"
+process = "tt"
+vdd = 1.8
+temp = 25

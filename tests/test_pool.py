@@ -1,0 +1,224 @@
+# Job pool and cache tests
+
+import math
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from overt import pool
+from overt.errors import SpiceError
+
+CASES = Path(__file__).parent / "cases/pool"
+
+
+@pytest.fixture(autouse=True)
+def simulator(monkeypatch):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    monkeypatch.setattr(pool, "NGSPICE", "ngspice")
+
+
+def deck(stem, **options):
+    return pool.Deck(f"pool/{stem}", (CASES / f"{stem}.sp").read_text(), **options)
+
+
+def step_deck(**options):
+    return deck("rc_step", spiceinit="set overt_supply = 1.8\n", env=(("OVERT_CORNER_VALUE", "7"),), **options)
+
+
+def run(decks, build, **options):
+    """Run decks and return the results with the progress lines printed."""
+    lines = []
+    results = pool.run(decks, build, progress=lines.append, **options)
+    for line in lines:
+        print(line)
+    return results, lines
+
+
+def refused(decks, build, name, text):
+    """Run decks that must fail, and check the one-line message and its log copy."""
+    lines = []
+    with pytest.raises(SpiceError) as caught:
+        pool.run(decks, build, progress=lines.append)
+    message = str(caught.value)
+    print(message)
+    assert "\n" not in message
+    assert message.startswith(f"{name}: "), message
+    assert text in message, message
+    log = Path(re.search(r"\(log (\S+)\)$", message)[1])
+    assert log.is_file(), message
+    assert log.name == name.replace("/", "__") + ".log"
+    assert log.with_suffix(".sp").read_text() == [one for one in decks if one.name == name][0].text
+    return log, lines
+
+
+# Good deck and the cache
+
+def test_good_deck_gives_values_and_transients(tmp_path):
+    (result,), lines = run([step_deck()], tmp_path)
+    assert not result.cached
+    assert result.transients == 2
+    assert result.cpu_seconds > 0
+    assert result.values["tcq"] == [pytest.approx(6.93109e-10, rel=1e-5)]
+    assert result.values["ratio"] == [1.5e-3]
+    assert result.values["plain"] == [2.5]
+    assert pool.value(result, "TCQ") == result.values["tcq"][0]
+    assert re.fullmatch(r"\[1/1\] pool/rc_step  ran \d+\.\d s CPU, 2 transients", lines[0])
+
+
+def test_deck_runs_in_the_worker_folder(tmp_path):
+    run([step_deck()], tmp_path)
+    folder = tmp_path / "runs" / str(os.getpid())
+    assert (folder / "deck.sp").read_text() == step_deck().text
+    assert (folder / ".spiceinit").read_text() == step_deck().spiceinit
+
+
+def test_spiceinit_and_environment_reach_ngspice(tmp_path):
+    (result,), _ = run([step_deck()], tmp_path)
+    assert result.values["supply"] == [1.8]
+    assert result.values["corner"] == [7.0]
+
+
+def test_second_run_is_served_from_the_cache(tmp_path, monkeypatch):
+    (first,), _ = run([step_deck()], tmp_path)
+
+    # Point at a missing program so that any simulation would fail
+    monkeypatch.setattr(pool, "NGSPICE", str(tmp_path / "missing-ngspice"))
+    (second,), lines = run([step_deck()], tmp_path)
+    assert second.cached
+    assert lines == ["[1/1] pool/rc_step  cached"]
+    assert repr(second.values) == repr(first.values)
+    assert (second.cpu_seconds, second.transients, second.log) == (first.cpu_seconds, first.transients, first.log)
+
+
+def test_cache_key_covers_the_spiceinit(tmp_path, monkeypatch):
+    run([step_deck()], tmp_path)
+    monkeypatch.setattr(pool, "NGSPICE", str(tmp_path / "missing-ngspice"))
+    changed = pool.Deck("pool/rc_step", (CASES / "rc_step.sp").read_text(), spiceinit="set overt_supply = 3.3\n")
+    refused([changed], tmp_path, "pool/rc_step", "missing-ngspice")
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "NGSPICE", str(tmp_path / "missing-ngspice"))
+    refused([deck("rc_slow")], tmp_path, "pool/rc_slow", "missing-ngspice")
+
+
+# Values
+
+def test_failed_measure_outside_needs_gives_nan(tmp_path):
+    (result,), _ = run([step_deck()], tmp_path)
+    assert len(result.values["late"]) == 1 and math.isnan(result.values["late"][0])
+    with pytest.raises(SpiceError, match=r"^pool/rc_step: late "):
+        pool.value(result, "late")
+    with pytest.raises(SpiceError, match=r"^pool/rc_step: .*absent"):
+        pool.value(result, "absent")
+
+
+def test_failed_measure_in_needs_fails(tmp_path):
+    refused([step_deck(needs=("late",))], tmp_path, "pool/rc_step", "measure late failed")
+
+
+def test_missing_measure_in_needs_fails(tmp_path):
+    refused([step_deck(needs=("tcq", "absent"))], tmp_path, "pool/rc_step", "no value for absent")
+
+
+def test_present_measure_in_needs_passes(tmp_path):
+    (result,), _ = run([step_deck(needs=("tcq", "ratio"))], tmp_path)
+    assert pool.value(result, "tcq") > 0
+
+
+def test_garbled_value_is_not_a_number(tmp_path):
+    (result,), _ = run([step_deck()], tmp_path)
+    assert "garbled = 1.2.3" in result.log
+    assert "garbled" not in result.values
+
+
+def test_netlist_measures_fail_quietly_outside_needs(tmp_path):
+    (result,), _ = run([deck("netlist_measures")], tmp_path)
+    assert result.transients == 1
+    assert result.values["tcq"] == [pytest.approx(6.93109e-10, rel=1e-5)]
+    assert math.isnan(result.values["late"][0])
+    assert math.isnan(result.values["double"][0])
+
+
+# Failure kinds, each with the text ngspice 45 prints for it
+
+FAILURES = [
+    ("subckt_twice", "Warning: redefinition of .subckt load, ignored"),
+    ("model_twice", ".model dx is defined twice"),
+    ("model_parameter", "unrecognized parameter (rhs) - ignored"),
+    ("instance_parameter", "unknown parameter (tcx)"),
+    ("instance_line", "is not a valid resistor instance line, ignored!"),
+    ("unknown_command", "frobnicate: no such command available in ngspice"),
+    ("missing_include", "Error: Could not find include file nowhere/models.sp"),
+    ("missing_output_folder", "nowhere/out.txt: No such file or directory"),
+    ("subckt_nodes", 'Too many parameters for subcircuit type "load"'),
+    ("undefined_parameter", "Undefined parameter [rload]"),
+    ("unknown_model", "can't find model 'dmissing'"),
+    ("unknown_subckt", "Error: unknown subckt: x1 in loadmissing"),
+    ("step_collapse", "TRAN: Timestep too small"),
+    ("bsim4_oxide", "Fatal: Toxe = -3e-09 is not positive."),
+    ("noinit", "option noinit"),
+]
+
+
+@pytest.mark.parametrize("stem, text", FAILURES, ids=[stem for stem, _ in FAILURES])
+def test_failure_is_reported_and_not_cached(tmp_path, stem, text):
+    log, lines = refused([deck(stem)], tmp_path, f"pool/{stem}", text)
+    assert lines == [f"[1/1] pool/{stem}  failed"]
+
+    # Run again, which must simulate and fail afresh
+    log.unlink()
+    log, lines = refused([deck(stem)], tmp_path, f"pool/{stem}", text)
+    assert lines == [f"[1/1] pool/{stem}  failed"]
+
+
+def test_aborted_simulation_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "replay.sh"))
+    replayed = pool.Deck("pool/aborted", "Replayed log\n.end\n", env=(("OVERT_REPLAY_LOG", str(CASES / "aborted_log.txt")),))
+    refused([replayed], tmp_path, "pool/aborted", "tran simulation(s) aborted")
+
+
+def test_nonzero_exit_fails(tmp_path, monkeypatch):
+    stub = CASES / "exit_3.sh"
+    assert os.access(stub, os.X_OK), f"{stub} is not executable"
+    monkeypatch.setattr(pool, "NGSPICE", str(stub))
+    log, _ = refused([deck("rc_slow")], tmp_path, "pool/rc_slow", "exited with status 3")
+    assert log.read_text() == "stub simulator started\n"
+
+
+# Several decks
+
+def test_two_decks_in_parallel_keep_deck_order(tmp_path):
+    decks = [deck("rc_slow"), step_deck()]
+    results, lines = run(decks, tmp_path, jobs=2)
+    assert [result.name for result in results] == ["pool/rc_slow", "pool/rc_step"]
+    assert results[0].values["tcq"] == [pytest.approx(1.386246e-09, rel=1e-5)]
+    assert results[1].values["tcq"] == [pytest.approx(6.93109e-10, rel=1e-5)]
+    assert sorted(line.split()[0] for line in lines) == ["[1/2]", "[2/2]"]
+
+
+def test_first_failure_in_deck_order_is_raised_after_all_finish(tmp_path, monkeypatch):
+    decks = [deck("unknown_command"), step_deck(), deck("subckt_twice")]
+    log, lines = refused(decks, tmp_path, "pool/unknown_command", "no such command")
+    assert len(lines) == 3
+    assert (log.parent / "pool__subckt_twice.log").is_file()
+
+    # The good deck was kept although the call failed
+    monkeypatch.setattr(pool, "NGSPICE", str(tmp_path / "missing-ngspice"))
+    (result,), lines = run([step_deck()], tmp_path)
+    assert result.cached
+
+
+def test_same_deck_twice_is_simulated_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "counting.sh"))
+    count = tmp_path / "count.txt"
+    text = (CASES / "rc_slow.sp").read_text()
+    decks = [pool.Deck(name, text, env=(("OVERT_RUN_COUNT", str(count)),)) for name in ("pool/rc_slow", "pool/rc_slow_again")]
+    results, lines = run(decks, tmp_path, jobs=2)
+    assert [result.name for result in results] == ["pool/rc_slow", "pool/rc_slow_again"]
+    assert results[0].values == results[1].values
+    assert count.read_text() == "run\n"

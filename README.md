@@ -1,0 +1,64 @@
+# OVERT
+
+OVERT re-characterises flip-flops of the open process kits at corners the kits do not ship. Every table comes from the project's own ngspice runs on the kit's device models, and the result is Liberty in the kit's own units and thresholds, which OpenSTA and Yosys read and which merges with the kit's libraries in a flow.
+
+This release characterises two cells at their kits' reference corners.
+
+| Kit | Cell | Netlist characterised | Corner |
+|---|---|---|---|
+| sky130A | sky130_fd_sc_hd__dfxtp_1 | Magic extraction of the kit layout, written by `signoff extract` | tt_025C_1v80 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | kit SPICE netlist, with the kit's `.spiceinit` beside every deck | typ_1p20V_25C |
+
+Everything else of the specification that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
+
+## Set-up and use
+
+On a fresh machine, two commands do all the set-up:
+
+```
+make        # installs the package into .venv, characterises the default corners and cells, merges one library per corner
+make test   # unit tests, the characterisation, signoff run on every configuration, and the pending list
+```
+
+`make` writes one Liberty file per cell and corner under `build/lib/KIT/CORNER/CELL.lib`, the merged library `build/lib/KIT/CORNER.lib`, and the report under `build/report/`. Set `JOBS` to limit the ngspice runs at once (`make JOBS=2`); the default is the number of cores.
+
+The project needs these tools on `PATH`: ngspice (45), `signoff`, Magic (for the extraction that `signoff extract` runs), OpenSTA (`sta`) and Yosys. `PDK_ROOT` defaults to `/opt/pdk`.
+
+`signoff` is the project's sign-off. `make test` runs `signoff run` on each configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+
+## Inputs
+
+The corner list and the cell list are TOML files. `config/corners.toml` and `config/cells.toml` are used when you give none (`overt run --corners FILE --cells FILE`).
+
+| Corner field | Meaning |
+|---|---|
+| `name` | Liberty-style name, such as `ss_125C_1v60` |
+| `kit` | `sky130` or `ihp-sg13g2` (`asap7` has no adapter yet) |
+| `process` | `tt`, `ss`, `ff`, `sf` or `fs` |
+| `vdd` | supply in volts |
+| `temp` | temperature in degrees Celsius |
+| `extrapolated` | must be `true` for a temperature outside -40 to 125 C or a supply outside the kit's shipped range; the Liberty header carries the flag |
+
+A cell list holds `[[cell]]` tables with `kit` and `name`. A corner or cell that breaks these rules, a kit OVERT does not know, or a kit header that lacks a unit or threshold is refused with a one-line error that names the field, before any simulation starts. `overt corners KIT` lists the kit's shipped corners and marks those of your list.
+
+## Method
+
+Every simulation is a deck rendered from a template in `overt/decks/`. The cell netlist is written into the deck text and a comment line carries a hash of the kit's model files, so the deck text decides the result. `overt/pool.py` runs the decks in parallel, one ngspice thread a run and one run folder a worker, and keeps each result in a cache under `build/cache/` keyed by the deck text. A run that prints an ngspice error, a redefinition or an ignored line, exits non-zero, or lacks a measure that a table needs fails, and a failure is never cached.
+
+Input edges are straight ramps from 0 to the supply. A table slew is the time between the kit's slew thresholds, so a 20 to 80 % slew of 100 ps is a ramp of 167 ps. Delays run from the input threshold to the output threshold of the kit's header.
+
+| Table | Bench |
+|---|---|
+| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` from the clock | one deck per clock slew, one cell per load on the kit's own index grid, two captures per cell |
+| `clear` and `preset` arcs from an asynchronous clear | one deck per clear slew, one cell per load and per level of clock and data, and the slowest of these is written |
+| `setup_rising`, `hold_rising` | bisection to a 10 % push-out of clock-to-Q over its value with the data edge far away, on three clock slews by three data slews, all searches of a cell and corner stepped together in one `.control` loop; the passing end of a 1 ps bracket is written |
+| `capacitance`, `rise_capacitance`, `fall_capacitance` | charge from the pin's source over the swing, with no output moving |
+| `internal_power` of inputs | supply energy of each edge with no output moving, less leakage, per clock or data level |
+| `internal_power` of outputs | supply energy of each capture, less leakage and half the load's CV^2 for each switching output, shared among the outputs that switch |
+| `leakage_power`, `cell_leakage_power` | supply and input currents in every state of the inputs and the stored value, after 20 us of settling |
+
+The report `build/report/KIT/CORNER.md` gives, for each cell, the CPU seconds and the number of transient analyses of each step, and the widest final bracket of the setup and hold searches.
+
+## Tests
+
+`make test` runs the unit tests (`pytest`), characterises the default corners and cells, and runs `signoff run` on `signoff/sky130hd.toml` and `signoff/ihp-sg13g2.toml`. It ends by printing `signoff/pending`. `.ci/run` installs what the tests use and runs `make test`.
