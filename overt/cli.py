@@ -19,7 +19,7 @@ def run(arguments):
     root = Path(arguments.root).resolve()
     corners, cells = config.load(root, arguments.corners, arguments.cells)
     print(f"overt: {len(corners)} corners, {sum(len(names) for names in cells.values())} cells, {arguments.jobs} jobs", flush=True)
-    results = characterise(corners, cells, root, jobs=arguments.jobs)
+    results = characterise(corners, cells, root, jobs=arguments.jobs, progress=lambda text: print(text, flush=True))
 
     # write what passed, then report every cell
     for result in results:

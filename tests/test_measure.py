@@ -43,14 +43,14 @@ def clock_to_q_values(settled=(1.0, 0.0)):
     return values
 
 
-def test_clock_to_q_energy_by_hand():
+def test_clock_to_q_energy_against_a_hand_calculation():
     own = context(flip_flop())
     tables = nldm.parse(own, [result(clock_to_q_values())])
     ramp, half, _ = nldm.timeline(own, own.slews[0])
     # supply charge 30 fC less 1 nA over the window, at 1.2 V, less half CV^2 of both outputs' 1 fF, shared by two outputs
-    by_hand = (1.2 * (30e-15 - 1e-9 * half) - 2 * 0.5 * 1e-15 * 1.2 ** 2) / 2
-    print(f"energy {tables['Q']['rise_power'][0, 0]:.5g} J, by hand {by_hand:.5g} J")
-    assert tables["Q"]["rise_power"][0, 0] == pytest.approx(by_hand, rel=1e-9)
+    expected = (1.2 * (30e-15 - 1e-9 * half) - 2 * 0.5 * 1e-15 * 1.2 ** 2) / 2
+    print(f"energy {tables['Q']['rise_power'][0, 0]:.5g} J, hand calculation {expected:.5g} J")
+    assert tables["Q"]["rise_power"][0, 0] == pytest.approx(expected, rel=1e-9)
     assert tables["Q"]["cell_rise"][0, 0] == pytest.approx(100e-12)
     assert tables["Q"]["cell_fall"][0, 0] == pytest.approx(200e-12)
     assert tables["Q_N"]["cell_fall"][0, 0] == pytest.approx(90e-12)

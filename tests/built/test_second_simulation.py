@@ -1,7 +1,8 @@
 # Written figures against a second, hand-written simulation
 #
 # signoff judges setup, hold, energy, leakage and capacitance only within wide bounds, so each is simulated
-# here again at one point of the IHP library, with decks written by hand rather than by the product's templates.
+# here again at one point of the IHP library, with decks written out in this file rather than rendered from the
+# product's templates.
 
 import os
 import re
