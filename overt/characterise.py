@@ -6,7 +6,7 @@ from pathlib import Path
 from . import pool
 from .bench import Thresholds
 from .cell import describe
-from .errors import ConfigError, OvertError, SpiceError
+from .errors import ConfigError, OvertError
 from .kits import adapter
 from .kits.liberty_header import read_header
 from .measure import Context, constraints, nldm, pins, reset
@@ -79,19 +79,7 @@ def characterise(corners, cells, root, jobs=1, progress=print):
             work.append((context, decks_of(context)))
     # Start the long search decks first, so that the short ones fill the cores at the end
     every = [deck for step in ("setup-hold", "clear", "clock-to-q", "pins", "leakage") for _, steps in work for deck in steps[step]]
-    results = {}
-    try:
-        for deck, result in zip(every, pool.run(every, Path(root) / "build", jobs=jobs, progress=progress)):
-            results[deck.name] = result
-    except SpiceError:
-        # Take each cell alone, so that one failed run leaves the others' results; the good runs come from the cache
-        for context, steps in work:
-            own = [deck for decks in steps.values() for deck in decks]
-            try:
-                for deck, result in zip(own, pool.run(own, Path(root) / "build", jobs=jobs, progress=progress)):
-                    results[deck.name] = result
-            except SpiceError as error:
-                results.update({deck.name: error for deck in own})
+    results = dict(zip((deck.name for deck in every), pool.run(every, Path(root) / "build", jobs=jobs, progress=progress, keep_going=True)))
 
     found = []
     for context, steps in work:

@@ -84,7 +84,8 @@ TABLE_ROW = re.compile(rf"^\s*\S+\s+(?:{NUMBER})\s*$", re.I)
 NOINIT = re.compile(r"(?im)^[ \t]*[^*\s].*\bnoinit\b")
 
 
-def run(decks, build, jobs=1, progress=print, scheduler=None):
+def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
+    """Results in deck order. A failed deck raises after all have finished, or with keep_going stands as its SpiceError."""
     decks = list(decks)
     build = Path(build).resolve()
     stored = joblib.Memory(build / "cache", verbose=0).cache(_stored, ignore=["result"])
@@ -123,7 +124,10 @@ def run(decks, build, jobs=1, progress=print, scheduler=None):
                     progress(f"[{done}/{len(decks)}] {decks[index].name}  failed")
 
     # Report the first failure in deck order
-    if problems:
+    if keep_going:
+        for index, problem in problems.items():
+            results[index] = SpiceError(f"{decks[index].name}: {problem}")
+    elif problems:
         index = min(problems)
         raise SpiceError(f"{decks[index].name}: {problems[index]}")
     return results

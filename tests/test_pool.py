@@ -222,3 +222,11 @@ def test_same_deck_twice_is_simulated_once(tmp_path, monkeypatch):
     assert [result.name for result in results] == ["pool/rc_slow", "pool/rc_slow_again"]
     assert results[0].values == results[1].values
     assert count.read_text() == "run\n"
+
+
+def test_keep_going_leaves_each_failure_in_its_place(tmp_path):
+    decks = [deck("unknown_command"), step_deck(), deck("subckt_twice")]
+    results, lines = run(decks, tmp_path, keep_going=True)
+    assert isinstance(results[0], SpiceError) and "no such command" in str(results[0])
+    assert isinstance(results[2], SpiceError) and "redefinition" in str(results[2])
+    assert not isinstance(results[1], SpiceError) and results[1].transients == 2

@@ -102,7 +102,8 @@ def deck(context):
         if search.kind == "hold":
             # move D to the value the measured edge will capture, long before it
             pre = first + 2.0e-9
-            points += [f"{pre:.6g} {before * vdd:.6g}", f"{pre + QUICK_SLEW / 0.6:.6g} {start_level:.6g}"]
+            quick = context.thresholds.ramp(QUICK_SLEW, 1 - search.edge)
+            points += [f"{pre:.6g} {before * vdd:.6g}", f"{pre + quick:.6g} {start_level:.6g}"]
         points += [f"{{{at}-{lead * data_edge:.6g}}} {start_level:.6g}", f"{{{at}+{(1 - lead) * data_edge:.6g}}} {end_level:.6g}"]
         waves = {pin: cell.quiet_level(pin) for pin in cell.inputs}
         waves[cell.clock] = clock
