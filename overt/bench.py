@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+from .pool import value
+
 RISE, FALL = 1, 0
 
 # A source's charge is integrated by the simulator into a capacitor, because summing the saved current
@@ -37,6 +39,10 @@ class Thresholds:
         """Full-swing time of a straight input ramp whose Liberty slew is slew."""
         span = self.upper_rise - self.lower_rise if edge == RISE else self.upper_fall - self.lower_fall
         return slew * self.derate / span
+
+    def longest_ramp(self, slew):
+        """Full-swing time of the slower of a rising and a falling edge of this slew."""
+        return max(self.ramp(slew, RISE), self.ramp(slew, FALL))
 
     def input_level(self, edge):
         return self.input_rise if edge == RISE else self.input_fall
@@ -139,6 +145,11 @@ def transition(name, target, edge, after, thresholds, vdd):
 def charge_at(name, source, time):
     """The integrator's reading; times COULOMBS_PER_VOLT it is the charge the source has taken in (negative when it delivers)."""
     return f"meas tran {name} find v(q_{source}) at={time:.6g}"
+
+
+def window_charge(result, start, stop, standing, window):
+    """Charge a source took in between two integrator readings, less its standing current over the window."""
+    return (value(result, stop) - value(result, start)) * COULOMBS_PER_VOLT - value(result, standing) * window
 
 
 def current_at(name, source, time):

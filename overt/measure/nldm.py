@@ -11,7 +11,7 @@ from . import QUICK_SLEW, SETTLE
 
 def timeline(context, slew):
     """Times of the three clock edges: one that clears the stored value and two that are measured."""
-    ramp = max(context.thresholds.ramp(slew, RISE), context.thresholds.ramp(slew, FALL))
+    ramp = context.thresholds.longest_ramp(slew)
     half = ramp + SETTLE
     first = 0.5e-9 + ramp
     return ramp, half, [first, first + 2 * half, first + 4 * half]
@@ -68,8 +68,7 @@ def parse(context, results):
             for capture, at in enumerate((rise_at, fall_at), 1):
                 stored = 1 if capture == 1 else 0
                 window = half
-                taken = (value(result, f"b{capture}_{load_index}") - value(result, f"a{capture}_{load_index}")) * bench.COULOMBS_PER_VOLT
-                charge = taken - value(result, f"i{capture}_{load_index}") * window
+                charge = bench.window_charge(result, f"a{capture}_{load_index}", f"b{capture}_{load_index}", f"i{capture}_{load_index}", window)
                 energy = -vdd * charge - len(cell.outputs) * 0.5 * load * vdd ** 2
                 for pin in cell.outputs:
                     edge = "rise" if cell.output_after(pin, stored) else "fall"

@@ -8,7 +8,7 @@ from .. import bench
 from ..bench import FALL, RISE, Wave
 from ..errors import MeasureError
 from ..pool import value
-from . import QUICK_SLEW, SETTLE
+from . import QUICK_SLEW
 
 # Leakage states settle through slow internal nodes, so the run is long and its steps grow
 LEAKAGE_END = 20e-6
@@ -61,7 +61,7 @@ def setting(cell, levels, toggled, first_edge, slew, times):
 
 
 def timeline(context, slew):
-    ramp = max(context.thresholds.ramp(slew, RISE), context.thresholds.ramp(slew, FALL))
+    ramp = context.thresholds.longest_ramp(slew)
     start = 0.3e-9
     first = start + 3.5e-9 + ramp
     second = first + ramp + 4e-9
@@ -115,10 +115,8 @@ def parse(context, results):
                     raise MeasureError(f"{result.name}: {pin} moved by {swing:.3g} V while {toggled} toggled; the bench must leave it still")
             for number, edge in ((1, first_edge), (2, 1 - first_edge)):
                 window = windows[number - 1]
-                supplied = (value(result, f"b{number}_{index}") - value(result, f"a{number}_{index}")) * bench.COULOMBS_PER_VOLT
-                driven = (value(result, f"d{number}_{index}") - value(result, f"c{number}_{index}")) * bench.COULOMBS_PER_VOLT
-                energy = -vdd * (supplied - value(result, f"i{number}_{index}") * window)
-                charge = -(driven - value(result, f"j{number}_{index}") * window)
+                energy = -vdd * bench.window_charge(result, f"a{number}_{index}", f"b{number}_{index}", f"i{number}_{index}", window)
+                charge = -bench.window_charge(result, f"c{number}_{index}", f"d{number}_{index}", f"j{number}_{index}", window)
                 (rises if edge == RISE else falls).append(energy)
                 if slew_index == 0:
                     charges[edge].append(abs(charge) / vdd)

@@ -14,7 +14,7 @@ SIDES = list(itertools.product((0, 1), repeat=2))  # clock and data levels while
 
 
 def timeline(context, slew):
-    ramp = max(context.thresholds.ramp(slew, RISE), context.thresholds.ramp(slew, FALL))
+    ramp = context.thresholds.longest_ramp(slew)
     edge = 4.5e-9 + ramp / 2
     end = edge + ramp / 2 + SETTLE
     return ramp, edge, end
@@ -82,8 +82,7 @@ def parse(context, results):
                 delays = [value(result, f"d_{pin}_{index}") for index in indices]
                 slowest = indices[int(np.argmax(delays))]
                 window = end - edge_at + ramp / 2
-                taken = (value(result, f"b_{slowest}") - value(result, f"a_{slowest}")) * bench.COULOMBS_PER_VOLT
-                energy = -vdd * (taken - value(result, f"i_{slowest}") * window)
+                energy = -vdd * bench.window_charge(result, f"a_{slowest}", f"b_{slowest}", f"i_{slowest}", window)
                 energy -= len(cell.outputs) * 0.5 * load * vdd ** 2
                 tables[pin][f"cell_{edge}"][slew_index, load_index] = max(delays)
                 tables[pin][f"{edge}_transition"][slew_index, load_index] = value(result, f"t_{pin}_{slowest}") / context.thresholds.derate
