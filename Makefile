@@ -7,7 +7,7 @@ OVERT := $(BIN)/overt
 JOBS ?= $(shell nproc)
 CONFIGS := signoff/sky130hd.toml signoff/ihp-sg13g2.toml
 
-.PHONY: all characterise merge test unit checks signoff pending clean
+.PHONY: all characterise merge test unit checks signoff pending bench clean
 
 all: characterise merge
 
@@ -41,6 +41,10 @@ signoff:
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Characterise the default corners and cells from an empty cache and print the cost of each step
+bench: $(OVERT)
+	$(OVERT) bench --jobs $(JOBS)
 
 pending:
 	@echo "== signoff/pending"

@@ -9,7 +9,7 @@ from .cell import describe
 from .errors import ConfigError, OvertError
 from .kits import adapter
 from .kits.liberty_header import read_header
-from .measure import Context, constraints, nldm, pins, reset
+from .measure import Context, constraints, nldm, pins, reset, unfold
 
 STEPS = ("clock-to-q", "clear", "pins", "leakage", "setup-hold")
 
@@ -31,6 +31,7 @@ class CellResult:
     cpu: dict = field(default_factory=dict)
     transients: dict = field(default_factory=dict)
     decks: dict = field(default_factory=dict)
+    clear_sides: list = field(default_factory=list)
     error: str = ""
 
 
@@ -66,20 +67,39 @@ def decks_of(context):
         "clear": reset.decks(context),
         "pins": pins.decks(context),
         "leakage": [pins.leakage_deck(context)],
-        "setup-hold": [constraints.deck(context)],
+        "setup-hold": constraints.decks(context),
     }
 
 
-def characterise(corners, cells, root, jobs=1, progress=print):
-    """[CellResult] for every cell of every corner's kit. A cell whose run or measure fails keeps its error and no tables."""
+def characterise(corners, cells, root, jobs=1, progress=print, build=None):
+    """[CellResult] for every cell of every corner's kit. A cell whose run or measure fails keeps its error and no tables.
+
+    build holds the cache and the run folders (default: build/ of root)."""
     work = []
     for corner in corners:
         for name in cells.get(corner.kit, []):
             context = context_of(corner, name, root)
             work.append((context, decks_of(context)))
+    build = Path(build) if build else Path(root) / "build"
+
     # Start the long search decks first, so that the short ones fill the cores at the end
     every = [deck for step in ("setup-hold", "clear", "clock-to-q", "pins", "leakage") for _, steps in work for deck in steps[step]]
-    results = dict(zip((deck.name for deck in every), pool.run(every, Path(root) / "build", jobs=jobs, progress=progress, keep_going=True)))
+    results = dict(zip((deck.name for deck in every), pool.run(every, build, jobs=jobs, progress=progress, keep_going=True)))
+
+    # The clear arcs inside the grid need the side states that were slowest at its corners
+    inner, sides = [], {}
+    for context, steps in work:
+        corner_results = [results[deck.name] for deck in steps["clear"]]
+        if not corner_results or any(isinstance(result, Exception) for result in corner_results):
+            continue
+        try:
+            sides[context.label] = reset.slowest_sides(context, unfold(corner_results, steps["clear"]))
+        except OvertError as error:
+            sides[context.label] = error
+            continue
+        steps["clear-inner"] = reset.inner_decks(context, sides[context.label])
+        inner += steps["clear-inner"]
+    results.update(zip((deck.name for deck in inner), pool.run(inner, build, jobs=jobs, progress=progress, keep_going=True)))
 
     found = []
     for context, steps in work:
@@ -91,13 +111,20 @@ def characterise(corners, cells, root, jobs=1, progress=print):
                 failed = [result for result in step_results if isinstance(result, Exception)]
                 if failed:
                     raise failed[0]
+            if isinstance(sides.get(context.label), Exception):
+                raise sides[context.label]
+            for step in STEPS:
+                step_results = outcome.get(step, []) + (outcome.get("clear-inner", []) if step == "clear" else [])
                 entry.cpu[step] = sum(result.cpu_seconds for result in step_results)
                 entry.transients[step] = sum(result.transients for result in step_results)
-            entry.clock_to_q = nldm.parse(context, outcome["clock-to-q"])
-            entry.clear = reset.parse(context, outcome["clear"]) if outcome["clear"] else {}
-            entry.pins = pins.parse(context, outcome["pins"])
+            entry.clock_to_q = nldm.parse(context, unfold(outcome["clock-to-q"], steps["clock-to-q"]))
+            if context.cell.clear:
+                entry.clear = reset.parse(context, unfold(outcome["clear"], steps["clear"]),
+                                          unfold(outcome["clear-inner"], steps["clear-inner"]), sides[context.label])
+                entry.clear_sides = sides[context.label]
+            entry.pins = pins.parse(context, unfold(outcome["pins"], steps["pins"]))
             entry.leakage = pins.leakage_parse(context, outcome["leakage"][0])
-            entry.constraints, entry.searches = constraints.parse(context, outcome["setup-hold"][0])
+            entry.constraints, entry.searches = constraints.parse(context, outcome["setup-hold"])
         except OvertError as error:
             entry.error = str(error)
         found.append(entry)

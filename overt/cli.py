@@ -35,6 +35,33 @@ def run(arguments):
     return 1 if failed else 0
 
 
+def bench(arguments):
+    import shutil
+    import time
+
+    from . import config, report
+    from .characterise import characterise
+
+    root = Path(arguments.root).resolve()
+    corners, cells = config.load(root, arguments.corners, arguments.cells)
+    folder = root / "build/bench"
+    shutil.rmtree(folder, ignore_errors=True)
+    print(f"overt: benchmark of {sum(len(names) for names in cells.values())} cells from an empty cache in {folder.relative_to(root)}, "
+          f"{arguments.jobs} jobs on {cores()} cores", flush=True)
+    started = time.monotonic()
+    results = characterise(corners, cells, root, jobs=arguments.jobs, progress=lambda text: print(text, flush=True), build=folder)
+    wall = time.monotonic() - started
+    lines = ["", "CPU seconds and transients of each step", "", *report.cost_table(results), "",
+             f"wall time {wall:.0f} s with {arguments.jobs} jobs on {cores()} cores, "
+             f"{sum(sum(result.cpu.values()) for result in results):.0f} CPU s in all"]
+    print("\n".join(lines), flush=True)
+    (folder / "bench.md").write_text("\n".join(lines[1:]) + "\n")
+    failed = [result for result in results if result.error]
+    for result in failed:
+        print(f"overt: {result.corner.kit}/{result.corner.name}/{result.cell.name} failed: {result.error}", file=sys.stderr)
+    return 1 if failed else 0
+
+
 def merge(arguments):
     from . import liberty
 
@@ -71,6 +98,12 @@ def main(argv=None):
     command.add_argument("--cells", help="cell list (default config/cells.toml)")
     command.add_argument("--jobs", type=int, default=cores(), help="ngspice runs at once (default: the cores this process may use)")
     command.set_defaults(action=run)
+
+    command = commands.add_parser("bench", help="characterise from an empty cache and print the CPU seconds of each step")
+    command.add_argument("--corners", help="corner list (default config/corners.toml)")
+    command.add_argument("--cells", help="cell list (default config/cells.toml)")
+    command.add_argument("--jobs", type=int, default=cores(), help="ngspice runs at once (default: the cores this process may use)")
+    command.set_defaults(action=bench)
 
     command = commands.add_parser("merge", help="merge the per-cell files of build/lib/KIT/CORNER into build/lib/KIT/CORNER.lib")
     command.add_argument("folder")

@@ -25,6 +25,7 @@ class Deck:
     spiceinit: str = ""
     env: tuple = ()
     needs: tuple = ()
+    runs: int = 1          # transients of a batch deck, each with its own measures
 
 
 @dataclass

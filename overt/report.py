@@ -3,6 +3,8 @@
 from pathlib import Path
 
 from .characterise import STEPS
+from .measure.reset import SIDES
+from .measure.constraints import option_error
 
 
 def write(folder, corners, results):
@@ -23,18 +25,26 @@ def write(folder, corners, results):
     return target
 
 
+def cost_table(results):
+    """CPU seconds and transients of each step of each cell, as Markdown lines."""
+    lines = ["| cell | corner | " + " | ".join(STEPS) + " | total |", "|---|---|" + "---|" * (len(STEPS) + 1)]
+    for result in results:
+        cells = [f"{result.cpu.get(step, 0.0):.1f} s, {result.transients.get(step, 0)}" for step in STEPS]
+        lines.append(f"| {result.cell.name} | {result.corner.name} | " + " | ".join(cells)
+                     + f" | {sum(result.cpu.values()):.1f} s, {sum(result.transients.values())} |")
+    return lines
+
+
 def corner_text(corner, results):
     lines = [f"# {corner.kit} {corner.name}", "",
              f"Process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C"
              + (", extrapolated beyond the kit's shipped range." if corner.extrapolated else "."), ""]
 
     # benchmark
-    lines += ["## CPU time", "", "CPU seconds of the ngspice runs that made each cell's tables (a cached run counts the seconds it took when it ran).", "",
-              "| cell | " + " | ".join(STEPS) + " | total | transients |", "|---|" + "---|" * (len(STEPS) + 2)]
-    for result in results:
-        seconds = [result.cpu.get(step, 0.0) for step in STEPS]
-        lines.append(f"| {result.cell.name} | " + " | ".join(f"{value:.1f}" for value in seconds)
-                     + f" | {sum(seconds):.1f} | {sum(result.transients.values())} |")
+    lines += ["## CPU time", "",
+              "CPU seconds and transient analyses of the ngspice runs that made each cell's tables "
+              "(a cached run counts what it took when it ran).", ""]
+    lines += cost_table(results)
     lines.append("")
 
     # status
@@ -47,11 +57,32 @@ def corner_text(corner, results):
                          f"constraints on {len(result.constraint_slews)} by {len(result.constraint_slews)} slews.")
     lines.append("")
 
+    # clear side states
+    for result in results:
+        if result.clear_sides:
+            names = ", ".join(f"clock {SIDES[side][0]} and data {SIDES[side][1]}" for side in result.clear_sides)
+            lines += [f"The clear arcs of {result.cell.name} were simulated in all four clock and data levels at the four "
+                      f"corners of the grid, and inside it only in the levels that were slowest at a corner ({names}).", ""]
+
     # searches
-    searched = [record for result in results for record in result.searches]
-    if searched:
-        widest = max(record["bracket"] for record in searched)
-        lines += ["## Setup and hold searches", "",
-                  f"{len(searched)} searches by bisection to a 10 % push-out of clock-to-Q over its value with the data edge "
-                  f"well away. The widest final bracket is {widest * 1e12:.3g} ps, and the value written is its passing end.", ""]
+    for result in results:
+        if not result.searches:
+            continue
+        widest = max(record["bracket"] for record in result.searches)
+        error = option_error(result.corner.kit)
+        steps = [record["steps"] for record in result.searches]
+        lines += [f"## Setup and hold of {result.cell.name}", "",
+                  f"{len(steps)} searches for a 10 % push-out of clock-to-Q over its value with the data held, each "
+                  f"seeded from the search before it and closed by regula falsi to a bracket of at most 1 ps. They took "
+                  f"{sum(steps)} transients, {min(steps)} to {max(steps)} a search, {sum(steps) / len(steps):.1f} on average. "
+                  f"The widest final bracket is {widest * 1e12:.3g} ps, and the simulator options move a value by up to "
+                  f"{error * 1e12:.3g} ps against a run at reltol 1e-5, so the resolution is {max(widest, error) * 1e12:.3g} ps. "
+                  "The value written is the passing end of each bracket.", "",
+                  "| pin | kind | data edge | clock slew | data slew | value | bracket | transients |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for record in result.searches:
+            lines.append(f"| {record['pin']} | {record['kind']} | {record['edge']} | {record['clock_slew'] * 1e12:.4g} ps "
+                         f"| {record['data_slew'] * 1e12:.4g} ps | {record['value'] * 1e12:.2f} ps | {record['bracket'] * 1e12:.2f} ps "
+                         f"| {record['steps']} |")
+        lines.append("")
     return "\n".join(lines)

@@ -73,75 +73,136 @@ def test_clock_to_q_refuses_a_missing_value():
 
 # Clear arc
 
-def clear_values(delays):
+def clear_values(points, delay):
+    """Values of one clear run; delay(load, side) gives each instance's Q delay."""
     values = {}
-    for side, delay in enumerate(delays):
-        values |= {f"d_Q_{side}": delay, f"t_Q_{side}": 10e-12 * (side + 1), f"v_Q_{side}": 0.0,
-                   f"d_Q_N_{side}": delay / 2, f"t_Q_N_{side}": 20e-12 * (side + 1), f"v_Q_N_{side}": VDD,
-                   f"a_{side}": 0.0, f"b_{side}": -10e-15 * (side + 1) / COULOMBS, f"i_{side}": 0.0}
+    for index, (load, side) in enumerate(points):
+        values |= {f"d_Q_{index}": delay(load, side), f"t_Q_{index}": 10e-12 * (side + 1), f"v_Q_{index}": 0.0,
+                   f"d_Q_N_{index}": delay(load, side) / 2, f"t_Q_N_{index}": 20e-12 * (side + 1), f"v_Q_N_{index}": VDD,
+                   f"a_{index}": 0.0, f"b_{index}": -10e-15 * (side + 1) / COULOMBS, f"i_{index}": 0.0}
     return values
 
 
-@pytest.mark.parametrize("delays", [(100e-12, 140e-12, 120e-12, 90e-12), (140e-12, 100e-12, 90e-12, 120e-12)])
-def test_clear_takes_the_slowest_side_state(delays):
-    own = context(flip_flop())
-    tables = reset.parse(own, [result(clear_values(delays))])
-    slowest = int(np.argmax(delays))
-    print(f"delays {delays}: side {tables['Q']['side'][0, 0]} written")
-    assert tables["Q"]["cell_fall"][0, 0] == pytest.approx(140e-12)
-    assert tables["Q"]["side"][0, 0] == slowest
-    # the slew and energy come from that same state
-    assert tables["Q"]["fall_transition"][0, 0] == pytest.approx(10e-12 * (slowest + 1))
+def clear_grid(own, slowest, sides=None):
+    """Corner and inner results on a 3 by 3 grid where side slowest[slew] is 40 ps slower than the rest at that slew."""
+    def delay(slew):
+        return lambda load, side: 100e-12 + 10e-12 * load + 5e-12 * slew + (40e-12 if side == slowest[slew] else side * 1e-12)
+    corners = [result(clear_values(reset.corner_points(own), delay(slew))) for slew in (0, 2)]
+    sides = reset.slowest_sides(own, corners) if sides is None else sides
+    inner = [result(clear_values(reset.inner_points(own, sides), delay(slew))) for slew in range(3)]
+    return corners, inner, sides
+
+
+@pytest.mark.parametrize("slowest", [(1, 3, 3), (3, 3, 1), (2, 2, 2)])
+def test_clear_takes_the_slowest_side_state(slowest):
+    own = context(flip_flop(), slews=(20e-12, 100e-12, 1e-9), loads=(1e-15, 5e-15, 2e-14))
+    corners, inner, sides = clear_grid(own, slowest)
+    assert sides == sorted({slowest[0], slowest[2]})
+    tables = reset.parse(own, corners, inner, sides)
+    print(f"slowest {slowest}: sides {sides} simulated inside, {tables['Q']['side'].tolist()} written")
+    for slew in range(3):
+        for load in range(3):
+            assert tables["Q"]["cell_fall"][slew, load] == pytest.approx(140e-12 + 10e-12 * load + 5e-12 * slew)
+            assert tables["Q"]["side"][slew, load] == slowest[slew]
+            # the slew and energy come from that same state
+            assert tables["Q"]["fall_transition"][slew, load] == pytest.approx(10e-12 * (slowest[slew] + 1))
+
+
+def test_clear_inside_the_grid_keeps_only_the_chosen_sides():
+    # a side slowest only in the middle row is not simulated there, so the written delay is the slowest of the others
+    own = context(flip_flop(), slews=(20e-12, 100e-12, 1e-9), loads=(1e-15, 5e-15, 2e-14))
+    corners, inner, sides = clear_grid(own, (1, 0, 1))
+    assert sides == [1]
+    tables = reset.parse(own, corners, inner, sides)
+    assert tables["Q"]["side"][1, 1] == 1 and tables["Q"]["cell_fall"][1, 1] == pytest.approx(100e-12 + 10e-12 + 5e-12 + 1e-12)
 
 
 def test_clear_refuses_an_output_left_high():
-    values = clear_values((1e-10,) * 4)
+    own = context(flip_flop())
+    points = reset.corner_points(own)
+    values = clear_values(points, lambda load, side: 1e-10)
     values["v_Q_2"] = 0.021 * VDD
-    with pytest.raises(MeasureError):
-        reset.parse(context(flip_flop()), [result(values)])
+    with pytest.raises(MeasureError, match="after the clear edge"):
+        reset.slowest_sides(own, [result(values)])
     values["v_Q_2"] = 0.019 * VDD
-    reset.parse(context(flip_flop()), [result(values)])
+    assert reset.slowest_sides(own, [result(values)]) == [0]
 
 
 # Setup and hold
 
-def search_values(own, low=-10e-12, high=-9.5e-12, held=1, failed=1):
-    values = {}
-    for search in constraints.searches(own):
-        k = search.index
-        values |= {f"reference_{k}": 1e-10, f"held_{k}": held, f"failed_{k}": failed, f"low_{k}": low + k * 1e-12, f"high_{k}": high + k * 1e-12}
+def search_values(group, low=-10e-12, high=-9.5e-12, status=1):
+    values = {f"reference_{row}": 1e-10 for row in range(3)}
+    for position, search in enumerate(group):
+        values |= {f"status_{position}": status, f"steps_{position}": 5, f"low_{position}": low + search.index * 1e-12,
+                   f"high_{position}": high + search.index * 1e-12}
     return values
+
+
+def search_results(own, **values):
+    return [result(search_values(group, **values)) for group in constraints.groups(own)]
+
+
+def kit(split):
+    return SimpleNamespace(search_split=split)
 
 
 def test_search_writes_the_passing_end():
     own = context(flip_flop(clear=False))
-    tables, records = constraints.parse(own, result(search_values(own)))
+    own.kit = kit("group")
+    tables, records = constraints.parse(own, search_results(own))
     assert len(records) == 4
     setup_rise = next(record for record in records if record["kind"] == "setup" and record["edge"] == "rise")
     assert tables[("D", "setup", 1)][0, 0] == pytest.approx(setup_rise["value"])
     assert setup_rise["value"] == pytest.approx(-9.5e-12 + next(s.index for s in constraints.searches(own) if s.kind == "setup" and s.edge == 1) * 1e-12)
+    assert setup_rise["steps"] == 5
 
 
-def test_search_refuses_a_bracket_that_does_not_hold():
+@pytest.mark.parametrize("status, reason", [(2, "edge of the offset range"), (3, "more than 40 transients"),
+                                            (4, "did not start in its stored state"), (0, "status 0")])
+def test_search_refuses_a_failed_search(status, reason):
     own = context(flip_flop(clear=False))
-    for held, failed in ((0, 1), (1, 0)):
-        with pytest.raises(MeasureError, match="does not hold"):
-            constraints.parse(own, result(search_values(own, held=held, failed=failed)))
+    own.kit = kit("group")
+    with pytest.raises(MeasureError, match=reason):
+        constraints.parse(own, search_results(own, status=status))
 
 
 def test_search_refuses_a_bracket_wider_than_the_resolution():
     own = context(flip_flop(clear=False))
-    constraints.parse(own, result(search_values(own, low=-10e-12, high=-9e-12)))
+    own.kit = kit("group")
+    constraints.parse(own, search_results(own, low=-10e-12, high=-9e-12))
     with pytest.raises(MeasureError, match="bracket of 1.0"):
-        constraints.parse(own, result(search_values(own, low=-10e-12, high=-8.99e-12)))
+        constraints.parse(own, search_results(own, low=-10e-12, high=-8.99e-12))
+    with pytest.raises(MeasureError, match="bracket of -0.5"):
+        constraints.parse(own, search_results(own, low=-9e-12, high=-9.5e-12))
 
 
-def test_search_offsets_cover_both_sides_of_the_clock():
-    own = context(flip_flop(clear=False), constraint_slews=(20e-12, 1e-9))
-    for search in constraints.searches(own):
-        low, high = constraints.bracket(own, search)
-        assert low < 0 < high
-    assert constraints.steps(own, constraints.searches(own)) >= np.log2((2 * (1e-9 / 0.6) + 2e-9) / 1e-12)
+def test_search_refuses_a_missing_result():
+    own = context(flip_flop(clear=False))
+    own.kit = kit("group")
+    found = search_results(own)
+    with pytest.raises(ValueError):
+        constraints.parse(own, found[:-1])
+    del found[0].values["high_0"]
+    with pytest.raises(SpiceError, match="no value for high_0"):
+        constraints.parse(own, found)
+
+
+def test_search_groups_follow_the_kit():
+    own = context(flip_flop(clear=False), constraint_slews=(20e-12, 0.1e-9, 1e-9))
+    own.kit = kit("direction")
+    by_direction = constraints.groups(own)
+    own.kit = kit("group")
+    by_group = constraints.groups(own)
+    assert [len(group) for group in by_direction] == [18, 18] and [len(group) for group in by_group] == [9] * 4
+    for group in by_direction:
+        assert len({search.captured for search in group}) == 1
+
+
+def test_search_order_walks_the_slews_in_a_snake():
+    own = context(flip_flop(clear=False), constraint_slews=(20e-12, 0.1e-9, 1e-9))
+    own.kit = kit("group")
+    order = [(search.clock_slew, search.data_slew) for search in constraints.groups(own)[0]]
+    assert order == [(0, 0), (0, 1), (0, 2), (1, 2), (1, 1), (1, 0), (2, 0), (2, 1), (2, 2)]
 
 
 # Leakage

@@ -34,6 +34,29 @@ def subcircuit(text, name):
     return None
 
 
+def nets_of(block):
+    """Nets of a .subckt block that are not its ports, in the order their devices name them."""
+    ports = {port.lower() for port in ports_of(block)}
+    found = []
+    for line in block.splitlines()[1:]:
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            continue
+        letter = words[0][0].lower()
+        terminals = [word for word in words[1:] if "=" not in word]
+        if letter in "mx":
+            terminals = terminals[:-1]
+        elif letter in "crlb":
+            terminals = terminals[:2]
+        else:
+            raise ConfigError(f"device {words[0]} of a cell netlist is not a transistor, subcircuit, capacitor, resistor, "
+                              "inductor or behavioural source")
+        for net in terminals:
+            if net.lower() not in ports and net.lower() not in found:
+                found.append(net.lower())
+    return found
+
+
 def subcircuit_names(text):
     return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
@@ -59,6 +82,8 @@ class Kit:
     processes = ()
     temp_range = (-40.0, 125.0)
     reference_corner = ""
+    search_split = "direction"
+    runs_per_deck = 1
 
     # Liberty files of the kit
 

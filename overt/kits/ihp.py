@@ -11,6 +11,7 @@ class Ihp(Kit):
     signoff_kit = "ihp-sg13g2"
     processes = tuple(SECTIONS)
     reference_corner = "typ_1p20V_25C"
+    search_split = "group"
 
     @property
     def models(self):

@@ -27,6 +27,10 @@ class Sky130(Kit):
     reference_corner = "tt_025C_1v80"
     config = "signoff/sky130hd.toml"
 
+    # The combined models take 5 to 8 s to load, several times one transient of a batch, so every slew of a
+    # bench shares one deck.
+    runs_per_deck = 7
+
     @property
     def library(self):
         return pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"

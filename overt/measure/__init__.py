@@ -1,10 +1,14 @@
 # Measurement context
 
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, replace
 
 from .. import decks
 from ..bench import Thresholds
-from ..pool import Deck
+from ..pool import Deck, Result
+
+PWL = re.compile(r"pwl\(([^)]*)\)")
+MEASURE = re.compile(r"^(meas tran )(\S+)")
 
 # ngspice accuracy of the timing benches, the same as the sign-off runs use
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
@@ -25,6 +29,8 @@ class Context:
     loads: list           # output loads, F
     constraint_slews: list
     root: str
+    options: str = OPTIONS
+    search_step: float = 20e-12   # largest time step of a search transient
 
     @property
     def vdd(self):
@@ -34,13 +40,13 @@ class Context:
     def label(self):
         return f"{self.corner.kit}/{self.corner.name}/{self.cell.name}"
 
-    def deck(self, part, benches, measures, needs=(), options=OPTIONS, tstop=None, tmax=None, template="bench", **extra):
+    def deck(self, part, benches, measures, needs=(), options=None, tstop=None, tmax=None, template="bench", **extra):
         fields = dict(
             title=f"{self.cell.name} {part} at {self.corner.name}",
             version=self.kit.version(self.corner),
             models="\n".join(self.kit.model_lines(self.corner)),
             temp=f"{self.corner.temp:g}",
-            options=options,
+            options=options or self.options,
             vdd=f"{self.vdd:.6g}",
             netlist=self.cell.netlist.strip(),
             benches="\n".join(benches),
@@ -53,3 +59,58 @@ class Context:
         text = decks.render(template, **fields)
         return Deck(name=f"{self.label}/{part}", text=text, spiceinit=self.kit.spiceinit(),
                     env=tuple(sorted(self.kit.environment().items())), needs=tuple(needs))
+
+    def batch(self, part, runs, options=None):
+        """One deck that runs each of runs in turn, so the models load once.
+
+        A run is (label, benches, measures, needs, tstop, tmax). The benches of every run must differ only in
+        the times of their PWL sources, which become parameters set by alterparam before each run. Each
+        run's measures and needs get the suffix _rN."""
+        shape, times = None, []
+        for _, benches, *_ in runs:
+            text = "\n".join(benches)
+            points = [match.split() for match in PWL.findall(text)]
+            times.append([float(word) for source in points for word in source[0::2]])
+            counter = iter(range(len(times[-1])))
+            pattern = PWL.sub(lambda match: "pwl(" + " ".join(
+                f"{{t_{next(counter)}}} {volts}" for volts in match[1].split()[1::2]) + ")", text)
+            if shape is not None and pattern != shape:
+                raise ValueError(f"{part}: the runs of a batch differ in more than their input times")
+            shape = pattern
+
+        parameters = ".param " + " ".join(f"t_{number}={time:.6g}" for number, time in enumerate(times[0])) if times[0] else ""
+        blocks, needs = [], []
+        for number, ((label, _, measures, run_needs, tstop, tmax), points) in enumerate(zip(runs, times)):
+            blocks.append(f"* run {number}: {label}")
+            blocks += [f"alterparam t_{index} = {time:.6g}" for index, time in enumerate(points) if number]
+            if number:
+                blocks.append("reset")
+            blocks.append(f"tran {tmax / 10:.6g} {tstop:.6g} 0 {tmax:.6g}")
+            blocks += [MEASURE.sub(lambda match: f"{match[1]}{match[2]}_r{number}", line) for line in measures]
+            blocks += ["destroy all", ""]
+            needs += [f"{name}_r{number}" for name in run_needs]
+        deck = self.deck(part, [shape], [], needs, options=options, template="batch", parameters=parameters,
+                         runs="\n".join(blocks))
+        return replace(deck, runs=len(runs))
+
+    def batches(self, part, runs, options=None):
+        """Batch decks of as many runs as the kit's model load earns, named by their first run."""
+        size = self.kit.runs_per_deck
+        return [self.batch(f"{part}-{start}", runs[start:start + size], options) for start in range(0, len(runs), size)]
+
+
+def unfold(results, decks):
+    """Per-run results of batch decks, in run order, with the run suffix taken off each value's name."""
+    found = []
+    for result, deck in zip(results, decks):
+        found += _unfold(result, deck.runs)
+    return found
+
+
+def _unfold(result, count):
+    found = []
+    for number in range(count):
+        suffix = f"_r{number}"
+        values = {name[: -len(suffix)]: entries for name, entries in result.values.items() if name.endswith(suffix)}
+        found.append(replace(result, name=f"{result.name} run {number}", values=values))
+    return found

@@ -1,4 +1,4 @@
-# Setup and hold by bisection
+# Setup and hold searches
 
 import math
 from dataclasses import dataclass
@@ -6,14 +6,35 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import bench
-from ..bench import FALL, RISE, Wave
+from ..bench import FALL, RISE
 from ..errors import MeasureError
+from ..kits.base import nets_of
 from ..pool import value
 from . import QUICK_SLEW
 
 RESOLUTION = 1e-12
 PUSH_OUT = 0.10
-MARGIN = 1e-9
+MARGIN = 1e-9          # reach of the offsets beyond half of both ramps
+SEED_MARGIN = 16e-12   # first hunting step from the previous search's result
+FIRST_MARGIN = 64e-12  # first hunting step of a search with no previous result
+FAR = 0.9              # a failing end scored past this (a push-out of ten times the limit) is bisected, not interpolated
+LEAST_PUSH = 1e-6
+MOST_STEPS = 40
+GUARD = 50e-12         # quiet time before the first edge, where the stored state is checked
+WINDOW = 3.0           # time after the last input edge, in reference clock-to-Q delays
+REFERENCE_WINDOW = 3e-9
+PREPARE_SETTLE = 1e-9
+
+# Largest move of a setup or hold value against a run at reltol 1e-5, over all 36 searches of each cell at
+# its reference corner (the convergence study of the user guide); tests/built/test_convergence.py checks it
+OPTION_ERROR = {"sky130": 0.5e-12, "ihp-sg13g2": 0.9e-12}
+
+STATUS = {2: "its hunt reached the edge of the offset range without the crossing",
+          3: f"it took more than {MOST_STEPS} transients", 4: "the cell did not start in its stored state"}
+
+
+def option_error(kit):
+    return OPTION_ERROR[kit]
 
 
 @dataclass(frozen=True)
@@ -26,49 +47,43 @@ class Search:
     data_slew: int
 
     @property
-    def stored_before(self):
-        """Value stored by the first capture, opposite to what the measured capture leaves."""
-        captured = self.edge if self.kind == "setup" else 1 - self.edge
-        return 1 - captured
+    def captured(self):
+        """Value the measured clock edge stores when the search passes."""
+        return self.edge if self.kind == "setup" else 1 - self.edge
 
     @property
-    def captured(self):
-        return 1 - self.stored_before
+    def stored_before(self):
+        return 1 - self.captured
 
 
 def searches(context):
+    """Every search of a cell, each group's 3 by 3 slews in a snake, so that each search follows a neighbour."""
     found = []
+    size = len(context.constraint_slews)
     for pin in context.cell.data:
         for kind in ("setup", "hold"):
             for edge in (RISE, FALL):
-                for clock_slew in range(len(context.constraint_slews)):
-                    for data_slew in range(len(context.constraint_slews)):
+                for clock_slew in range(size):
+                    order = range(size) if clock_slew % 2 == 0 else reversed(range(size))
+                    for data_slew in order:
                         found.append(Search(len(found), pin, kind, edge, clock_slew, data_slew))
     return found
 
 
-def plan(context):
-    """Times shared by every search of the deck: (first clock, event clock, end, widest bracket)."""
-    slews = context.constraint_slews
-    widest = max(context.thresholds.ramp(slew, edge) for slew in slews for edge in (RISE, FALL))
-    reach = widest + MARGIN
-    first = 0.3e-9
-    event = first + 2.5e-9 + reach + widest
-    end = event + reach + widest + 3e-9
-    return first, event, end, reach
+def groups(context, found=None):
+    """Searches in deck order, split by output direction and pin, and further where the kit asks for it."""
+    found = searches(context) if found is None else found
+    split = {}
+    for search in found:
+        key = (search.pin, search.captured) if context.kit.search_split == "direction" else (search.pin, search.kind, search.edge)
+        split.setdefault(key, []).append(search)
+    return list(split.values())
 
 
-def bracket(context, search):
-    """(failing, passing) offsets: data well after or well before the clock edge."""
+def reach(context, search):
     clock = context.thresholds.ramp(context.constraint_slews[search.clock_slew], RISE)
     data = context.thresholds.ramp(context.constraint_slews[search.data_slew], search.edge)
-    reach = clock / 2 + data / 2 + MARGIN
-    return -reach, reach
-
-
-def steps(context, found):
-    widest = max(high - low for low, high in (bracket(context, search) for search in found))
-    return math.ceil(math.log2(widest / RESOLUTION))
+    return clock / 2 + data / 2 + MARGIN
 
 
 def observed(cell):
@@ -76,93 +91,124 @@ def observed(cell):
     return next((pin for pin in cell.outputs if not cell.inverted[pin]), cell.outputs[0])
 
 
-def deck(context):
-    cell, vdd, found = context.cell, context.vdd, searches(context)
-    first, event, end, _ = plan(context)
-    load = context.loads[0]
+def deck(context, number, group):
+    cell, vdd, thresholds = context.cell, context.vdd, context.thresholds
     output = observed(cell)
-    parameters, benches, setup, reference, to_low, low_check, to_middle, update, report = ([] for _ in range(9))
-    crossing = {edge: context.thresholds.output_level(edge) * vdd for edge in (RISE, FALL)}
-    for search in found:
-        k = search.index
-        clock_slew = context.constraint_slews[search.clock_slew]
-        data_slew = context.constraint_slews[search.data_slew]
-        low, high = bracket(context, search)
-        parameters.append(f".param off_{k}={high:.6g}")
+    captured = group[0].captured
+    stored = 1 - captured
+    slews = context.constraint_slews
+    clock_share = thresholds.input_level(RISE)
 
-        # clock: a quick capture of the first value, then the measured edge
-        clock = Wave(0).add(first, QUICK_SLEW, 1).add(first + 1.5e-9, QUICK_SLEW, 0).add(event, clock_slew, 1)
-        before = search.stored_before
-        data_edge = context.thresholds.ramp(data_slew, search.edge)
-        at = f"{event:.6g}-off_{k}" if search.kind == "setup" else f"{event:.6g}+off_{k}"
-        start_level, end_level = (1 - search.edge) * vdd, search.edge * vdd
-        crossing_share = context.thresholds.input_level(search.edge)
-        lead = crossing_share if search.edge == RISE else 1 - crossing_share
-        points = [f"0 {before * vdd:.6g}"]
-        if search.kind == "hold":
-            # move D to the value the measured edge will capture, long before it
-            pre = first + 2.0e-9
-            quick = context.thresholds.ramp(QUICK_SLEW, 1 - search.edge)
-            points += [f"{pre:.6g} {before * vdd:.6g}", f"{pre + quick:.6g} {start_level:.6g}"]
-        points += [f"{{{at}-{lead * data_edge:.6g}}} {start_level:.6g}", f"{{{at}+{(1 - lead) * data_edge:.6g}}} {end_level:.6g}"]
-        waves = {pin: cell.quiet_level(pin) for pin in cell.inputs}
-        waves[cell.clock] = clock
-        benches += bench.instance(cell, k, {p: w for p, w in waves.items() if p != search.pin}, {pin: load for pin in cell.outputs},
-                                  context.thresholds, vdd)
-        benches.append(f"v{bench.node(search.pin, k)} {bench.node(search.pin, k)} 0 pwl({' '.join(points)})")
+    # one instance, started in the state that the preparation run leaves
+    waves = {pin: cell.quiet_level(pin) for pin in cell.inputs}
+    bench_lines = bench.instance(cell, 0, {pin: level for pin, level in waves.items() if pin not in (cell.clock, group[0].pin)},
+                                 {pin: context.loads[0] for pin in cell.outputs}, thresholds, vdd)
+    clock_node, data_node = bench.node(cell.clock, 0), bench.node(group[0].pin, 0)
+    fall_share = 1 - thresholds.input_level(FALL)
+    bench_lines += [
+        f"v{clock_node} {clock_node} 0 pwl(0 0 {{ev-{clock_share:g}*cr}} 0 {{ev+{1 - clock_share:g}*cr}} {vdd:.6g} "
+        f"{{ef-{fall_share:g}*cr}} {vdd:.6g} {{ef+{1 - fall_share:g}*cr}} 0)",
+        f"v{data_node} {data_node} 0 pwl(0 {{dl}} {{dt-ld*dr}} {{dl}} {{dt+(1-ld)*dr}} {{dh}})",
+    ]
+    nodes = [bench.node(pin, 0) for pin in cell.outputs] + [f"x0.{net}" for net in nets_of(cell.netlist)]
+    parameters = ".param " + " ".join(f"ns_{number}=0" for number in range(len(nodes)))
+    # .ic rather than .nodeset, because nodes between two off transistors keep the charge of the last capture,
+    # which an operating point would pull to a rail; on sky130 that moved setup of a falling D by up to 9 ps
+    initial = "\n".join(f".ic v({node})={{ns_{number}}}" for number, node in enumerate(nodes))
+    prepare = preparation(context, nodes, stored)
 
-        target = cell.output_after(output, search.captured)
-        q = bench.node(output, k)
-        setup += [f"let low_{k} = {low:.6g}", f"let high_{k} = {high:.6g}", f"let middle_{k} = 0", f"let reference_{k} = 0",
-                  f"let check_{k} = 0", f"let held_{k} = 0", f"let failed_{k} = 0"]
-        reference += [
-            bench.delay(f"cq_{k}", bench.node(cell.clock, k), RISE, q, RISE if target else FALL, event - 1e-9, context.thresholds, vdd),
-            f"let reference_{k} = cq_{k}",
-            f"let check_{k} = {event:.6g} + {1 + PUSH_OUT:g} * cq_{k}",
-        ]
-        extreme = "min" if target else "max"
-        compare = "gt" if target else "lt"
-        settled = f"(e_{k} gt {0.9 * vdd:.6g})" if target else f"(e_{k} lt {0.1 * vdd:.6g})"
+    # per-search columns
+    columns = {"clock_ramp": [], "data_ramp": [], "lead_share": [], "data_low": [], "data_high": [], "hold": [],
+               "reference_row": [], "seeded": [], "above": [], "beside": []}
+    for position, search in enumerate(group):
+        data_ramp = thresholds.ramp(slews[search.data_slew], search.edge)
+        share = thresholds.input_level(search.edge)
+        columns["clock_ramp"].append(thresholds.ramp(slews[search.clock_slew], RISE))
+        columns["data_ramp"].append(data_ramp)
+        columns["lead_share"].append(share if search.edge == RISE else 1 - share)
+        columns["data_low"].append((1 - search.edge) * vdd)
+        columns["data_high"].append(search.edge * vdd)
+        columns["hold"].append(int(search.kind == "hold"))
+        columns["reference_row"].append(search.clock_slew)
+        previous = group[position - 1] if position else None
+        seeded = previous is not None and (previous.pin, previous.kind, previous.edge) == (search.pin, search.kind, search.edge)
+        columns["seeded"].append(int(seeded))
 
-        def verdict(into):
-            return [f"meas tran x_{k} {extreme} v({q}) from=$&check_{k} to={end - 1e-11:.6g}",
-                    f"meas tran e_{k} find v({q}) at={end - 1e-11:.6g}",
-                    f"let {into} = (x_{k} {compare} {crossing[RISE if target else FALL]:.6g}) and {settled}"]
+        # along a row of data slews, add the step that the row before took between the same slews
+        above = beside = 0
+        if seeded and previous.clock_slew == search.clock_slew:
+            earlier = {(other.clock_slew, other.data_slew): number for number, other in enumerate(group[:position])
+                       if (other.pin, other.kind, other.edge) == (search.pin, search.kind, search.edge)}
+            row = search.clock_slew - 1
+            if (row, search.data_slew) in earlier and (row, previous.data_slew) in earlier:
+                above, beside = earlier[row, search.data_slew] + 1, earlier[row, previous.data_slew] + 1
+        columns["above"].append(above)
+        columns["beside"].append(beside)
+    # a trailing 0 on each column, because ngspice will not index a vector of one entry
+    lines = [f"compose {name} values " + " ".join(f"{entry:.6g}" for entry in entries) + " 0" for name, entries in columns.items()]
+    lines.append("compose reference_ramp values " + " ".join(f"{thresholds.ramp(slew, RISE):.6g}" for slew in slews) + " 0")
+    lines += [f"let searches = {len(group)}", f"let references = {len(slews)}"]
 
-        reference += verdict(f"held_{k}")
-        to_low.append(f"alterparam off_{k} = $&low_{k}")
-        low_check += verdict(f"failed_{k}")
-        low_check.append(f"let failed_{k} = 1 - failed_{k}")
-        to_middle += [f"let middle_{k} = (low_{k} + high_{k}) / 2", f"alterparam off_{k} = $&middle_{k}"]
-        update += verdict(f"pass_{k}")
-        update += [f"let high_{k} = pass_{k} * middle_{k} + (1 - pass_{k}) * high_{k}",
-                   f"let low_{k} = pass_{k} * low_{k} + (1 - pass_{k}) * middle_{k}"]
-        report.append(f"print reference_{k} held_{k} failed_{k} low_{k} high_{k}")
+    widest = max(reach(context, search) for search in group)
+    threshold = thresholds.output_level(RISE if cell.output_after(output, captured) else FALL) * vdd
+    level = cell.output_after(output, captured) * vdd
+    fields = dict(
+        bench="\n".join(bench_lines), searches="\n".join(lines), output=bench.node(output, 0),
+        guard=f"{GUARD:.6g}", clock_lead=f"{clock_share:g}", early=f"{GUARD / 2:.6g}", window=f"{WINDOW:g}",
+        reference_window=f"{REFERENCE_WINDOW:.6g}", step=f"{context.search_step:.6g}", threshold=f"{threshold:.6g}",
+        stored=f"{cell.output_after(output, stored) * vdd:.6g}", captured=f"{level:.6g}", data_captured=f"{captured * vdd:.6g}",
+        parameters=parameters, initial=initial, prepare=prepare,
+        tolerance=f"{0.1 * vdd:.6g}", half_swing=f"{0.5 * vdd:.6g}", push_out=f"{PUSH_OUT:g}",
+        least_push=f"{LEAST_PUSH:g}", far=f"{FAR:g}", resolution=f"{RESOLUTION:.6g}", nudge=f"{RESOLUTION / 2:.6g}",
+        margin=f"{SEED_MARGIN:.6g}", first_margin=f"{FIRST_MARGIN:.6g}", reach=f"{widest:.6g}", most_steps=str(MOST_STEPS),
+    )
+    needs = [f"reference_{row}" for row in range(len(slews))]
+    needs += [f"{name}_{position}" for position in range(len(group)) for name in ("status", "steps", "low", "high")]
+    return context.deck(f"setup-hold-{number}", [], [], needs=needs, template="search", **fields)
 
-    count = steps(context, found)
-    return context.deck("setup-hold", benches, [], template="search", tstop=end, tmax=(end - event) / 40,
-                        parameters="\n".join(parameters), setup="\n".join(setup), reference="\n".join(reference),
-                        to_low="\n".join(to_low), low_check="\n".join(low_check), steps=str(count),
-                        to_middle="\n".join(to_middle), update="\n".join(update), report="\n".join(report),
-                        needs=tuple(f"{name}_{search.index}" for search in found for name in ("reference", "held", "failed", "low", "high")))
+
+def preparation(context, nodes, stored):
+    """Control lines that store a value with a quick clock pulse, move D to the level in 'level' and keep every node as .ic."""
+    vdd, ramp = context.vdd, context.thresholds.ramp(QUICK_SLEW, RISE)
+    rise = GUARD + ramp
+    fall = rise + 0.5e-9 + ramp
+    move = fall + 0.3e-9 + ramp
+    stop = move + ramp + PREPARE_SETTLE
+    lines = ["* preparation: store the value with a quick clock pulse, then move the data to its level with the clock low",
+             f"alterparam cr = {ramp:.6g}", f"alterparam ev = {rise:.6g}", f"alterparam ef = {fall:.6g}",
+             f"alterparam dr = {ramp:.6g}", "alterparam ld = 0.5", f"alterparam dt = {move:.6g}",
+             f"alterparam dl = {stored * vdd:.6g}", "alterparam dh = $&level",
+             "reset", f"tran {context.search_step:.6g} {stop:.6g} 0 {context.search_step:.6g}"]
+    for number, node in enumerate(nodes):
+        lines += [f"let held = v({node})[length(v({node})) - 1]", f"alterparam ns_{number} = $&held"]
+    lines += ["destroy all", "alterparam ef = 1", "let prepared = level"]
+    return "\n".join(lines)
 
 
-def parse(context, result):
-    """{(pin, kind, edge): array over (clock slew, data slew)}, and the search records for the report."""
-    found = searches(context)
+def decks(context):
+    return [deck(context, number, group) for number, group in enumerate(groups(context))]
+
+
+def parse(context, results, decked=None):
+    """{(pin, kind, edge): array over (clock slew, data slew)}, and the search records for the report.
+
+    decked lists the searches of each result, by default the groups of the cell."""
     size = len(context.constraint_slews)
     tables, records = {}, []
-    for search in found:
-        k = search.index
-        if value(result, f"held_{k}") != 1 or value(result, f"failed_{k}") != 1:
-            raise MeasureError(f"{result.name}: the bracket of search {k} ({search.pin} {search.kind} "
-                               f"{'rise' if search.edge == RISE else 'fall'}) does not hold the crossing")
-        low, high = value(result, f"low_{k}"), value(result, f"high_{k}")
-        if not high - low <= RESOLUTION * 1.001:
-            raise MeasureError(f"{result.name}: search {k} ended with a bracket of {(high - low) * 1e12:.3g} ps")
-        key = (search.pin, search.kind, search.edge)
-        tables.setdefault(key, np.zeros((size, size)))[search.clock_slew, search.data_slew] = high
-        records.append({"pin": search.pin, "kind": search.kind, "edge": "rise" if search.edge == RISE else "fall",
-                        "clock_slew": context.constraint_slews[search.clock_slew], "data_slew": context.constraint_slews[search.data_slew],
-                        "value": high, "bracket": high - low, "reference_delay": value(result, f"reference_{k}")})
+    for group, result in zip(decked or groups(context), results, strict=True):
+        for position, search in enumerate(group):
+            status = int(value(result, f"status_{position}"))
+            name = f"search {position} ({search.pin} {search.kind} {'rise' if search.edge == RISE else 'fall'})"
+            if status != 1:
+                raise MeasureError(f"{result.name}: {name} failed: {STATUS.get(status, f'status {status}')}")
+            low, high = value(result, f"low_{position}"), value(result, f"high_{position}")
+            if not 0 < high - low <= RESOLUTION * 1.001:
+                raise MeasureError(f"{result.name}: {name} ended with a bracket of {(high - low) * 1e12:.3g} ps")
+            key = (search.pin, search.kind, search.edge)
+            tables.setdefault(key, np.zeros((size, size)))[search.clock_slew, search.data_slew] = high
+            records.append({"pin": search.pin, "kind": search.kind, "edge": "rise" if search.edge == RISE else "fall",
+                            "clock_slew": context.constraint_slews[search.clock_slew],
+                            "data_slew": context.constraint_slews[search.data_slew],
+                            "value": high, "bracket": high - low, "steps": int(value(result, f"steps_{position}")),
+                            "reference_delay": value(result, f"reference_{search.clock_slew}")})
     return tables, records

@@ -52,8 +52,8 @@ def decks(context):
                              bench.current_at(names[2], f"vvdd_{load_index}", stop)]
                 needs += names
         stop = fall_at + half
-        found.append(context.deck(f"clock-to-q-{slew_index}", benches, measures, needs, tstop=stop, tmax=half / 20))
-    return found
+        found.append((f"clock slew {slew:.6g} s", benches, measures, needs, stop, half / 20))
+    return context.batches("clock-to-q", found)
 
 
 def parse(context, results):

@@ -70,7 +70,7 @@ def timeline(context, slew):
 
 
 def decks(context):
-    """One deck per input slew, so that the edges of its benches line up."""
+    """One run per input slew, so that the edges of its benches line up."""
     cell, vdd, found = context.cell, context.vdd, []
     for slew_index, slew in enumerate(context.slews):
         ramp, times, end = timeline(context, slew)
@@ -95,8 +95,8 @@ def decks(context):
                     name = f"{kind}_{pin}_{index}"
                     measures.append(f"meas tran {name} {kind} v({bench.node(pin, index)}) from={times[1] - ramp:.6g} to={end:.6g}")
                     needs.append(name)
-        found.append(context.deck(f"pins-{slew_index}", benches, measures, needs, tstop=end, tmax=(end - times[1]) / 40))
-    return found
+        found.append((f"input slew {slew:.6g} s", benches, measures, needs, end, (end - times[1]) / 40))
+    return context.batches("pins", found)
 
 
 def parse(context, results):

@@ -1,25 +1,48 @@
 # Report figures against a hand count
 
-import math
 import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "build/report/ihp-sg13g2/typ_1p20V_25C.md"
+STEPS = ("clock-to-q", "clear", "pins", "leakage", "setup-hold")
+
+
+def costs():
+    """{step: (CPU seconds, transients)} of the IHP cell's row."""
+    row = next(line for line in REPORT.read_text().splitlines() if line.startswith("| sg13g2_dfrbp_1 |"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")][2:]
+    found = {}
+    for step, cell in zip(STEPS + ("total",), cells):
+        seconds, transients = re.fullmatch(r"([\d.]+) s, (\d+)", cell).groups()
+        found[step] = float(seconds), int(transients)
+    return found
+
+
+def search_steps():
+    text = REPORT.read_text()
+    section = text[text.index("## Setup and hold of sg13g2_dfrbp_1"):]
+    rows = [line for line in section.splitlines() if re.match(r"\| D \| (setup|hold) \|", line)]
+    return [int(row.strip("|").split("|")[-1]) for row in rows]
 
 
 def test_transients_of_the_ihp_cell():
-    row = next(line for line in REPORT.read_text().splitlines() if line.startswith("| sg13g2_dfrbp_1 |"))
-    counted = int(row.strip("|").split("|")[-1])
-    # seven slews for clock-to-Q, clear and pins, one leakage run, and the search: a run at each end of the
-    # bracket and one a step, the widest bracket being 2 (2.5074 ns / 0.6 + 1 ns) halved down to 1 ps
-    steps = math.ceil(math.log2(2 * (2.5074e-9 / 0.6 + 1e-9) / 1e-12))
-    expected = 7 + 7 + 7 + 1 + 2 + steps
-    print(f"report: {counted} transients, hand count {expected} ({steps} bisection steps)")
-    assert steps == 14 and counted == expected
+    found = costs()
+    steps = search_steps()
+    # seven slews for clock-to-Q and pins; clear at two corner slews and then at all seven; one leakage run;
+    # four search decks, each with a preparation run and three references, one more preparation in the two
+    # setup decks (their data starts at the level opposite to the one captured), and the listed search steps
+    expected = {"clock-to-q": 7, "clear": 2 + 7, "pins": 7, "leakage": 1, "setup-hold": 4 * (1 + 3) + 2 + sum(steps)}
+    print(f"report: {found}; hand count {expected} with {len(steps)} searches")
+    assert len(steps) == 36
+    for step, count in expected.items():
+        assert found[step][1] == count, step
+    assert found["total"][1] == sum(expected.values())
 
 
 def test_report_gives_the_search_resolution():
     text = REPORT.read_text()
-    widest = float(re.search(r"widest final bracket is ([\d.]+) ps", text)[1])
+    widest = float(re.search(r"The widest final bracket is ([\d.]+) ps", text)[1])
+    resolution = float(re.search(r"so the resolution is ([\d.]+) ps", text)[1])
     assert 0 < widest <= 1.0
+    assert resolution >= widest

@@ -1,0 +1,52 @@
+# Hand-written decks on the kits' models, shared by the after-build tests
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+# models, cell netlist and start-up lines of each kit, written out here rather than taken from the adapters
+KITS = {
+    "sky130": {
+        "models": f".lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        "netlist": ROOT / "build/extracted/sky130_fd_sc_hd__dfxtp_1.spice",
+        "spiceinit": "set ngbehavior=hsa\nset num_threads=1\n",
+        "env": {},
+    },
+    "ihp-sg13g2": {
+        "models": f".lib {PDK}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+        "netlist": PDK / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        "spiceinit": None,
+        "env": {"PDK": "ihp-sg13g2"},
+    },
+}
+
+
+def simulate(folder, kit, body, control, options=OPTIONS):
+    """Run one deck of body lines and control lines on the kit's typical models; return {name: value}."""
+    setting = KITS[kit]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = setting["spiceinit"]
+    if spiceinit is None:
+        spiceinit = (PDK / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n"
+    (folder / ".spiceinit").write_text(spiceinit)
+    deck = folder / "check.sp"
+    deck.write_text("\n".join(["* hand-written check", setting["models"], f".include {setting['netlist']}", ".temp 25",
+                               options, *body, ".control", *control, ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "PDK_ROOT": str(PDK), **setting["env"]})
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert not re.search(r"(?im)^\s*error", done.stdout + done.stderr), (done.stdout + done.stderr)[-2000:]
+    found = dict(re.findall(r"(?m)^(\w+)\s*=\s*([-+\d.eE]+)", done.stdout))
+    return {key.lower(): float(value) for key, value in found.items()}
+
+
+def ramp(t50, slew, start, end, span=0.6):
+    """PWL points of a straight edge whose 20 to 80 % slew is slew, crossing half swing at t50."""
+    full = slew / span
+    return f"{t50 - full / 2:.6g} {start:.6g} {t50 + full / 2:.6g} {end:.6g}"
