@@ -31,7 +31,7 @@ test: unit all checks signoff pending
 unit: $(OVERT)
 	$(BIN)/pytest -v tests --ignore=tests/built
 
-# Compare written figures that signoff judges only roughly with hand-written simulations
+# After-build checks: second simulations of written figures, the stored-state start, clear levels and simulator options
 checks: $(OVERT)
 	$(BIN)/pytest -v tests/built
 

@@ -38,8 +38,8 @@ Findings of the first review
    * - 5
      - high
      - The first plan's sample needed 576 setup and hold searches, K-ary rounds and 15 s of oscillator analysis per die, more than 60 minutes on 2 cores.
-     - Plain bisection, all searches of a cell and corner in one deck, a CI sample of every cell at its reference corner and one cell per kit at one absent corner, faults that re-make one cell.
-     - The CPU seconds and transients of each step are written in the report of every corner, and the closing note of each issue gives them with the CI time under ``taskset -c 0,1``. Bracket seeding from the neighbouring grid point is not met: ``overt:method:bracket-seeding``.
+     - Searches seeded from the neighbouring grid point and closed by regula falsi, one cell a search deck started in its stored state, a CI sample of every cell at its reference corner and one cell per kit at one absent corner, faults that re-make one cell.
+     - The CPU seconds and transients of each step, and the transients of every search, are written in the report of every corner, and ``make bench`` measures them from an empty cache. ``tests/test_search.py`` runs the search on a cell with a known answer and seeds that miss it. The characterisation budget is not met yet: ``overt:budget:characterisation``.
    * - 6
      - medium
      - One search bisected to a 7.5e-18 s bracket in two decks of different contents gave balance points 1.5e-16 s apart at the default reltol.

@@ -23,11 +23,15 @@ MOST_STEPS = 40
 GUARD = 50e-12         # quiet time before the first edge, where the stored state is checked
 WINDOW = 3.0           # time after the last input edge, in reference clock-to-Q delays
 REFERENCE_WINDOW = 3e-9
-PREPARE_SETTLE = 1e-9
+# Time between the preparation's last edge and the state it leaves. Nodes between two off transistors drift
+# over tens of ns on IHP (net12 of sg13g2_dfrbp_1 0.80, 0.86, 0.89 V after 1, 10, 30 ns), which moves hold at
+# the fastest clock by up to 3 ps, so the gap is close to that of a bench that simulates the first capture.
+PREPARE_SETTLE = 10e-9
+PREPARE_STEP = 100e-12
 
 # Largest move of a setup or hold value against a run at reltol 1e-5, over all 36 searches of each cell at
 # its reference corner (the convergence study of the user guide); tests/built/test_convergence.py checks it
-OPTION_ERROR = {"sky130": 0.5e-12, "ihp-sg13g2": 0.9e-12}
+OPTION_ERROR = {"sky130": 0.50e-12, "ihp-sg13g2": 0.66e-12}
 
 STATUS = {2: "its hunt reached the edge of the offset range without the crossing",
           3: f"it took more than {MOST_STEPS} transients", 4: "the cell did not start in its stored state"}
@@ -178,7 +182,7 @@ def preparation(context, nodes, stored):
              f"alterparam cr = {ramp:.6g}", f"alterparam ev = {rise:.6g}", f"alterparam ef = {fall:.6g}",
              f"alterparam dr = {ramp:.6g}", "alterparam ld = 0.5", f"alterparam dt = {move:.6g}",
              f"alterparam dl = {stored * vdd:.6g}", "alterparam dh = $&level",
-             "reset", f"tran {context.search_step:.6g} {stop:.6g} 0 {context.search_step:.6g}"]
+             "reset", f"tran {PREPARE_STEP:.6g} {stop:.6g} 0 {PREPARE_STEP:.6g}"]
     for number, node in enumerate(nodes):
         lines += [f"let held = v({node})[length(v({node})) - 1]", f"alterparam ns_{number} = $&held"]
     lines += ["destroy all", "alterparam ef = 1", "let prepared = level"]

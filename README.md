@@ -20,7 +20,7 @@ make        # installs the package into .venv, characterises the default corners
 make test   # unit tests, the characterisation, signoff run on every configuration, and the pending list
 ```
 
-`make` writes one Liberty file per cell and corner under `build/lib/KIT/CORNER/CELL.lib`, the merged library `build/lib/KIT/CORNER.lib`, and the report under `build/report/`. Set `JOBS` to limit the ngspice runs at once (`make JOBS=2`); the default is the number of cores.
+`make` writes one Liberty file per cell and corner under `build/lib/KIT/CORNER/CELL.lib`, the merged library `build/lib/KIT/CORNER.lib`, and the report under `build/report/`. Set `JOBS` to limit the ngspice runs at once (`make JOBS=2`); the default is the number of cores. `make bench` characterises the same corners and cells from an empty cache and prints the CPU seconds and transient analyses of every step. The user guide, `doc/user_guide.md`, describes the benches, the setup and hold search and the simulator options.
 
 The project needs these tools on `PATH`: ngspice (45), `signoff`, Magic (for the extraction that `signoff extract` runs), OpenSTA (`sta`) and Yosys. `PDK_ROOT` defaults to `/opt/pdk`.
 
@@ -49,16 +49,16 @@ Input edges are straight ramps from 0 to the supply. A table slew is the time be
 
 | Table | Bench |
 |---|---|
-| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` from the clock | one deck per clock slew, one cell per load on the kit's own index grid, two captures per cell |
-| `clear` and `preset` arcs from an asynchronous clear | one deck per clear slew, one cell per load and per level of clock and data, and the slowest of these is written |
-| `setup_rising`, `hold_rising` | bisection to a 10 % push-out of clock-to-Q over its value with the data edge far away, on three clock slews by three data slews, all searches of a cell and corner stepped together in one `.control` loop; the passing end of a 1 ps bracket is written |
+| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` from the clock | one transient per clock slew, one cell per load on the kit's own index grid, two captures per cell |
+| `clear` and `preset` arcs from an asynchronous clear | one transient per clear slew, one cell per load and per level of clock and data at the corners of the grid, inside it only the levels that were slowest at a corner; the slowest is written |
+| `setup_rising`, `hold_rising` | a search for a 10 % push-out of clock-to-Q over its value with the data held, on three clock slews by three data slews: one cell a deck, started in its stored state, each search seeded from the one before and closed by regula falsi on the interpolated time of Q's last crossing; the passing end of a 1 ps bracket is written |
 | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge from the pin's source over the swing, with no output moving |
 | `internal_power` of inputs | supply energy of each edge with no output moving, less leakage, per clock or data level |
 | `internal_power` of outputs | supply energy of each capture, less leakage and half the load's CV^2 for each switching output, shared among the outputs that switch |
 | `leakage_power`, `cell_leakage_power` | supply and input currents in every state of the inputs and the stored value, after 20 us of settling |
 
-The report `build/report/KIT/CORNER.md` gives, for each cell, the CPU seconds and the number of transient analyses of each step, and the widest final bracket of the setup and hold searches.
+On sky130 the models take 5 to 8 s to load, so every slew of a bench runs in one deck there. The report `build/report/KIT/CORNER.md` gives, for each cell, the CPU seconds and the number of transient analyses of each step, the clock and data levels simulated for the clear arcs, and for every setup and hold search its value, bracket and transients, with the resolution.
 
 ## Tests
 
-`make test` runs the unit tests (`pytest`), characterises the default corners and cells, and runs `signoff run` on `signoff/sky130hd.toml` and `signoff/ihp-sg13g2.toml`. It ends by printing `signoff/pending`. `.ci/run` installs what the tests use and runs `make test`.
+`make test` runs the unit tests (`pytest`), characterises the default corners and cells, runs the after-build checks in `tests/built/` (second simulations of written figures, the stored-state start, the clear levels and the simulator options), and runs `signoff run` on `signoff/sky130hd.toml` and `signoff/ihp-sg13g2.toml`. It ends by printing `signoff/pending`. `.ci/run` installs what the tests use and runs `make test`.

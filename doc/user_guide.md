@@ -1,0 +1,118 @@
+# OVERT user guide
+
+OVERT characterises flip-flops of the open kits with ngspice and writes Liberty in each kit's own units and thresholds. You give it a corner list and a cell list; for every cell at every corner it renders SPICE decks from the templates in `overt/decks/`, runs them through the job pool, measures the tables and writes one Liberty file per cell and corner. `make` then merges one library per corner, and `signoff run` judges the result against fresh ngspice runs and the kit's shipped tables.
+
+## Running it
+
+| Command | Does |
+|---|---|
+| `make` | installs the package into `.venv`, characterises the default corners and cells, merges one library per corner |
+| `make test` | unit tests, `make`, the after-build checks, `signoff run` on every configuration, and `signoff/pending` |
+| `make bench` | characterises the default corners and cells from an empty cache under `build/bench/` and prints the CPU seconds and transient analyses of every step of every cell, with the wall time and the number of cores |
+| `overt run --corners FILE --cells FILE` | characterises other lists |
+| `overt corners KIT` | lists the kit's shipped corners and marks those of your list |
+
+Set `JOBS` to limit the ngspice runs at once. Each run uses one thread and its own folder under `build/runs/`. Results are cached under `build/cache/`, keyed by the deck text, so a second `make` simulates only what changed.
+
+## Decks
+
+Every simulation is a deck rendered from a template, and the rendered text is what the cache key covers. A failed deck is kept, with its log, under `build/runs/failed/`. To run any deck by hand, copy it with the kit's start-up file and run ngspice in batch mode:
+
+```
+cd build/runs/failed
+cp DECK.sp deck.sp    # and the kit's .spiceinit (sky130: set ngbehavior=hsa)
+PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b deck.sp
+```
+
+Two templates hold the benches:
+
+| Template | Holds |
+|---|---|
+| `batch.sp` | clock-to-Q, clear and pin benches: the instances of one slew run in one transient, and a deck may run several slews in turn, their input times set by `alterparam` |
+| `search.sp` | setup and hold: one instance of the cell, and a `.control` loop that runs its searches one after another |
+
+The models are loaded once per ngspice process. On sky130 that load takes 5 to 8 s, several times one transient of a bench, so all seven slews of a bench share one deck there. On IHP it takes under 0.2 s, so each slew has its own deck and the cores share the work. The kit adapter states this as `runs_per_deck`.
+
+## Benches
+
+Input edges are straight ramps from 0 to the supply, placed by their threshold crossing. A table slew is the time between the kit's slew thresholds, so a 20 to 80 % slew of 100 ps is a ramp of 167 ps.
+
+| Table | Bench |
+|---|---|
+| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` from the clock | one transient per clock slew, one instance per load on the kit's own grid, two captures per instance |
+| `clear` and `preset` arcs | one transient per clear slew, one instance per load and clock and data level; the slowest level is written |
+| `setup_rising`, `hold_rising` | searches for a 10 % push-out of clock-to-Q, described below |
+| `capacitance`, `rise_capacitance`, `fall_capacitance` | charge from the pin's source over the swing, with no output moving |
+| `internal_power` | supply energy of each event less leakage and, for outputs, half the load's CV^2 |
+| `leakage_power`, `cell_leakage_power` | supply and input currents in every state, after 20 us |
+
+### Clear arcs
+
+The clock and data levels at the time of the clear edge change the clear delay, so the written delay must be that of the slowest level. All four levels are simulated at the four corners of the grid. Inside the grid only the levels that were the slowest at some corner are simulated, and the slowest of those is written. On sg13g2_dfrbp_1 at typ_1p20V_25C the clock level decides: with the clock low the delay is longest at the fastest clear slew, with the clock high at the slowest, and the data level moves it by under 0.3 ps. Two of the four levels are therefore simulated inside the grid. `tests/built/test_clear_sides.py` simulates all four levels at two inner slews and requires the written delay to be the slowest of them within 0.5 ps.
+
+## Setup and hold
+
+Setup and hold are the data-to-clock offsets at which clock-to-Q is pushed out by 10 % over its value with the data held at the captured level. Each is searched at three clock slews by three data slews, the first, middle and last of the kit's constraint index.
+
+### Layout
+
+A search deck holds one instance of the cell and runs its searches one after another in the `.control` loop, setting the edge times with `alterparam` and `reset` and destroying each transient's plot once it is judged. The deck first runs one reference transient for each clock slew with the data held at the captured level, which gives the clock-to-Q that the push-out is taken against.
+
+The first layout held all 36 searches of a cell as 36 instances in one transient. Every instance was then stepped at the time points of every other instance's edges, and the deck was the critical path of every run. These figures, measured on the decks of that layout with ngspice 45 on one pinned core, chose the present one.
+
+| Figure | sky130 dfxtp_1 | IHP dfrbp_1 |
+|---|---|---|
+| model load, once a process | 5.8 to 7.8 s | 0.16 to 0.18 s |
+| one transient of the 36-instance deck, per instance | 1.4 to 1.8 s | 2.3 to 2.5 s |
+| one transient of one instance alone, same window | 0.22 to 0.28 s | 0.71 to 0.80 s |
+| one transient of one instance started in its stored state | 0.10 to 0.13 s | 0.37 to 0.43 s |
+
+The searches of a cell are split by output direction, because the stored value of the instance is fixed within a deck. On IHP, where the model load costs nothing, each direction is split again by setup and hold, which gives four decks of nine searches and keeps every deck short of a quarter of `make` on 2 cores. On sky130 the two decks of 18 searches each pay the model load once. The kit adapter states this as `search_split`.
+
+### Stored state
+
+Each transient starts with the cell already holding the value that the measured clock edge replaces, instead of simulating a first capture. A preparation run stores the value with a quick clock pulse, moves the data to its starting level with the clock low, and every node of the cell is then set with `.ic` to where that run left it. The preparation runs again whenever a search starts from the other data level.
+
+`.ic` is used rather than `.nodeset` because some nodes lie between two transistors that are both off, and keep the charge of the last capture for far longer than any bench. On the sky130 extraction of dfxtp_1 the node between the clocked pull-ups of the master latch holds 1.08 V after a capture with D high, and an operating point pulls it to 1.80 V. Started from that operating point, setup and hold of a falling D moved by up to 9.3 ps. Started with `.ic`, every value stayed within 1 ps of the layout that simulated the first capture. `tests/built/test_stored_start.py` compares the reference clock-to-Q of every search deck with a hand-written bench that simulates the first capture, and requires them to agree within 1 ps. A transient whose output does not start at the stored value ends the deck with an error.
+
+### Search
+
+A search steps the offset and judges each transient on the time of Q's last crossing of its output threshold, interpolated between time points, so the verdict does not depend on where the time points fall. A step passes when Q has settled at the captured value and its push-out is at most 10 %. It is scored 1 - 0.1 / push-out, which is close to linear in the offset on the passing side, and 1 when Q never reaches the captured value.
+
+1. The search starts from the result of the search before it in the deck, the neighbouring slew point. Along a row of data slews it also adds the step that the row before took between the same two slews. The first search of each kind starts at zero offset.
+2. It steps away from the start by 16 ps, doubling the step, until one end passes and the other fails (64 ps doubling for a search with no start). A hunt that leaves the offset range (half of both ramps plus 1 ns) fails.
+3. It then steps by regula falsi on the score with the Illinois rule, and by bisection while the failing end is scored past 0.9 (a push-out of ten times the limit). A step is kept at least 0.5 ps inside the bracket.
+4. It ends when the bracket is at most 1 ps wide and writes the passing end. A search that takes more than 40 transients fails.
+
+Each new point replaces the end whose verdict it shares, so the bracket always holds a passing and a failing end. The step count of every search is written in the report. `tests/test_search.py` runs the deck on a made-up cell whose push-out is known in closed form, with seeds that miss the crossing by up to 200 ps, and requires every written value to lie within 1 ps above the exact one. It also checks that a crossing out of reach and a cell that starts in the wrong state fail.
+
+### Resolution
+
+A value is good to the wider of its final bracket and the error of the simulator options. The report states the larger of the two as the resolution.
+
+## Simulator options
+
+Every timing bench runs with `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, and search transients with a 20 ps largest step. The leakage bench runs at reltol 1e-4. These options were chosen by comparing each bench with the same bench at reltol 1e-5.
+
+| Table kind | Largest move at reltol 1e-5, sky130 dfxtp_1 | IHP dfrbp_1 |
+|---|---|---|
+| clock-to-Q delay | FIGURE | FIGURE |
+| output transition | FIGURE | FIGURE |
+| clear delay and transition | none | FIGURE |
+| capture energy | FIGURE | FIGURE |
+| input energy | FIGURE | FIGURE |
+| pin capacitance | FIGURE | FIGURE |
+| setup and hold | FIGURE | FIGURE |
+
+signoff holds delays and slews to 5 % or 2 ps, so the options leave at most a fifth of that. `tests/built/test_convergence.py` repeats the comparison with every build: the benches at the middle slew, and setup and hold at the three diagonal points of each table, which must lie within the stated resolution of the written values.
+
+## Cost
+
+`make bench` measures the cost of every step from an empty cache. These are its figures for the two cells at their reference corners.
+
+| Cell | Layout | clock-to-Q | clear | pins | leakage | setup and hold | total |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | before | FIGURE | none | FIGURE | FIGURE | FIGURE | FIGURE |
+| sky130_fd_sc_hd__dfxtp_1 | now | FIGURE | none | FIGURE | FIGURE | FIGURE | FIGURE |
+| sg13g2_dfrbp_1 | before | FIGURE | FIGURE | FIGURE | FIGURE | FIGURE | FIGURE |
+| sg13g2_dfrbp_1 | now | FIGURE | FIGURE | FIGURE | FIGURE | FIGURE | FIGURE |
