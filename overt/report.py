@@ -72,8 +72,9 @@ def corner_text(corner, results):
         error = option_error(result.corner.kit)
         steps = [record["steps"] for record in result.searches]
         lines += [f"## Setup and hold of {result.cell.name}", "",
-                  f"{len(steps)} searches for a 10 % push-out of clock-to-Q over its value with the data held, each "
-                  f"seeded from the search before it and closed by regula falsi to a bracket of at most 1 ps. They took "
+                  f"{len(steps)} searches for a 10 % push-out of clock-to-Q over its value with the data held, each but "
+                  f"the first of its kind seeded from the search before it, and closed by regula falsi to a bracket of at "
+                  f"most 1 ps. They took "
                   f"{sum(steps)} transients, {min(steps)} to {max(steps)} a search, {sum(steps) / len(steps):.1f} on average. "
                   f"The widest final bracket is {widest * 1e12:.3g} ps, and the simulator options move a value by up to "
                   f"{error * 1e12:.3g} ps against a run at reltol 1e-5, so the resolution is {max(widest, error) * 1e12:.3g} ps. "

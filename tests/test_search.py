@@ -89,3 +89,15 @@ def test_a_cell_that_starts_in_the_wrong_state_fails(tmp_path):
     own = context(made_up(40e-12, start_high=True))
     with pytest.raises(SpiceError, match="did not start in its stored state"):
         run(own, tmp_path, setup_rise(own)[:1])
+
+
+def test_a_crossing_between_time_points_is_judged_on_its_interpolated_time(tmp_path):
+    # with 40 ps steps a verdict read from simulated points can misplace the crossing by up to 40 ps of
+    # clock-to-Q, twice the 20 ps push-out searched for; the interpolated crossing lands within the bracket
+    own = context(made_up(40e-12))
+    own.search_step = 40e-12
+    group = setup_rise(own)[:1]
+    tables, records = constraints.parse(own, [run(own, tmp_path, group)], [group])
+    wanted = exact(own, group[0], 40e-12, 0, 0)
+    print(f"written {records[0]['value'] * 1e12:.3f} ps, exact {wanted * 1e12:.3f} ps")
+    assert wanted <= records[0]["value"] <= wanted + constraints.RESOLUTION

@@ -58,7 +58,7 @@ Setup and hold are the data-to-clock offsets at which clock-to-Q is pushed out b
 
 A search deck holds one instance of the cell and runs its searches one after another in the `.control` loop, setting the edge times with `alterparam` and `reset` and destroying each transient's plot once it is judged. The deck first runs one reference transient for each clock slew with the data held at the captured level, which gives the clock-to-Q that the push-out is taken against.
 
-The first layout held all 36 searches of a cell as 36 instances in one transient. Every instance was then stepped at the time points of every other instance's edges, and the deck was the critical path of every run. These figures, measured on the decks of that layout with ngspice 45 on one pinned core, chose the present one.
+The first layout held all 36 searches of a cell as 36 instances in one transient. Every instance was then stepped at the time points of every other instance's edges, and the deck was the critical path of every run. These figures chose the present layout. They were measured on decks rendered at commit 37725f0, rearranged into each layout and run one at a time on one pinned core with ngspice 45.
 
 | Figure | sky130 dfxtp_1 | IHP dfrbp_1 |
 |---|---|---|
@@ -73,7 +73,11 @@ The searches of a cell are split by output direction, because the stored value o
 
 Each transient starts with the cell already holding the value that the measured clock edge replaces, instead of simulating a first capture. A preparation run stores the value with a quick clock pulse, moves the data to its starting level with the clock low, and every node of the cell is then set with `.ic` to where that run left it. The preparation runs again whenever a search starts from the other data level.
 
-`.ic` is used rather than `.nodeset` because some nodes lie between two transistors that are both off, and keep the charge of the last capture for far longer than any bench. On the sky130 extraction of dfxtp_1 the node between the clocked pull-ups of the master latch holds 1.08 V after a capture with D high, and an operating point pulls it to 1.80 V. Started from that operating point, setup and hold of a falling D moved by up to 9.3 ps. Started with `.ic`, every value stayed within 1 ps of the layout that simulated the first capture. `tests/built/test_stored_start.py` compares the reference clock-to-Q of every search deck with a hand-written bench that simulates the first capture, and requires them to agree within 1 ps. A transient whose output does not start at the stored value ends the deck with an error.
+`.ic` is used rather than `.nodeset` because some nodes lie between two transistors that are both off and keep the charge of the last capture. On the sky130 extraction of dfxtp_1 the node between the clocked pull-ups of the master latch holds 1.08 V after a capture with D high, from 1 ns to 30 ns after it, while an operating point pulls it to 1.80 V. Started from that operating point, setup and hold of a falling D moved by up to 9.3 ps against the layout that simulated the first capture.
+
+On IHP such nodes drift over tens of nanoseconds (net12 of sg13g2_dfrbp_1 is at 0.80, 0.86 and 0.89 V at 1, 10 and 30 ns after the capture), and hold at the fastest clock slew follows by up to 3 ps. The preparation run therefore leaves 10 ns between its last edge and the state it keeps, close to the gap between the first capture and the measured edge in the layout before. This is a property of the cell, so a library that states hold at the fastest clock to better than 3 ps must also state the idle time before the edge.
+
+`tests/built/test_stored_start.py` compares the reference clock-to-Q of every search deck with a hand-written bench that simulates the first capture, and requires them to agree within 1 ps. In the `.ci/run` of commit 7bc30f1 they agreed within 0.13 ps on both kits. A transient whose output does not start at the stored value ends the deck with an error.
 
 ### Search
 
@@ -84,35 +88,40 @@ A search steps the offset and judges each transient on the time of Q's last cros
 3. It then steps by regula falsi on the score with the Illinois rule, and by bisection while the failing end is scored past 0.9 (a push-out of ten times the limit). A step is kept at least 0.5 ps inside the bracket.
 4. It ends when the bracket is at most 1 ps wide and writes the passing end. A search that takes more than 40 transients fails.
 
-Each new point replaces the end whose verdict it shares, so the bracket always holds a passing and a failing end. The step count of every search is written in the report. `tests/test_search.py` runs the deck on a made-up cell whose push-out is known in closed form, with seeds that miss the crossing by up to 200 ps, and requires every written value to lie within 1 ps above the exact one. It also checks that a crossing out of reach and a cell that starts in the wrong state fail.
+Each new point replaces the end whose verdict it shares, so the bracket always holds a passing and a failing end. The step count of every search is written in the report. In the `make bench` run of commit 087cc5d the 36 searches of dfxtp_1 took 4 to 14 transients, 7.3 on average, and those of dfrbp_1 3 to 15, 7.4 on average. Bisection from brackets with the data edge wholly before and wholly after the clock took 13 on sky130 and 14 on IHP. `tests/test_search.py` runs the deck on a made-up cell whose push-out is known in closed form, with seeds that miss the crossing by up to 200 ps, and requires every written value to lie within 1 ps above the exact one. It also checks that a crossing out of reach and a cell that starts in the wrong state fail.
 
 ### Resolution
 
-A value is good to the wider of its final bracket and the error of the simulator options. The report states the larger of the two as the resolution.
+A value is good to the wider of its final bracket and the error of the simulator options. The report states the larger of the two as the resolution, 1 ps for both cells at their reference corners.
 
 ## Simulator options
 
-Every timing bench runs with `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, and search transients with a 20 ps largest step. The leakage bench runs at reltol 1e-4. These options were chosen by comparing each bench with the same bench at reltol 1e-5.
+Every timing bench runs with `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, and search transients with a 20 ps largest step. The leakage bench runs at reltol 1e-4. These options were chosen by running each bench again at reltol 1e-5 and taking the largest move of every table kind.
 
-| Table kind | Largest move at reltol 1e-5, sky130 dfxtp_1 | IHP dfrbp_1 |
+| Table kind | sky130 dfxtp_1 | IHP dfrbp_1 |
 |---|---|---|
-| clock-to-Q delay | FIGURE | FIGURE |
-| output transition | FIGURE | FIGURE |
-| clear delay and transition | none | FIGURE |
-| capture energy | FIGURE | FIGURE |
-| input energy | FIGURE | FIGURE |
-| pin capacitance | FIGURE | FIGURE |
-| setup and hold | FIGURE | FIGURE |
+| clock-to-Q delay | 0.07 ps (0.006 %) | 0.07 ps (0.03 %) |
+| output transition | 1.28 ps (0.41 %) | 0.25 ps (0.50 %) |
+| clear delay | none | 0.11 ps (0.03 %) |
+| clear transition | none | 0.23 ps (0.46 %) |
+| capture and clear energy | 0.47 % | 0.43 % |
+| input energy | 0.77 % | 1.49 % |
+| pin capacitance | under 0.001 % | under 0.001 % |
+| setup and hold | 0.50 ps | 0.66 ps |
 
-signoff holds delays and slews to 5 % or 2 ps, so the options leave at most a fifth of that. `tests/built/test_convergence.py` repeats the comparison with every build: the benches at the middle slew, and setup and hold at the three diagonal points of each table, which must lie within the stated resolution of the written values.
+The bench rows are from `tests/built/test_convergence.py`, which runs every bench at the middle input slew with both options, in the `.ci/run` of commit 7bc30f1. The setup and hold row compares all 36 searches of each cell, run once with the present options and once at reltol 1e-5, at commit 087cc5d. That difference holds the placement of both 1 ps brackets as well as the options, and it is what the report takes as the error of the options. signoff holds delays and slews to 5 % or 2 ps, and the options leave at most a fifth of that. The same test repeats the comparison with every build, and requires setup and hold at the three diagonal points of each table to lie within the stated resolution of the written values. In the `.ci/run` of commit 7bc30f1 the largest move was 0.57 ps on sky130 and 0.62 ps on IHP.
+
+In a study of the benches at the first, middle and last slew at commit 7bc30f1, halving reltol, trtol, chgtol or the largest time step one at a time moved no clock-to-Q or clear delay by more than 0.11 ps (0.02 %). It moved the sky130 output transition by up to 1.33 ps (0.17 %).
 
 ## Cost
 
-`make bench` measures the cost of every step from an empty cache. These are its figures for the two cells at their reference corners.
+`make bench` measures the cost of every step from an empty cache, in CPU seconds and transient analyses. The layout before is that of commit 37725f0, characterised from an empty cache by `overt run` in the same way.
 
 | Cell | Layout | clock-to-Q | clear | pins | leakage | setup and hold | total |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | before | FIGURE | none | FIGURE | FIGURE | FIGURE | FIGURE |
-| sky130_fd_sc_hd__dfxtp_1 | now | FIGURE | none | FIGURE | FIGURE | FIGURE | FIGURE |
-| sg13g2_dfrbp_1 | before | FIGURE | FIGURE | FIGURE | FIGURE | FIGURE | FIGURE |
-| sg13g2_dfrbp_1 | now | FIGURE | FIGURE | FIGURE | FIGURE | FIGURE | FIGURE |
+| sky130_fd_sc_hd__dfxtp_1 | before | BEFORE | none | BEFORE | BEFORE | BEFORE | BEFORE |
+| sky130_fd_sc_hd__dfxtp_1 | now | 31.1 s, 7 | none | 11.6 s, 7 | 4.5 s, 1 | 35.1 s, 275 | 82.3 s, 290 |
+| sg13g2_dfrbp_1 | before | BEFORE | BEFORE | BEFORE | BEFORE | BEFORE | BEFORE |
+| sg13g2_dfrbp_1 | now | 54.7 s, 7 | 77.5 s, 9 | 23.7 s, 7 | 3.1 s, 1 | 85.9 s, 285 | 245.0 s, 309 |
+
+Both were run at the same time on a machine of 8 cores, each pinned to two cores of its own with two jobs, at commit 087cc5d for the present layout. The present layout took 169 s of wall time.
