@@ -2,7 +2,6 @@
 
 from types import SimpleNamespace
 
-import numpy as np
 import pytest
 
 from overt.bench import COULOMBS_PER_VOLT as COULOMBS

@@ -5,7 +5,7 @@ from dataclasses import dataclass, replace
 
 from .. import decks
 from ..bench import Thresholds
-from ..pool import Deck, Result
+from ..pool import Deck
 
 PWL = re.compile(r"pwl\(([^)]*)\)")
 MEASURE = re.compile(r"^(meas tran )(\S+)")

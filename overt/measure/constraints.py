@@ -1,6 +1,5 @@
 # Setup and hold searches
 
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -30,7 +29,8 @@ PREPARE_SETTLE = 10e-9
 PREPARE_STEP = 100e-12
 
 # Largest move of a setup or hold value against a run at reltol 1e-5, over all 36 searches of each cell at
-# its reference corner (the convergence study of the user guide); tests/built/test_convergence.py checks it
+# its reference corner (the convergence study of the user guide); tests/built/test_convergence.py holds three
+# points of each table to the resolution that follows from it
 OPTION_ERROR = {"sky130": 0.50e-12, "ihp-sg13g2": 0.66e-12}
 
 STATUS = {2: "its hunt reached the edge of the offset range without the crossing",
@@ -54,10 +54,6 @@ class Search:
     def captured(self):
         """Value the measured clock edge stores when the search passes."""
         return self.edge if self.kind == "setup" else 1 - self.edge
-
-    @property
-    def stored_before(self):
-        return 1 - self.captured
 
 
 def searches(context):
