@@ -48,7 +48,7 @@ Input edges are straight ramps from 0 to the supply, placed by their threshold c
 
 ### Clear arcs
 
-The clock and data levels at the time of the clear edge change the clear delay, so the written delay must be that of the slowest level. All four levels are simulated at the four corners of the grid. Inside the grid only the levels that were the slowest at some corner are simulated, and the slowest of those is written. On sg13g2_dfrbp_1 at typ_1p20V_25C the clock level decides: with the clock low the delay is longest at the fastest clear slew, with the clock high at the slowest, and the data level moves it by under 0.3 ps. Two of the four levels are therefore simulated inside the grid. `tests/built/test_clear_sides.py` simulates all four levels at two inner slews and requires the written delay to be the slowest of them within 0.5 ps.
+The clock and data levels at the time of the clear edge change the clear delay, so the written delay must be that of the slowest level. All four levels are simulated at the four corners of the grid. Inside the grid only the levels that were the slowest at some corner are simulated, and the slowest of those is written. At the corners of the grid of sg13g2_dfrbp_1 at typ_1p20V_25C the clock level decides: with the clock low the delay is longest at the fastest clear slew, with the clock high at the slowest, and the data level moves it by under 0.3 ps. Two of the four levels are therefore simulated inside the grid. `tests/built/test_clear_sides.py` simulates all four levels at two inner slews and requires the written delay to be the slowest of them within 0.5 ps.
 
 ## Setup and hold
 
@@ -77,7 +77,7 @@ Each transient starts with the cell already holding the value that the measured 
 
 On IHP such nodes drift over tens of nanoseconds (net12 of sg13g2_dfrbp_1 is at 0.80, 0.86 and 0.89 V at 1, 10 and 30 ns after the capture), and hold at the fastest clock slew follows by up to 3 ps. The preparation run therefore leaves 10 ns between its last edge and the state it keeps, close to the gap between the first capture and the measured edge in the layout before. This is a property of the cell, so a library that states hold at the fastest clock to better than 3 ps must also state the idle time before the edge.
 
-`tests/built/test_stored_start.py` compares the reference clock-to-Q of every search deck with a hand-written bench that simulates the first capture, and requires them to agree within 1 ps. In the `.ci/run` of commit 7bc30f1 they agreed within 0.13 ps on both kits. A transient whose output does not start at the stored value ends the deck with an error.
+`tests/built/test_stored_start.py` compares the reference clock-to-Q of every search deck with a hand-written bench that simulates the first capture, and requires them to agree within 1 ps. In the `.ci/run` of commit 05a4dc4 they agreed within 0.16 ps on both kits. A transient whose output does not start at the stored value ends the deck with an error.
 
 ### Search
 
@@ -109,7 +109,7 @@ Every timing bench runs with `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.1
 | pin capacitance | under 0.001 % | under 0.001 % |
 | setup and hold | 0.50 ps | 0.66 ps |
 
-The bench rows are from `tests/built/test_convergence.py`, which runs every bench at the middle input slew with both options, in the `.ci/run` of commit 7bc30f1. The setup and hold row compares all 36 searches of each cell, run once with the present options and once at reltol 1e-5, at commit 087cc5d. That difference holds the placement of both 1 ps brackets as well as the options, and it is what the report takes as the error of the options. signoff holds delays and slews to 5 % or 2 ps, and the options leave at most a fifth of that. The same test repeats the comparison with every build, and requires setup and hold at the three diagonal points of each table to lie within the stated resolution of the written values. In the `.ci/run` of commit 7bc30f1 the largest move was 0.57 ps on sky130 and 0.62 ps on IHP.
+The bench rows are from `tests/built/test_convergence.py`, which runs every bench at the middle input slew with both options, in the `.ci/run` of commit 05a4dc4. The setup and hold row compares all 36 searches of each cell, run once with the present options and once at reltol 1e-5, at commit 087cc5d. That difference holds the placement of both 1 ps brackets as well as the options, and it is what the report takes as the error of the options. signoff holds delays and slews to 5 % or 2 ps, and the options leave at most a fifth of that. The same test repeats the comparison with every build, and requires setup and hold at the three diagonal points of each table to lie within the stated resolution of the written values. In the `.ci/run` of commit 05a4dc4 the largest move was 0.58 ps on sky130 and 0.63 ps on IHP.
 
 In a study of the benches at the first, middle and last slew at commit 7bc30f1, halving reltol, trtol, chgtol or the largest time step one at a time moved no clock-to-Q or clear delay by more than 0.11 ps (0.02 %). It moved the sky130 output transition by up to 1.33 ps (0.17 %).
 
@@ -119,9 +119,9 @@ In a study of the benches at the first, middle and last slew at commit 7bc30f1, 
 
 | Cell | Layout | clock-to-Q | clear | pins | leakage | setup and hold | total |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | before | BEFORE | none | BEFORE | BEFORE | BEFORE | BEFORE |
+| sky130_fd_sc_hd__dfxtp_1 | before | 59.8 s, 7 | none | 46.5 s, 7 | 6.7 s, 1 | 528.6 s, 15 | 641.6 s, 30 |
 | sky130_fd_sc_hd__dfxtp_1 | now | 31.1 s, 7 | none | 11.6 s, 7 | 4.5 s, 1 | 35.1 s, 275 | 82.3 s, 290 |
-| sg13g2_dfrbp_1 | before | BEFORE | BEFORE | BEFORE | BEFORE | BEFORE | BEFORE |
+| sg13g2_dfrbp_1 | before | 63.7 s, 7 | 210.0 s, 7 | 28.4 s, 7 | 2.9 s, 1 | 913.3 s, 16 | 1218.2 s, 38 |
 | sg13g2_dfrbp_1 | now | 54.7 s, 7 | 77.5 s, 9 | 23.7 s, 7 | 3.1 s, 1 | 85.9 s, 285 | 245.0 s, 309 |
 
-Both were run at the same time on a machine of 8 cores, each pinned to two cores of its own with two jobs, at commit 087cc5d for the present layout. The present layout took 169 s of wall time.
+Both were run at the same time on a machine of 8 cores, each pinned to two cores of its own with two jobs, at commit 087cc5d for the present layout. The layout before took 936 s of wall time and the present one 169 s. On this machine the CPU seconds of one deck vary by up to a third between runs, with the load on the other cores.
