@@ -156,7 +156,7 @@ def test_search_writes_the_passing_end():
     assert setup_rise["steps"] == 5
 
 
-@pytest.mark.parametrize("status, reason", [(2, "edge of the offset range"), (3, "more than 40 transients"),
+@pytest.mark.parametrize("status, reason", [(2, "edge of the offset range"), (3, "took 5 transients, the most a search may"),
                                             (4, "did not start in its stored state"), (0, "status 0")])
 def test_search_refuses_a_failed_search(status, reason):
     own = context(flip_flop(clear=False))

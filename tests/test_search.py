@@ -72,16 +72,27 @@ def test_every_search_lands_in_its_bracket(tmp_path, shares):
     assert any(record["steps"] > 4 for record in records)
 
 
-def test_a_crossing_out_of_reach_fails(tmp_path):
-    own = context(made_up(3e-9))
+def reach(own):
+    return constraints.reach(own, setup_rise(own)[0])
+
+
+def test_a_crossing_just_out_of_reach_fails(tmp_path):
+    own = context(made_up(0))
+    edge = reach(own) - exact(own, setup_rise(own)[0], 0, 0, 0) + 1e-12
+    own = context(made_up(edge))
+    print(f"crossing {exact(own, setup_rise(own)[0], edge, 0, 0) * 1e12:.2f} ps, reach {reach(own) * 1e12:.2f} ps")
     with pytest.raises(MeasureError, match="edge of the offset range"):
         constraints.parse(own, [run(own, tmp_path, setup_rise(own)[:1])], [setup_rise(own)[:1]])
 
 
 def test_a_crossing_just_inside_reach_is_found(tmp_path):
-    own = context(made_up(0.8e-9))
+    # the hunt doubles its step past the edge of the range, so it must stop there to find this crossing
+    own = context(made_up(0))
+    edge = reach(own) - exact(own, setup_rise(own)[0], 0, 0, 0) - 1e-12
+    own = context(made_up(edge))
     tables, records = constraints.parse(own, [run(own, tmp_path, setup_rise(own)[:1])], [setup_rise(own)[:1]])
-    wanted = exact(own, setup_rise(own)[0], 0.8e-9, 0, 0)
+    wanted = exact(own, setup_rise(own)[0], edge, 0, 0)
+    print(f"crossing {wanted * 1e12:.2f} ps, reach {reach(own) * 1e12:.2f} ps, written {records[0]['value'] * 1e12:.2f} ps")
     assert wanted <= records[0]["value"] <= wanted + constraints.RESOLUTION
 
 
@@ -101,3 +112,15 @@ def test_a_crossing_between_time_points_is_judged_on_its_interpolated_time(tmp_p
     wanted = exact(own, group[0], 40e-12, 0, 0)
     print(f"written {records[0]['value'] * 1e12:.3f} ps, exact {wanted * 1e12:.3f} ps")
     assert wanted <= records[0]["value"] <= wanted + constraints.RESOLUTION
+
+
+def test_a_search_past_its_transient_limit_fails(tmp_path, monkeypatch):
+    own = context(made_up(40e-12))
+    group = setup_rise(own)[:1]
+    needed = constraints.parse(own, [run(own, tmp_path / "free", group)], [group])[1][0]["steps"]
+    monkeypatch.setattr(constraints, "MOST_STEPS", needed)
+    constraints.parse(own, [run(own, tmp_path / "enough", group)], [group])
+    monkeypatch.setattr(constraints, "MOST_STEPS", needed - 1)
+    print(f"the search takes {needed} transients")
+    with pytest.raises(MeasureError, match=f"took {needed - 1} transients, the most a search may"):
+        constraints.parse(own, [run(own, tmp_path / "short", group)], [group])

@@ -198,11 +198,19 @@ ${prepare}
           let x = low + margin
         end
         let margin = 2 * margin
+
+        * stop at the edge of the offset range, and fail once the edge itself has been tried
         if x lt -${reach}
-          let status = 2
+          let x = -${reach}
+          if high le -${reach}
+            let status = 2
+          end
         end
         if x gt ${reach}
-          let status = 2
+          let x = ${reach}
+          if low ge ${reach}
+            let status = 2
+          end
         end
       end
     end

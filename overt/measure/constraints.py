@@ -34,7 +34,8 @@ PREPARE_STEP = 100e-12
 OPTION_ERROR = {"sky130": 0.50e-12, "ihp-sg13g2": 0.66e-12}
 
 STATUS = {2: "its hunt reached the edge of the offset range without the crossing",
-          3: f"it took more than {MOST_STEPS} transients", 4: "the cell did not start in its stored state"}
+          3: "it took {steps} transients, the most a search may, without closing its bracket",
+          4: "the cell did not start in its stored state"}
 
 
 def option_error(kit):
@@ -200,7 +201,9 @@ def parse(context, results, decked=None):
             status = int(value(result, f"status_{position}"))
             name = f"search {position} ({search.pin} {search.kind} {'rise' if search.edge == RISE else 'fall'})"
             if status != 1:
-                raise MeasureError(f"{result.name}: {name} failed: {STATUS.get(status, f'status {status}')}")
+                steps = int(value(result, f"steps_{position}"))
+                reason = STATUS.get(status, f"status {status}").format(steps=steps)
+                raise MeasureError(f"{result.name}: {name} failed: {reason}")
             low, high = value(result, f"low_{position}"), value(result, f"high_{position}")
             if not 0 < high - low <= RESOLUTION * 1.001:
                 raise MeasureError(f"{result.name}: {name} ended with a bracket of {(high - low) * 1e12:.3g} ps")

@@ -84,11 +84,11 @@ On IHP such nodes drift over tens of nanoseconds (net12 of sg13g2_dfrbp_1 is at 
 A search steps the offset and judges each transient on the time of Q's last crossing of its output threshold, interpolated between time points, so the verdict does not depend on where the time points fall. A step passes when Q has settled at the captured value and its push-out is at most 10 %. It is scored 1 - 0.1 / push-out, which is close to linear in the offset on the passing side, and 1 when Q never reaches the captured value.
 
 1. The search starts from the result of the search before it in the deck, the neighbouring slew point. Along a row of data slews it also adds the step that the row before took between the same two slews. The first search of each kind starts at zero offset.
-2. It steps away from the start by 16 ps, doubling the step, until one end passes and the other fails (64 ps doubling for a search with no start). A hunt that leaves the offset range (half of both ramps plus 1 ns) fails.
+2. It steps away from the start by 16 ps, doubling the step, until one end passes and the other fails (64 ps doubling for a search with no start). The hunt stops at the edge of the offset range (half of both ramps plus 1 ns), and fails if the edge itself gives no bracket.
 3. It then steps by regula falsi on the score with the Illinois rule, and by bisection while the failing end is scored past 0.9 (a push-out of ten times the limit). A step is kept at least 0.5 ps inside the bracket.
 4. It ends when the bracket is at most 1 ps wide and writes the passing end. A search that takes more than 40 transients fails.
 
-Each new point replaces the end whose verdict it shares, so the bracket always holds a passing and a failing end. The step count of every search is written in the report. In the `make bench` run of commit 087cc5d the 36 searches of dfxtp_1 took 4 to 14 transients, 7.3 on average, and those of dfrbp_1 3 to 15, 7.4 on average. Bisection from brackets with the data edge wholly before and wholly after the clock took 13 on sky130 and 14 on IHP. `tests/test_search.py` runs the deck on a made-up cell whose push-out is known in closed form, with seeds that miss the crossing by up to 200 ps, and requires every written value to lie within 1 ps above the exact one. It also checks that a crossing out of reach and a cell that starts in the wrong state fail.
+Each new point replaces the end whose verdict it shares, so the bracket always holds a passing and a failing end. The step count of every search is written in the report. In the `make bench` run of commit 087cc5d the 36 searches of dfxtp_1 took 4 to 14 transients, 7.3 on average, and those of dfrbp_1 3 to 15, 7.4 on average. Bisection from brackets with the data edge wholly before and wholly after the clock took 13 on sky130 and 14 on IHP. `tests/test_search.py` runs the deck on a made-up cell whose push-out is known in closed form, with seeds that miss the crossing by up to 200 ps, and requires every written value to lie within 1 ps above the exact one. It also checks a crossing just inside and just outside the offset range, a search one transient short of the number it needs, and a cell that starts in the wrong state.
 
 ### Resolution
 
