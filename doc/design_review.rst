@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Each finding below gives the failing case the reviewers showed, the fix that the design carries, and the test or run that covers it. A second set of cases, found later by reading the plan, follows the first. Where the part is not built yet, the row says so and names its row in ``signoff/pending``.
+The plan was reviewed before any design work. Each finding below gives the failing case the reviewers showed, the fix that the design carries, and the test or run that covers it. The findings of a review of the changes after the first cells, and a set of cases found later by reading the plan, follow the first. Where the part is not built yet, the row says so and names its row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -65,6 +65,44 @@ Findings of the first review
      - ff_n40C_1v80, fast_1p32V_125C and FF 0.77 V -40 C were built but listed in no signoff configuration.
      - Release configurations list every cell at every corner of the list, and ``make release`` runs them.
      - Not built yet: ``overt:config:release``. No corner is built that no configuration judges: ``make`` builds the reference corners, and each is in its kit's configuration.
+
+Findings of the review after the first cells
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 11
+     - high
+     - One dfxtp_1 transient at reltol 1e-5 takes 0.47 s alone and 15.6 s with 16 idle ring oscillators in the same circuit.
+     - The die deck holds the oscillators and the flip-flop benches as two circuits, and the searches run in the second.
+     - Not built yet: ``overt:figure:variability``.
+   * - 12
+     - high
+     - On dfxtp_1 the master holds its output 17.7 mV from the slave's balance, so a grid centred on the master's balance sees the slave's slope over less than half a decade.
+     - The short-high-phase bench bisects for the slave's own balance and centres its grid there.
+     - Not built yet: ``overt:method:slave-tau``.
+   * - 13
+     - medium
+     - The budget was not recounted for the 12 cell-corners of the sample, and unseeded searches need 9 to 15 transients.
+     - Each search starts from the one before it in its deck, hunts by doubling, and closes by regula falsi with a bisection fallback.
+     - The report gives the transients of every search, ``make bench`` the cost of every step, and ``tests/test_search.py`` runs the search with seeds that miss. The sample's budget is not met yet: ``overt:budget:characterisation``.
+   * - 14
+     - medium
+     - sky130 dfxtp_1 at ss_100C_1v60 measured 11.0 % from the kit, and as a CI corner its kit median is a gate that must fail CI.
+     - A neighbour that misses is left out of its configuration and listed as a missing corner with its absent corner.
+     - Not built yet: ``overt:corner:sky130/ss_125C_1v60`` and the other absent corners.
+   * - 15
+     - medium
+     - After grid refinement the project's reader and signoff's ``reference`` check interpolate differently, and can put one kit median on both sides of its bound.
+     - The report takes delay and slew errors from signoff's report and reads only what signoff does not compare.
+     - Not built yet: ``overt:figure:report-errors``.
 
 Cases of the second review
 --------------------------
