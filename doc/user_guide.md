@@ -124,4 +124,4 @@ In a study of the benches at the first, middle and last slew at commit 7bc30f1, 
 | sg13g2_dfrbp_1 | before | 63.7 s, 7 | 210.0 s, 7 | 28.4 s, 7 | 2.9 s, 1 | 913.3 s, 16 | 1218.2 s, 38 |
 | sg13g2_dfrbp_1 | now | 54.7 s, 7 | 77.5 s, 9 | 23.7 s, 7 | 3.1 s, 1 | 85.9 s, 285 | 245.0 s, 309 |
 
-Both were run at the same time on a machine of 8 cores, each pinned to two cores of its own with two jobs, at commit 087cc5d for the present layout. The layout before took 936 s of wall time and the present one 169 s. On this machine the CPU seconds of one deck vary by up to a third between runs, with the load on the other cores.
+Both were started together on a machine of 8 cores, each pinned to two cores of its own with two jobs, at commit 087cc5d for the present layout, and a `.ci/run` on two other cores overlapped the last 13 minutes of the run before. The layout before took 936 s of wall time and the present one 169 s. On this machine the CPU seconds of one deck vary by up to a third between runs, with the load on the other cores.
