@@ -71,6 +71,14 @@ while k < searches
       let upper = above[k] - 1
       let lower = beside[k] - 1
       let x = x + found[upper] - found[lower]
+    else
+
+      * with no row before to follow, the result moves with the ramps, so the first step does too
+      let before = k - 1
+      let moved = ${ramp_share} * (abs(clock_ramp[k] - clock_ramp[before]) + abs(data_ramp[k] - data_ramp[before]))
+      if moved gt margin
+        let margin = moved
+      end
     end
   else
     let margin = ${first_margin}

@@ -16,6 +16,7 @@ PUSH_OUT = 0.10
 MARGIN = 1e-9          # reach of the offsets beyond half of both ramps
 SEED_MARGIN = 16e-12   # first hunting step from the previous search's result
 FIRST_MARGIN = 64e-12  # first hunting step of a search with no previous result
+RAMP_SHARE = 0.1       # first hunting step, as a share of the change of both ramps, where no row before guides the seed
 FAR = 0.9              # a failing end scored past this (a push-out of ten times the limit) is bisected, not interpolated
 LEAST_PUSH = 1e-6
 MOST_STEPS = 40
@@ -29,9 +30,9 @@ PREPARE_SETTLE = 10e-9
 PREPARE_STEP = 100e-12
 
 # Largest move of a setup or hold value against a run at reltol 1e-5, over all 36 searches of each cell at
-# its reference corner (the convergence study of the user guide); tests/built/test_convergence.py holds three
-# points of each table to the resolution that follows from it
-OPTION_ERROR = {"sky130": 0.50e-12, "ihp-sg13g2": 0.66e-12}
+# its reference corner in the runs of the convergence study of the user guide; it includes where the two
+# brackets fell. tests/built/test_convergence.py holds three points of each table to the resolution.
+OPTION_ERROR = {"sky130": 0.69e-12, "ihp-sg13g2": 0.66e-12}
 
 STATUS = {2: "its hunt reached the edge of the offset range without the crossing",
           3: "it took {steps} transients, the most a search may, without closing its bracket",
@@ -161,7 +162,7 @@ def deck(context, number, group):
         parameters=parameters, initial=initial, prepare=prepare,
         tolerance=f"{0.1 * vdd:.6g}", half_swing=f"{0.5 * vdd:.6g}", push_out=f"{PUSH_OUT:g}",
         least_push=f"{LEAST_PUSH:g}", far=f"{FAR:g}", resolution=f"{RESOLUTION:.6g}", nudge=f"{RESOLUTION / 2:.6g}",
-        margin=f"{SEED_MARGIN:.6g}", first_margin=f"{FIRST_MARGIN:.6g}", reach=f"{widest:.6g}", most_steps=str(MOST_STEPS),
+        margin=f"{SEED_MARGIN:.6g}", first_margin=f"{FIRST_MARGIN:.6g}", ramp_share=f"{RAMP_SHARE:g}", reach=f"{widest:.6g}", most_steps=str(MOST_STEPS),
     )
     needs = [f"reference_{row}" for row in range(len(slews))]
     needs += [f"{name}_{position}" for position in range(len(group)) for name in ("status", "steps", "low", "high")]

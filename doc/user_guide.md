@@ -84,7 +84,7 @@ On IHP such nodes drift over tens of nanoseconds (net12 of sg13g2_dfrbp_1 is at 
 A search steps the offset and judges each transient on the time of Q's last crossing of its output threshold, interpolated between time points, so the verdict does not depend on where the time points fall. A step passes when Q has settled at the captured value and its push-out is at most 10 %. It is scored 1 - 0.1 / push-out, which is close to linear in the offset on the passing side, and 1 when Q never reaches the captured value.
 
 1. The search starts from the result of the search before it in the deck, the neighbouring slew point. Along a row of data slews it also adds the step that the row before took between the same two slews. The first search of each kind starts at zero offset.
-2. It steps away from the start by 16 ps, doubling the step, until one end passes and the other fails (64 ps doubling for a search with no start). The hunt stops at the edge of the offset range (half of both ramps plus 1 ns), and fails if the edge itself gives no bracket.
+2. It steps away from the start, doubling the step, until one end passes and the other fails. The first step is 16 ps, or a tenth of the change of both ramps from the search before where no row before guides the start, and 64 ps for the first search of each kind. The hunt stops at the edge of the offset range (half of both ramps plus 1 ns), and fails if the edge itself gives no bracket.
 3. It then steps by regula falsi on the score with the Illinois rule, and by bisection while the failing end is scored past 0.9 (a push-out of ten times the limit). A step is kept at least 0.5 ps inside the bracket.
 4. It ends when the bracket is at most 1 ps wide and writes the passing end. A search that takes more than 40 transients fails.
 
@@ -107,9 +107,9 @@ Every timing bench runs with `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.1
 | capture and clear energy | 0.47 % | 0.43 % |
 | input energy | 0.77 % | 1.49 % |
 | pin capacitance | under 0.001 % | under 0.001 % |
-| setup and hold | 0.50 ps | 0.66 ps |
+| setup and hold | 0.69 ps | 0.66 ps |
 
-The bench rows are from `tests/built/test_convergence.py`, which runs every bench at the middle input slew with both options, in the `.ci/run` of commit 05a4dc4. The setup and hold row compares all 36 searches of each cell, run once with the present options and once at reltol 1e-5, at commit 087cc5d. That difference holds the placement of both 1 ps brackets as well as the options, and it is what the report takes as the error of the options. signoff holds delays and slews to 5 % or 2 ps, and the options leave at most a fifth of that. The same test repeats the comparison with every build, and requires setup and hold at the three diagonal points of each table to lie within the stated resolution of the written values. In the `.ci/run` of commit 05a4dc4 the largest move was 0.58 ps on sky130 and 0.63 ps on IHP.
+The bench rows are from `tests/built/test_convergence.py`, which runs every bench at the middle input slew with both options, in the `.ci/run` of commit 05a4dc4. The setup and hold row compares all 36 searches of each cell, run once with the present options and once at reltol 1e-5. It is the larger of two such runs, at commit 087cc5d (0.50 and 0.66 ps) and with the first hunting step of the present search (0.69 and 0.63 ps). That difference holds the placement of both 1 ps brackets as well as the options, and it is what the report takes as the error of the options. A run with a 50 ps largest step in place of 20 ps moved no value by more than 0.54 ps and saved no CPU time measurably on an IHP search deck, so the step stays at 20 ps. signoff holds delays and slews to 5 % or 2 ps, and the options leave at most a fifth of that. The same test repeats the comparison with every build, and requires setup and hold at the three diagonal points of each table to lie within the stated resolution of the written values. In the `.ci/run` of commit 05a4dc4 the largest move was 0.58 ps on sky130 and 0.63 ps on IHP.
 
 In a study of the benches at the first, middle and last slew at commit 7bc30f1, halving reltol, trtol, chgtol or the largest time step one at a time moved no clock-to-Q or clear delay by more than 0.11 ps (0.02 %). It moved the sky130 output transition by up to 1.33 ps (0.17 %).
 
