@@ -88,7 +88,7 @@ A search steps the offset and judges each transient on the time of Q's last cros
 3. It then steps by regula falsi on the score with the Illinois rule, and by bisection while the failing end is scored past 0.9 (a push-out of ten times the limit). A step is kept at least 0.5 ps inside the bracket.
 4. It ends when the bracket is at most 1 ps wide and writes the passing end. A search that takes more than 40 transients fails.
 
-Each new point replaces the end whose verdict it shares, so the bracket always holds a passing and a failing end. The step count of every search is written in the report. In the `make bench` run of commit 087cc5d the 36 searches of dfxtp_1 took 4 to 14 transients, 7.3 on average, and those of dfrbp_1 3 to 15, 7.4 on average. Bisection from brackets with the data edge wholly before and wholly after the clock took 13 on sky130 and 14 on IHP. `tests/test_search.py` runs the deck on a made-up cell whose push-out is known in closed form, with seeds that miss the crossing by up to 200 ps, and requires every written value to lie within 1 ps above the exact one. It also checks a crossing just inside and just outside the offset range, a search one transient short of the number it needs, and a cell that starts in the wrong state.
+Each new point replaces the end whose verdict it shares, so the bracket always holds a passing and a failing end. The step count of every search is written in the report. In the `make bench` run of commit 7f020a3 the 36 searches of dfxtp_1 took 4 to 11 transients, 6.8 on average, and those of dfrbp_1 3 to 15, 6.9 on average. Bisection from brackets with the data edge wholly before and wholly after the clock took 13 on sky130 and 14 on IHP. `tests/test_search.py` runs the deck on a made-up cell whose push-out is known in closed form, with seeds that miss the crossing by up to 200 ps, and requires every written value to lie within 1 ps above the exact one. It also checks a crossing just inside and just outside the offset range, a search one transient short of the number it needs, and a cell that starts in the wrong state.
 
 ### Resolution
 
@@ -109,7 +109,7 @@ Every timing bench runs with `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.1
 | pin capacitance | under 0.001 % | under 0.001 % |
 | setup and hold | 0.69 ps | 0.66 ps |
 
-The bench rows are from `tests/built/test_convergence.py`, which runs every bench at the middle input slew with both options, in the `.ci/run` of commit 05a4dc4. The setup and hold row compares all 36 searches of each cell, run once with the present options and once at reltol 1e-5. It is the larger of two such runs, at commit 087cc5d (0.50 and 0.66 ps) and with the first hunting step of the present search (0.69 and 0.63 ps). That difference holds the placement of both 1 ps brackets as well as the options, and it is what the report takes as the error of the options. A run with a 50 ps largest step in place of 20 ps moved no value by more than 0.54 ps and saved no CPU time measurably on an IHP search deck, so the step stays at 20 ps. signoff holds delays and slews to 5 % or 2 ps, and the options leave at most a fifth of that. The same test repeats the comparison with every build, and requires setup and hold at the three diagonal points of each table to lie within the stated resolution of the written values. In the `.ci/run` of commit 05a4dc4 the largest move was 0.58 ps on sky130 and 0.63 ps on IHP.
+The bench rows are from `tests/built/test_convergence.py`, which runs every bench at the middle input slew with both options, in the `.ci/run` of commit 05a4dc4. The setup and hold row compares all 36 searches of each cell, run once with the present options and once at reltol 1e-5. It is the larger of two such runs, at commit 087cc5d (0.50 and 0.66 ps) and at commit 7f020a3, whose first hunting step follows the ramps (0.69 and 0.63 ps). That difference holds the placement of both 1 ps brackets as well as the options, and it is what the report takes as the error of the options. A run with a 50 ps largest step in place of 20 ps moved no value by more than 0.54 ps and saved no CPU time measurably on an IHP search deck, so the step stays at 20 ps. signoff holds delays and slews to 5 % or 2 ps, and the options leave at most a fifth of that. The same test repeats the comparison with every build, and requires setup and hold at the three diagonal points of each table to lie within the stated resolution of the written values. In the `.ci/run` of commit 05a4dc4 the largest move was 0.58 ps on sky130 and 0.63 ps on IHP.
 
 In a study of the benches at the first, middle and last slew at commit 7bc30f1, halving reltol, trtol, chgtol or the largest time step one at a time moved no clock-to-Q or clear delay by more than 0.11 ps (0.02 %). It moved the sky130 output transition by up to 1.33 ps (0.17 %).
 
@@ -120,8 +120,8 @@ In a study of the benches at the first, middle and last slew at commit 7bc30f1, 
 | Cell | Layout | clock-to-Q | clear | pins | leakage | setup and hold | total |
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | before | 59.8 s, 7 | none | 46.5 s, 7 | 6.7 s, 1 | 528.6 s, 15 | 641.6 s, 30 |
-| sky130_fd_sc_hd__dfxtp_1 | now | 31.1 s, 7 | none | 11.6 s, 7 | 4.5 s, 1 | 35.1 s, 275 | 82.3 s, 290 |
+| sky130_fd_sc_hd__dfxtp_1 | now | 24.0 s, 7 | none | 10.0 s, 7 | 4.6 s, 1 | 36.4 s, 258 | 75.0 s, 273 |
 | sg13g2_dfrbp_1 | before | 63.7 s, 7 | 210.0 s, 7 | 28.4 s, 7 | 2.9 s, 1 | 913.3 s, 16 | 1218.2 s, 38 |
-| sg13g2_dfrbp_1 | now | 54.7 s, 7 | 77.5 s, 9 | 23.7 s, 7 | 3.1 s, 1 | 85.9 s, 285 | 245.0 s, 309 |
+| sg13g2_dfrbp_1 | now | 57.8 s, 7 | 75.2 s, 9 | 21.3 s, 7 | 2.1 s, 1 | 93.0 s, 266 | 249.3 s, 290 |
 
-Both were started together on a machine of 8 cores, each pinned to two cores of its own with two jobs, at commit 087cc5d for the present layout, and a `.ci/run` on two other cores overlapped the last 13 minutes of the run before. The layout before took 936 s of wall time and the present one 169 s. On this machine the CPU seconds of one deck vary by up to a third between runs, with the load on the other cores.
+The layout before was run with two jobs on two cores of its own, on a machine of 8 cores where other runs used other cores, and took 936 s of wall time. The present layout is the `make bench` run of commit 7f020a3 with one job on one core of its own and nothing else running, 325 s of wall time. On this machine the CPU seconds of one deck vary by up to a third between runs: the same measurement at commit 534a1c5 gave 88.4 s and 321.5 s, and four runs on 2 cores gave 72 to 89 s and 242 to 307 s.
