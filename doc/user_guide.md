@@ -124,4 +124,4 @@ In a study of the benches at the first, middle and last slew at commit 7bc30f1, 
 | sg13g2_dfrbp_1 | before | 63.7 s, 7 | 210.0 s, 7 | 28.4 s, 7 | 2.9 s, 1 | 913.3 s, 16 | 1218.2 s, 38 |
 | sg13g2_dfrbp_1 | now | 57.8 s, 7 | 75.2 s, 9 | 21.3 s, 7 | 2.1 s, 1 | 93.0 s, 266 | 249.3 s, 290 |
 
-The layout before was run with two jobs on two cores of its own, on a machine of 8 cores where other runs used other cores, and took 936 s of wall time. The present layout is the `make bench` run of commit 7f020a3 with one job on one core of its own and nothing else running, 325 s of wall time. On this machine the CPU seconds of one deck vary by up to a third between runs: the same measurement at commit 534a1c5 gave 88.4 s and 321.5 s, and four runs on 2 cores gave 72 to 89 s and 242 to 307 s.
+The layout before was run with two jobs on two cores of its own, on a machine of 8 cores where other runs used other cores, and took 936 s of wall time. The present layout is the `make bench` run of commit 7f020a3 with one job on one core of its own and nothing else running, 325 s of wall time. On this machine the CPU seconds of one deck vary by up to a third between runs: the same measurement at commit 534a1c5 gave 88.4 s and 321.5 s, and three runs on 2 cores and one on 4 gave 72 to 89 s and 242 to 307 s.
