@@ -77,12 +77,15 @@ def reach(own):
 
 
 def test_a_crossing_just_out_of_reach_fails(tmp_path):
+    # the whole group runs, so that its other searches have wider ranges than the first
     own = context(made_up(0))
     edge = reach(own) - exact(own, setup_rise(own)[0], 0, 0, 0) + 1e-12
     own = context(made_up(edge))
-    print(f"crossing {exact(own, setup_rise(own)[0], edge, 0, 0) * 1e12:.2f} ps, reach {reach(own) * 1e12:.2f} ps")
-    with pytest.raises(MeasureError, match="edge of the offset range"):
-        constraints.parse(own, [run(own, tmp_path, setup_rise(own)[:1])], [setup_rise(own)[:1]])
+    group = setup_rise(own)
+    print(f"crossing {exact(own, group[0], edge, 0, 0) * 1e12:.2f} ps, reach {reach(own) * 1e12:.2f} ps, "
+          f"widest reach of the group {max(constraints.reach(own, search) for search in group) * 1e12:.2f} ps")
+    with pytest.raises(MeasureError, match="search 0 .* edge of the offset range"):
+        constraints.parse(own, [run(own, tmp_path, group)], [group])
 
 
 def test_a_crossing_just_inside_reach_is_found(tmp_path):

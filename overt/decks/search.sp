@@ -18,8 +18,8 @@ ${initial}
 .control
 set num_threads=1
 
-* searches, one a column: clock ramp, data ramp, data lead, levels, hold, reference row, seeded, and the
-* searches (counted from 1) whose difference is added to the seed
+* searches, one a column: clock ramp, data ramp, data lead, levels, hold, reference row, offset range,
+* seeded, and the searches (counted from 1) whose difference is added to the seed
 ${searches}
 
 * reference clock-to-Q at each clock ramp, with the data held at the captured level
@@ -208,15 +208,16 @@ ${prepare}
         let margin = 2 * margin
 
         * stop at the edge of the offset range, and fail once the edge itself has been tried
-        if x lt -${reach}
-          let x = -${reach}
-          if high le -${reach}
+        let edge = reach[k]
+        if x lt -edge
+          let x = -edge
+          if high le -edge
             let status = 2
           end
         end
-        if x gt ${reach}
-          let x = ${reach}
-          if low ge ${reach}
+        if x gt edge
+          let x = edge
+          if low ge edge
             let status = 2
           end
         end

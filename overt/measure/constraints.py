@@ -121,7 +121,7 @@ def deck(context, number, group):
 
     # per-search columns
     columns = {"clock_ramp": [], "data_ramp": [], "lead_share": [], "data_low": [], "data_high": [], "hold": [],
-               "reference_row": [], "seeded": [], "above": [], "beside": []}
+               "reference_row": [], "reach": [], "seeded": [], "above": [], "beside": []}
     for position, search in enumerate(group):
         data_ramp = thresholds.ramp(slews[search.data_slew], search.edge)
         share = thresholds.input_level(search.edge)
@@ -132,6 +132,7 @@ def deck(context, number, group):
         columns["data_high"].append(search.edge * vdd)
         columns["hold"].append(int(search.kind == "hold"))
         columns["reference_row"].append(search.clock_slew)
+        columns["reach"].append(reach(context, search))
         previous = group[position - 1] if position else None
         seeded = previous is not None and (previous.pin, previous.kind, previous.edge) == (search.pin, search.kind, search.edge)
         columns["seeded"].append(int(seeded))
@@ -151,7 +152,6 @@ def deck(context, number, group):
     lines.append("compose reference_ramp values " + " ".join(f"{thresholds.ramp(slew, RISE):.6g}" for slew in slews) + " 0")
     lines += [f"let searches = {len(group)}", f"let references = {len(slews)}"]
 
-    widest = max(reach(context, search) for search in group)
     threshold = thresholds.output_level(RISE if cell.output_after(output, captured) else FALL) * vdd
     level = cell.output_after(output, captured) * vdd
     fields = dict(
@@ -162,7 +162,7 @@ def deck(context, number, group):
         parameters=parameters, initial=initial, prepare=prepare,
         tolerance=f"{0.1 * vdd:.6g}", half_swing=f"{0.5 * vdd:.6g}", push_out=f"{PUSH_OUT:g}",
         least_push=f"{LEAST_PUSH:g}", far=f"{FAR:g}", resolution=f"{RESOLUTION:.6g}", nudge=f"{RESOLUTION / 2:.6g}",
-        margin=f"{SEED_MARGIN:.6g}", first_margin=f"{FIRST_MARGIN:.6g}", ramp_share=f"{RAMP_SHARE:g}", reach=f"{widest:.6g}", most_steps=str(MOST_STEPS),
+        margin=f"{SEED_MARGIN:.6g}", first_margin=f"{FIRST_MARGIN:.6g}", ramp_share=f"{RAMP_SHARE:g}", most_steps=str(MOST_STEPS),
     )
     needs = [f"reference_{row}" for row in range(len(slews))]
     needs += [f"{name}_{position}" for position in range(len(group)) for name in ("status", "steps", "low", "high")]

@@ -1,37 +1,26 @@
 # The clear arcs inside the grid are simulated only in the clock and data levels that were slowest at its
 # corners; here every level is simulated at two inner slews and the written delay must be the slowest
 
-import numpy as np
-from liberty.parser import parse_liberty
-
-from handwritten import ROOT
-from overt import config, pool
-from overt.characterise import context_of
+from afterbuild import ROOT, context, table, written_cell
+from overt import pool
 from overt.measure import reset, unfold
 
-CELL = "sg13g2_dfrbp_1"
 SLEWS = (2, 4)
 TOLERANCE = 0.5e-12  # the same bench with more instances takes other time steps
 
 
 def written(own):
     """{output: clear delay array over (slew, load)} in seconds, from the per-cell Liberty."""
-    library = parse_liberty((ROOT / "build/lib" / own.corner.kit / own.corner.name / f"{CELL}.lib").read_text())
-    cell = library.get_groups("cell")[0]
     found = {}
-    for pin in cell.get_groups("pin"):
+    for pin in written_cell(own).get_groups("pin"):
         for timing in pin.get_groups("timing"):
-            if str(timing["related_pin"]).strip('"') != own.cell.clear:
-                continue
-            table = (timing.get_groups("cell_rise") or timing.get_groups("cell_fall"))[0]
-            found[pin.args[0]] = np.array([[float(entry) for entry in str(row).strip('"').split(",")]
-                                           for row in table["values"]]) * own.header.time_scale
+            if str(timing["related_pin"]).strip('"') == own.cell.clear:
+                found[pin.args[0]] = table((timing.get_groups("cell_rise") or timing.get_groups("cell_fall"))[0]) * own.header.time_scale
     return found
 
 
 def test_written_clear_delay_is_the_slowest_level():
-    corners, _ = config.load(ROOT, None, None)
-    own = context_of(next(corner for corner in corners if corner.kit == "ihp-sg13g2"), CELL, ROOT)
+    own = context("ihp-sg13g2")
     every = list(range(len(reset.SIDES)))
     points = reset.inner_points(own, every)
     runs = [reset.run(own, slew, points) for slew in SLEWS]

@@ -8,14 +8,11 @@ import dataclasses
 
 import numpy as np
 import pytest
-from liberty.parser import parse_liberty
 
-from handwritten import ROOT
-from overt import config, pool
-from overt.characterise import context_of
+from afterbuild import CELLS, ROOT, context, table, written_cell
+from overt import pool
 from overt.measure import OPTIONS, constraints, nldm, pins, reset, unfold
 
-CELLS = {"sky130": "sky130_fd_sc_hd__dfxtp_1", "ihp-sg13g2": "sg13g2_dfrbp_1"}
 TIGHT = OPTIONS.replace("reltol=1e-3", "reltol=1e-5")
 SLEW = 3  # the middle of the kits' seven slews
 
@@ -25,33 +22,20 @@ DELAY_PS, DELAY_SHARE = 0.4, 0.01
 ENERGY_SHARE = 0.07
 
 
-def context(kit):
-    corners, _ = config.load(ROOT, None, None)
-    corner = next(corner for corner in corners if corner.kit == kit)
-    assert TIGHT != OPTIONS
-    return context_of(corner, CELLS[kit], ROOT)
-
-
 def written_constraints(own):
     """{(kind, edge): array over (clock slew, data slew)} in seconds, from the per-cell Liberty that make wrote."""
-    path = ROOT / "build/lib" / own.corner.kit / own.corner.name / f"{own.cell.name}.lib"
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run make first")
-    library = parse_liberty(path.read_text())
-    cell = library.get_groups("cell")[0]
-    pin = next(group for group in cell.get_groups("pin") if group.args[0] == own.cell.data[0])
+    pin = next(group for group in written_cell(own).get_groups("pin") if group.args[0] == own.cell.data[0])
     found = {}
     for timing in pin.get_groups("timing"):
         kind = str(timing["timing_type"]).strip('"').split("_")[0]
         for edge, word in ((1, "rise"), (0, "fall")):
-            table = timing.get_groups(f"{word}_constraint")[0]
-            rows = table["values"] if isinstance(table["values"], list) else [table["values"]]
-            found[kind, edge] = np.array([[float(entry) for entry in str(row).strip('"').split(",")] for row in rows]) * own.header.time_scale
+            found[kind, edge] = table(timing.get_groups(f"{word}_constraint")[0]) * own.header.time_scale
     return found
 
 
 @pytest.mark.parametrize("kit", list(CELLS))
 def test_setup_and_hold_within_the_resolution(kit):
+    assert TIGHT != OPTIONS
     own = context(kit)
     tight = dataclasses.replace(own, options=TIGHT)
     diagonal = [[search for search in group if search.clock_slew == search.data_slew] for group in constraints.groups(own)]
@@ -60,12 +44,12 @@ def test_setup_and_hold_within_the_resolution(kit):
     written = written_constraints(own)
     resolution = max(constraints.RESOLUTION, constraints.option_error(kit))
     worst = 0.0
-    for (pin, kind, edge), table in tables.items():
+    for (pin, kind, edge), searched in tables.items():
         for point in range(len(own.constraint_slews)):
-            moved = written[kind, edge][point, point] - table[point, point]
+            moved = written[kind, edge][point, point] - searched[point, point]
             worst = max(worst, abs(moved))
             print(f"{kit} {kind} {'rise' if edge else 'fall'} at slews {point},{point}: written "
-                  f"{written[kind, edge][point, point] * 1e12:.2f} ps, reltol 1e-5 {table[point, point] * 1e12:.2f} ps")
+                  f"{written[kind, edge][point, point] * 1e12:.2f} ps, reltol 1e-5 {searched[point, point] * 1e12:.2f} ps")
             assert abs(moved) <= resolution
     print(f"{kit}: largest move {worst * 1e12:.2f} ps against a stated resolution of {resolution * 1e12:.2f} ps")
 
@@ -85,7 +69,9 @@ def compare(kind, base, tight, delay):
 
 @pytest.mark.parametrize("kit", list(CELLS))
 def test_bench_tables_at_reltol_1e_5(kit):
-    own = dataclasses.replace(context(kit), slews=[context(kit).slews[SLEW]])
+    assert TIGHT != OPTIONS
+    whole = context(kit)
+    own = dataclasses.replace(whole, slews=[whole.slews[SLEW]])
     tight = dataclasses.replace(own, options=TIGHT)
     steps = {"clock-to-q": nldm.decks, "pins": pins.decks}
     if own.cell.clear:
@@ -100,15 +86,15 @@ def test_bench_tables_at_reltol_1e_5(kit):
         if step == "clock-to-q":
             first, second = nldm.parse(own, base), nldm.parse(tight, finer)
             for pin in own.cell.outputs:
-                for kind, table in first[pin].items():
-                    held.append(compare(f"{pin} {kind}", table, second[pin][kind], delay="power" not in kind))
+                for kind, values in first[pin].items():
+                    held.append(compare(f"{pin} {kind}", values, second[pin][kind], delay="power" not in kind))
         elif step == "clear":
             points = reset.inner_points(own, list(range(len(reset.SIDES))))
             first, second = (reset.measured(found, results[0], 0, points) for found, results in ((own, base), (tight, finer)))
             for pin in own.cell.outputs:
                 for number, kind in enumerate(("delay", "transition", "energy")):
-                    table, tighter = (np.array([entry[point][pin][number] for point in points]) for entry in (first, second))
-                    held.append(compare(f"{pin} clear {kind}", table, tighter, delay=kind != "energy"))
+                    values, tighter = (np.array([entry[point][pin][number] for point in points]) for entry in (first, second))
+                    held.append(compare(f"{pin} clear {kind}", values, tighter, delay=kind != "energy"))
         else:
             first, second = pins.parse(own, base), pins.parse(tight, finer)
             for pin, entry in first.items():

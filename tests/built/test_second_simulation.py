@@ -4,17 +4,13 @@
 # here again at one point of the IHP library, with decks written out in this file rather than rendered from the
 # product's templates.
 
-import os
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 from liberty.parser import parse_liberty
 
-ROOT = Path(__file__).resolve().parents[2]
+from afterbuild import ROOT, ramp, table
+from afterbuild import simulate as simulate_on
+
 LIBRARY = ROOT / "build/lib/ihp-sg13g2/typ_1p20V_25C.lib"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 VDD = 1.2
 
 
@@ -30,34 +26,12 @@ def pin(cell, name):
     return next(group for group in cell.get_groups("pin") if group.args[0] == name)
 
 
-def first_row(table):
-    values = table["values"]
-    text = values[0] if isinstance(values, list) else values
-    return [float(word) for word in str(text).strip('"').split(",")]
+def first_row(group):
+    return list(table(group)[0])
 
 
 def simulate(tmp_path, body, control):
-    """Run one deck with the kit's models and its start-up file; return {name: value}."""
-    (tmp_path / ".spiceinit").write_text((PDK / "libs.tech/ngspice/.spiceinit").read_text())
-    deck = tmp_path / "check.sp"
-    deck.write_text("\n".join([
-        "* second simulation",
-        f".lib {PDK}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
-        f".include {PDK}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        ".temp 25",
-        ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15",
-        *body, ".control", *control, ".endc", ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                          env={**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(PDK.parent)})
-    assert done.returncode == 0, done.stdout[-2000:]
-    found = dict(re.findall(r"(?m)^(\w+)\s*=\s*([-+\d.eE]+)", done.stdout))
-    return {key.lower(): float(value) for key, value in found.items()}
-
-
-def ramp(t50, slew, start, end):
-    """PWL points of a straight edge with 20 to 80 % slew, crossing half swing at t50."""
-    full = slew / 0.6
-    return f"{t50 - full / 2:.6g} {start} {t50 + full / 2:.6g} {end}"
+    return simulate_on(tmp_path, "ihp-sg13g2", body, control)
 
 
 def test_setup_is_a_ten_percent_push_out(cell, tmp_path):

@@ -3,28 +3,24 @@
 
 import pytest
 
-from handwritten import ROOT, ramp, simulate
-from overt import config, pool
-from overt.characterise import context_of
+from afterbuild import CELLS, ROOT, context, ramp, simulate
+from overt import pool
 from overt.measure import constraints
 from overt.pool import value
 
-CELLS = {"sky130": "sky130_fd_sc_hd__dfxtp_1", "ihp-sg13g2": "sg13g2_dfrbp_1"}
 EDGE = 6e-9
 
 
 def references(kit):
     """{(captured value, clock slew index): reference clock-to-Q} read from the search decks that make ran."""
-    corners, _ = config.load(ROOT, None, None)
-    corner = next(corner for corner in corners if corner.kit == kit)
-    context = context_of(corner, CELLS[kit], ROOT)
-    decks = constraints.decks(context)
+    own = context(kit)
+    decks = constraints.decks(own)
     results = pool.run(decks, ROOT / "build", jobs=len(decks), progress=print)
     found = {}
-    for group, result in zip(constraints.groups(context), results):
-        for row in range(len(context.constraint_slews)):
+    for group, result in zip(constraints.groups(own), results):
+        for row in range(len(own.constraint_slews)):
             found.setdefault((group[0].captured, row), []).append(value(result, f"reference_{row}"))
-    return context, found
+    return own, found
 
 
 def instance(kit, index, load):
@@ -36,16 +32,16 @@ def instance(kit, index, load):
 
 @pytest.mark.parametrize("kit", list(CELLS))
 def test_reference_clock_to_q_matches_a_first_capture(kit, tmp_path):
-    context, found = references(kit)
-    vdd = context.vdd
+    own, found = references(kit)
+    vdd = own.vdd
     body, control, cases = [f"vdd vdd 0 {vdd:g}"], [f"tran 1p {EDGE + 3e-9:.6g} 0 5p"], []
     for index, ((captured, row), values) in enumerate(sorted(found.items())):
         stored = 1 - captured
-        slew = context.constraint_slews[row]
+        slew = own.constraint_slews[row]
         body += [f"vclk{index} clk{index} 0 pwl(0 0 {ramp(0.5e-9, 50e-12, 0, vdd)} {ramp(1.5e-9, 50e-12, vdd, 0)} "
                  f"{ramp(EDGE, slew, 0, vdd)})",
                  f"vd{index} d{index} 0 pwl(0 {stored * vdd:g} {ramp(2.5e-9, 50e-12, stored * vdd, captured * vdd)})"]
-        body += instance(kit, index, context.loads[0])
+        body += instance(kit, index, own.loads[0])
         edge = "rise" if captured else "fall"
         control.append(f"meas tran cq{index} trig v(clk{index}) val={vdd / 2:g} td={EDGE - 3e-9:.6g} rise=1 "
                        f"targ v(q{index}) val={vdd / 2:g} td={EDGE - 3e-9:.6g} {edge}=1")

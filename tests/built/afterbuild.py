@@ -1,13 +1,21 @@
-# Hand-written decks on the kits' models, shared by the after-build tests
+# Parts shared by the after-build tests
 
 import os
 import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from overt import config
+from overt.characterise import context_of
+
 ROOT = Path(__file__).resolve().parents[2]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+CELLS = {"sky130": "sky130_fd_sc_hd__dfxtp_1", "ihp-sg13g2": "sg13g2_dfrbp_1"}
 
 # models, cell netlist and start-up lines of each kit, written out here rather than taken from the adapters
 KITS = {
@@ -50,3 +58,23 @@ def ramp(t50, slew, start, end, span=0.6):
     """PWL points of a straight edge whose 20 to 80 % slew is slew, crossing half swing at t50."""
     full = slew / span
     return f"{t50 - full / 2:.6g} {start:.6g} {t50 + full / 2:.6g} {end:.6g}"
+
+
+def context(kit):
+    """The measurement context of the kit's first cell at its default corner."""
+    corners, _ = config.load(ROOT, None, None)
+    return context_of(next(corner for corner in corners if corner.kit == kit), CELLS[kit], ROOT)
+
+
+def written_cell(own):
+    """The cell group of the per-cell Liberty that make wrote."""
+    path = ROOT / "build/lib" / own.corner.kit / own.corner.name / f"{own.cell.name}.lib"
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run make first")
+    return parse_liberty(path.read_text()).get_groups("cell")[0]
+
+
+def table(group):
+    """The values of a Liberty table group as an array, one row a line."""
+    rows = group["values"] if isinstance(group["values"], list) else [group["values"]]
+    return np.array([[float(entry) for entry in str(row).strip('"').split(",")] for row in rows])

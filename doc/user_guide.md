@@ -84,7 +84,7 @@ On IHP such nodes drift over tens of nanoseconds (net12 of sg13g2_dfrbp_1 is at 
 A search steps the offset and judges each transient on the time of Q's last crossing of its output threshold, interpolated between time points, so the verdict does not depend on where the time points fall. A step passes when Q has settled at the captured value and its push-out is at most 10 %. It is scored 1 - 0.1 / push-out, which is close to linear in the offset on the passing side, and 1 when Q never reaches the captured value.
 
 1. The search starts from the result of the search before it in the deck, the neighbouring slew point. Along a row of data slews it also adds the step that the row before took between the same two slews. The first search of each kind starts at zero offset.
-2. It steps away from the start, doubling the step, until one end passes and the other fails. The first step is 16 ps, or a tenth of the change of both ramps from the search before where no row before guides the start, and 64 ps for the first search of each kind. The hunt stops at the edge of the offset range (half of both ramps plus 1 ns), and fails if the edge itself gives no bracket.
+2. It steps away from the start, doubling the step, until one end passes and the other fails. The first step is 16 ps, or a tenth of the change of both ramps from the search before where no row before guides the start, and 64 ps for the first search of each kind. The hunt stops at the edge of the search's offset range (half of its two ramps plus 1 ns), and fails if the edge itself gives no bracket.
 3. It then steps by regula falsi on the score with the Illinois rule, and by bisection while the failing end is scored past 0.9 (a push-out of ten times the limit). A step is kept at least 0.5 ps inside the bracket.
 4. It ends when the bracket is at most 1 ps wide and writes the passing end. A search that takes more than 40 transients fails.
 
