@@ -2,9 +2,12 @@
 
 from dataclasses import dataclass, field
 
+from .errors import ConfigError
 from .pool import value
 
 RISE, FALL = 1, 0
+STRAIGHT = ((0.0, 0.0), (1.0, 1.0))
+SHAPE_TOLERANCE = 1e-6   # of the whole edge, between the rows of a driver waveform and against a straight line
 
 # A source's charge is integrated by the simulator into a capacitor, because summing the saved current
 # points misses the current steps at the corners of a ramp (a 10 ps edge read up to twice its charge).
@@ -15,7 +18,9 @@ COULOMBS_PER_VOLT = INTEGRATOR_FARADS / INTEGRATOR_GAIN
 
 @dataclass(frozen=True)
 class Thresholds:
-    """Liberty thresholds as fractions of the swing."""
+    """Liberty thresholds as fractions of the swing, and the shape of each input edge where it is not a straight ramp.
+
+    A shape is a tuple of (share of the edge's time, share of the swing travelled) points from (0, 0) to (1, 1)."""
 
     input_rise: float
     input_fall: float
@@ -26,17 +31,29 @@ class Thresholds:
     lower_fall: float
     upper_fall: float
     derate: float
+    rise_shape: tuple | None = None
+    fall_shape: tuple | None = None
 
     @classmethod
-    def from_header(cls, header):
+    def from_header(cls, header, view=None):
+        """The header's thresholds, and the driver waveforms that the input pins of the cell view name."""
         pct = header.thresholds
+        names = waveform_names(header, view)
+        shapes = [shape_of(header, view, edge, name) for edge, name in zip(("rise", "fall"), names)]
         return cls(*(pct[key] / 100 for key in (
             "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
             "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-            "slew_upper_threshold_pct_fall")), header.slew_derate_from_library)
+            "slew_upper_threshold_pct_fall")), header.slew_derate_from_library, *shapes)
+
+    def shape(self, edge):
+        return self.rise_shape if edge == RISE else self.fall_shape
 
     def ramp(self, slew, edge):
-        """Full-swing time of a straight input ramp whose Liberty slew is slew."""
+        """Full-swing time of an input edge whose Liberty slew is slew."""
+        shape = self.shape(edge)
+        if shape is not None:
+            first, second = (level if edge == RISE else 1 - level for level in self.slew_levels(edge))
+            return slew * self.derate / (time_share(shape, second) - time_share(shape, first))
         span = self.upper_rise - self.lower_rise if edge == RISE else self.upper_fall - self.lower_fall
         return slew * self.derate / span
 
@@ -47,6 +64,12 @@ class Thresholds:
     def input_level(self, edge):
         return self.input_rise if edge == RISE else self.input_fall
 
+    def crossing_share(self, edge):
+        """Share of an edge's full-swing time that passes before it crosses the input threshold."""
+        travelled = self.input_rise if edge == RISE else 1 - self.input_fall
+        shape = self.shape(edge)
+        return travelled if shape is None else time_share(shape, travelled)
+
     def output_level(self, edge):
         return self.output_rise if edge == RISE else self.output_fall
 
@@ -55,9 +78,60 @@ class Thresholds:
         return (self.lower_rise, self.upper_rise) if edge == RISE else (self.upper_fall, self.lower_fall)
 
 
+def time_share(shape, travelled):
+    """Share of an edge's time at which it has travelled a share of its swing, between the points of its shape."""
+    for (time, level), (next_time, next_level) in zip(shape, shape[1:]):
+        if travelled <= next_level:
+            return time + (next_time - time) * (travelled - level) / (next_level - level)
+
+
+def waveform_names(header, view):
+    """(rise, fall) driver waveform names that every input pin of a cell view shares, None where they name none."""
+    if view is None:
+        return None, None
+    found = {}
+    for pin in view.pins.values():
+        if pin.direction.lower() == "input":
+            found.setdefault((pin.driver_waveform_rise, pin.driver_waveform_fall), pin.name)
+    if len(found) > 1:
+        (first, first_pin), (other, other_pin) = list(found.items())[:2]
+        raise ConfigError(f"{header.path.name}: cell {view.name}: pin {other_pin} names driver_waveform_rise and "
+                          f"driver_waveform_fall {quoted(other)}, but pin {first_pin} names {quoted(first)}; "
+                          "every input is driven with one waveform")
+    return next(iter(found), (None, None))
+
+
+def quoted(names):
+    return " and ".join(f'"{name}"' if name is not None else "none" for name in names)
+
+
+def shape_of(header, view, edge, name):
+    """The shape of the named driver waveform, or None for a straight ramp."""
+    file = header.path.name
+    waveform = header.driver_waveforms.get(name)
+    if waveform is None:
+        if name is None:
+            return None
+        raise ConfigError(f'{file}: cell {view.name}: driver_waveform_{edge} = "{name}" names no normalized_driver_waveform group')
+
+    # Scale each row to the whole edge
+    label = f'normalized_driver_waveform "{name}"' if name is not None else "normalized_driver_waveform default"
+    rows = [[(time - row[0]) / (row[-1] - row[0]) for time in row] for row in waveform.rows]
+    for number, (slew, row) in enumerate(zip(waveform.slews, rows), 1):
+        if any(abs(time - first) > SHAPE_TOLERANCE for time, first in zip(row, rows[0])):
+            raise ConfigError(f"{file}: {label}: values row {number} (slew {slew:.6g} s) is not row 1 scaled, "
+                              "and the search deck can only scale one shape to each slew")
+
+    # Drop a straight line, so that the ramp benches stay as they are
+    shape = tuple(zip(rows[0], waveform.voltages))
+    if all(abs(time - level) <= SHAPE_TOLERANCE for time, level in shape):
+        return None
+    return shape
+
+
 @dataclass
 class Wave:
-    """A piecewise-linear input: each edge is a straight ramp placed by its threshold crossing."""
+    """A piecewise-linear input: each edge is a ramp, or the driver waveform's shape, placed by its threshold crossing."""
 
     start: int
     edges: list = field(default_factory=list)  # (time of the input threshold crossing, slew, new level)
@@ -73,11 +147,14 @@ class Wave:
                 continue
             edge = RISE if new > level else FALL
             ramp = thresholds.ramp(slew, edge)
-            crossing = thresholds.input_level(edge)
-            begin = time - (crossing if edge == RISE else 1 - crossing) * ramp
+            begin = time - thresholds.crossing_share(edge) * ramp
             if begin <= points[-1][0]:
                 raise ValueError(f"input edges overlap at {time:.4g} s")
-            points += [(begin, level * vdd), (begin + ramp, new * vdd)]
+            shape = thresholds.shape(edge)
+            if shape is None:
+                points += [(begin, level * vdd), (begin + ramp, new * vdd)]
+            else:
+                points += [(begin + share * ramp, (level + (new - level) * travelled) * vdd) for share, travelled in shape]
             level = new
         return points
 

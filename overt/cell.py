@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 
 from .errors import ConfigError
-from .kits.base import ports_of, subcircuit
+from .kits.base import called, ports_of, subcircuit
 
 NAME = re.compile(r"[A-Za-z_]\w*")
 
@@ -26,6 +26,7 @@ class Cell:
     view: object          # CellView of the kit's Liberty
     netlist: str          # the .subckt block that is characterised
     netlist_path: str
+    support: str = ""     # blocks that it calls, such as the parasitic networks of a kit's extracted netlist
 
     def quiet_level(self, pin):
         """Level of a pin that leaves the cell free to clock."""
@@ -57,10 +58,15 @@ def describe(kit, name, root):
     # Read the netlist only now, because on sky130 it is a Magic extraction
     path, text = kit.cell_netlist(name, root)
     block = subcircuit(text, name)
+    support = "".join(called(text, block))
     ports = ports_of(block)
     power = {port for port in ports if kit.supply(port, _Probe) == _Probe.vdd}
     ground = {port for port in ports if kit.supply(port, _Probe) == 0.0}
     signals = [port for port in ports if port not in power and port not in ground]
+
+    # A next_state of "!D" stores the inverse of the data, which turns the sense of every output
+    next_state = storage.get("next_state", "").replace(" ", "").strip('"')
+    negated = next_state.startswith("!") and NAME.fullmatch(next_state[1:]) is not None
 
     outputs, inverted = [], {}
     for pin in signals:
@@ -70,9 +76,9 @@ def describe(kit, name, root):
         if entry.direction == "output":
             function = (entry.function or "").replace(" ", "").strip('"')
             if function in (stored, f"!{inverse}"):
-                inverted[pin] = False
+                inverted[pin] = negated
             elif function in (inverse, f"!{stored}"):
-                inverted[pin] = True
+                inverted[pin] = not negated
             else:
                 raise ConfigError(f"cell {name}: output {pin} has function {function!r}, not the stored value")
             outputs.append(pin)
@@ -92,7 +98,7 @@ def describe(kit, name, root):
         raise ConfigError(f"cell {name}: next_state names no input")
 
     return Cell(name, kit.name, ports, power, ground, inputs, outputs, clock, data, clear, clear_active,
-                inverted, view, block, str(path))
+                inverted, view, block, str(path), support)
 
 
 class _Probe:

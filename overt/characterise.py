@@ -58,7 +58,7 @@ def context_of(corner, name, root):
     header = read_header(kit.reference_library())
     cell = describe(kit, name, root)
     slews, loads, constraint_slews = grids(cell, header)
-    return Context(cell, corner, kit, header, Thresholds.from_header(header), slews, loads, constraint_slews, str(root))
+    return Context(cell, corner, kit, header, Thresholds.from_header(header, cell.view), slews, loads, constraint_slews, str(root))
 
 
 def decks_of(context):
@@ -66,7 +66,7 @@ def decks_of(context):
         "clock-to-q": nldm.decks(context),
         "clear": reset.decks(context),
         "pins": pins.decks(context),
-        "leakage": [pins.leakage_deck(context)],
+        "leakage": [pins.leakage_deck(context)] if context.kit.leakage_bench else [],
         "setup-hold": constraints.decks(context),
     }
 
@@ -124,7 +124,8 @@ def characterise(corners, cells, root, jobs=1, progress=print, build=None):
                                           unfold(outcome["clear-inner"], steps["clear-inner"]), sides[context.label])
                 entry.clear_sides = sides[context.label]
             entry.pins = pins.parse(context, unfold(outcome["pins"], steps["pins"]))
-            entry.leakage = pins.leakage_parse(context, outcome["leakage"][0])
+            if outcome["leakage"]:
+                entry.leakage = pins.leakage_parse(context, outcome["leakage"][0])
             entry.constraints, entry.searches = constraints.parse(context, outcome["setup-hold"])
         except OvertError as error:
             entry.error = str(error)

@@ -198,6 +198,7 @@ class CellTables:
     constraints: dict = field(default_factory=dict)
     timing: dict = field(default_factory=dict)
     twice: dict = field(default_factory=dict)
+    grounded: list = field(default_factory=list)   # names of internal_power groups drawn on a ground pin
 
 
 class Reader:
@@ -351,6 +352,8 @@ def read_tables(path, name):
     if reader.library.get_attribute("nom_voltage") is not None:
         found.nom_voltage = reader.number(reader.library, "nom_voltage", "library") * reader.scale("voltage_unit")
     complements = complement_outputs(cell, directions)
+    grounds = {plain(group.args[0]) for group in cell.get_groups("pg_pin") if group.args
+               and text_of(group, "pg_type") in ("primary_ground", "backup_ground")}
 
     # A group given twice under one key cannot be matched, so the key is kept aside and named later
     def keep(store, key, value):
@@ -386,6 +389,13 @@ def read_tables(path, name):
                         continue
                     edge = table.group_name.removesuffix("_power")
                     place = f"{where} internal_power" + (f" from {related}" if related else "") + (f" when {when}" if when else "")
+
+                    # Keep a ground pin's share aside, because own energy is what the supply delivers
+                    ground = text_of(power, "related_pg_pin")
+                    if ground in grounds:
+                        found.grounded.append((pin, f"{pin} {edge}_power" + (f" from {related}" if related else "")
+                                               + (f" when {when}" if when else "") + f" on ground pin {ground}"))
+                        continue
                     key = (pin, related, condition(when, complements), edge)
                     keep("power", key, (when, reader.table(table, "power", "energy", place)))
 
@@ -577,7 +587,10 @@ def compare(own, kit):
                 loaded.append(Entry(place, added, expected, (added - expected) / 1e-15, "J"))
         if output(mine) and "load" not in dict(table.axes):
             unloaded.append(f"{name} (own table has no load index)")
-    named = {side: tuple(text for key, text in left if output(key) == side) for side in (False, True)}
+    named = {side: tuple(text for key, text in left if output(key) == side)
+             + tuple(f"{text} ({side_file.file}, not compared)" for side_file in (own, kit) for pin, text in side_file.grounded
+                     if ((own.directions.get(pin) or kit.directions.get(pin)) == "output") == side)
+             for side in (False, True)}
     summaries.append(Summary("energy, input pins", "own reader", "fJ", tuple(inputs), named[False]))
     summaries.append(Summary("energy, output pins", "own reader", "fJ", tuple(outputs), named[True]))
     summaries.append(Summary("energy, output pins, with the load's half CV^2 added to own", "own reader", "fJ",

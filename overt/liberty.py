@@ -11,6 +11,7 @@ from .errors import ConfigError
 GENERATED = "Written by overt/liberty.py (OVERT {version}) from the project's own ngspice runs. Do not edit; run make to rebuild."
 DELAY_TEMPLATE = "overt_delay"
 POWER_TEMPLATE = "overt_power"
+WAVEFORM_TEMPLATE = "overt_driver_waveform"
 INPUT_POWER_TEMPLATE = "overt_input_power"
 CONSTRAINT_TEMPLATE = "overt_constraint"
 
@@ -92,6 +93,7 @@ def header(writer, corner, scale, grids, cell_views):
     for name in names:
         volts = corner.vdd if re.search(r"PWR|VDD|VPB", name, re.I) else 0.0
         writer.line(f"voltage_map ({name}, {number(volts / scale.voltage_scale)});")
+    driver_waveforms(writer, scale, cell_views)
     for slews, loads, constraint in sorted(set(grids)):
         sizes = f"{slews}x{loads}"
         template(writer, "lu_table_template", f"{DELAY_TEMPLATE}_{sizes}", ("input_net_transition", slews), ("total_output_net_capacitance", loads))
@@ -99,6 +101,29 @@ def header(writer, corner, scale, grids, cell_views):
         template(writer, "power_lut_template", f"{INPUT_POWER_TEMPLATE}_{slews}", ("input_transition_time", slews))
         template(writer, "lu_table_template", f"{CONSTRAINT_TEMPLATE}_{constraint}x{constraint}",
                  ("related_pin_transition", constraint), ("constrained_pin_transition", constraint))
+
+
+def driver_waveforms(writer, scale, cell_views):
+    """The kit's normalized driver waveforms that the input pins name, as the benches were driven with them."""
+    named = {name for view in cell_views for entry in view.pins.values() if entry.direction == "input"
+             for name in (entry.driver_waveform_rise, entry.driver_waveform_fall)}
+    for name in sorted(named, key=lambda name: (name is not None, name or "")):
+        waveform = scale.driver_waveforms.get(name)
+        if waveform is None:
+            continue
+        size = f"{len(waveform.slews)}x{len(waveform.voltages)}"
+        template(writer, "lu_table_template", f"{WAVEFORM_TEMPLATE}_{size}", ("input_net_transition", len(waveform.slews)),
+                 ("normalized_voltage", len(waveform.voltages)))
+        writer.open(f"normalized_driver_waveform ({WAVEFORM_TEMPLATE}_{size})")
+        if name is not None:
+            writer.attribute("driver_waveform_name", name, quoted=True)
+        writer.line(f'index_1 ("{numbers(slew / scale.time_scale for slew in waveform.slews)}");')
+        writer.line(f'index_2 ("{numbers(waveform.voltages)}");')
+        rows = [[time / scale.time_scale for time in row] for row in waveform.rows]
+        text = ", \\\n".join("  " * (writer.depth + 1) + f'"{numbers(row)}"' for row in rows)
+        writer.line("values ( \\")
+        writer.lines.append(text + ");")
+        writer.close()
 
 
 def template(writer, kind, name, *variables):
@@ -131,9 +156,10 @@ def cell_group(writer, result):
     if view.footprint:
         writer.attribute("cell_footprint", view.footprint, quoted=True)
 
-    # leakage
+    # leakage, where the kit's bench is built
     watts = [power for _, power in result.leakage]
-    writer.attribute("cell_leakage_power", number(np.mean(watts) / units.leakage_scale))
+    if watts:
+        writer.attribute("cell_leakage_power", number(np.mean(watts) / units.leakage_scale))
     for condition, power in result.leakage:
         writer.open("leakage_power ()")
         writer.attribute("when", condition, quoted=True)
@@ -167,6 +193,10 @@ def cell_group(writer, result):
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             writer.attribute(key, number(pins[key] / cap))
         writer.attribute("max_transition", number(max(slews)))
+        for edge in ("rise", "fall"):
+            name = getattr(entry, f"driver_waveform_{edge}")
+            if name is not None and name in units.driver_waveforms:
+                writer.attribute(f"driver_waveform_{edge}", name, quoted=True)
         for key in ("related_power_pin", "related_ground_pin"):
             if getattr(entry, key):
                 writer.attribute(key, getattr(entry, key), quoted=True)

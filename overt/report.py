@@ -11,6 +11,7 @@ from .characterise import STEPS
 from .errors import ConfigError
 from .kits import adapter
 from .measure import OPTIONS
+from . import startup
 from .measure.constraints import option_error
 from .measure.pins import LEAKAGE_OPTIONS
 from .measure.reset import SIDES
@@ -78,13 +79,24 @@ def shown(values, scale):
     return ", ".join(f"{value / scale:.6g}" for value in values)
 
 
+def start_up(kit, cell):
+    """How the benches of a cell start, and why."""
+    if kit.start == "op":
+        return "operating point from zero; the first clock edge of each bench stores its value before any measured edge"
+    nodes = ", ".join(node for node, _ in startup.latch(cell, startup.observed(cell)))
+    outputs = ", ".join(cell.outputs)
+    return (f".ic on the slave latch nodes {nodes}, set to the value the bench stores first, and the deck stops unless "
+            f"{outputs} holds that value before the first clock edge; the operating point alone picks a state that no input "
+            "decides, and at FF 0.77 V -40 C it finds none from a zero start")
+
+
 def provenance(corner, results, root):
     """What made the corner's tables: project, simulator, models, netlists, kit Liberty, grids and options."""
     kit = adapter(corner.kit)
     lines = ["## Provenance", "", "| item | source |", "|---|---|",
              f"| project | {project_version(root)} |",
              f"| simulator | {ngspice_version()}, one thread a run |",
-             f"| device models | {'; '.join(kit.model_lines(corner))} |"]
+             f"| device models | {kit.model_summary(corner)} |"]
     for path in kit.model_files(corner):
         lines.append(f"| model file | {path} (sha256 {file_hash(path)}) |")
     for result in results:
@@ -100,8 +112,11 @@ def provenance(corner, results, root):
     if results:
         thresholds = results[0].header.thresholds
         lines.append("| thresholds | " + ", ".join(f"{key} {value:g} %" for key, value in thresholds.items()) + " |")
+    for result in results:
+        lines.append(f"| {result.cell.name} bench start | {start_up(kit, result.cell)} |")
+    leakage = LEAKAGE_OPTIONS if kit.leakage_bench else "not built on this kit, so no leakage is written (signoff/pending)"
     lines += [f"| timing bench options | {OPTIONS} |",
-              f"| leakage bench options | {LEAKAGE_OPTIONS} |", ""]
+              f"| leakage bench options | {leakage} |", ""]
     return lines
 
 

@@ -37,6 +37,8 @@ def test_kit_ranges():
     assert adapter("sky130").extreme_vdd_range() == (1.152, 1.95)
     assert adapter("ihp-sg13g2").extreme_vdd_range() == (0.972, 1.65)
     assert adapter("sky130").extreme_temp_range == adapter("ihp-sg13g2").extreme_temp_range == (-55.0, 150.0)
+    assert adapter("asap7").vdd_range() == (0.63, 0.77)
+    assert adapter("asap7").extreme_vdd_range() == (0.567, 0.77)
 
 
 # Accepted lists
@@ -103,7 +105,9 @@ CORNER_REFUSALS = [
     ("name_characters.toml", "corner[1].name", ("letters, digits",)),
     ("name_empty.toml", "corner[1].name", ("letters, digits",)),
     ("nokit.toml", "corner[1].kit", ("nokit",)),
-    ("asap7.toml", "corner[1].kit", ("asap7",)),
+    ("asap7.toml", "corner[1].process", ('"sf"', "not a process of asap7", "tt, ss, ff")),
+    ("asap7_vdd_above.toml", "corner[1].vdd", ("0.771", "0.567 to 0.77 V")),
+    ("asap7_vdd_past_low.toml", "corner[1].vdd", ("0.566", "0.567 to 0.77 V")),
     ("process_missing.toml", "corner[1].process", ('"typ"',)),
     ("unknown_field.toml", "corner[1].corner_name", ("not a known field",)),
     ("duplicate.toml", "corner[2].name", ("corner[1]",)),

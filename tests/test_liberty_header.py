@@ -1,5 +1,6 @@
 # Shipped Liberty header tests
 
+import os
 import re
 from pathlib import Path
 
@@ -260,3 +261,55 @@ def test_cell_refusals():
     refused(lambda: read_cell(CASES / "quoted.lib", "sky130_fd_sc_hd__dfxtp_1"), "quoted.lib", "sky130_fd_sc_hd__dfxtp_1", "closing brace")
     refused(lambda: read_cell(CASES / "absent.lib", "sg13g2_dfrbp_1"), "absent.lib")
     refused(lambda: read_cell(CASES / "bad_template.lib", "sg13g2_dfrbp_1"), "bad_template.lib", "delay_9x9", "index_1")
+
+
+# Driver waveforms
+
+WAVEFORMS = CASES / "driver_waveform.lib"
+ASAP7_SEQ = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
+
+
+def test_case_waveforms_in_seconds():
+    waveforms = read_header(WAVEFORMS).driver_waveforms
+    print(f"groups: {', '.join(str(name) for name in waveforms)}")
+    assert set(waveforms) == {"bent:rise", "bent:fall", None, "line", "near_line", "bent_line", "close_rows", "far_rows", "uneven"}
+    rise = waveforms["bent:rise"]
+    # the indices of bent:rise come from its template
+    assert rise.slews == pytest.approx((10e-12, 40e-12, 160e-12), rel=1e-12, abs=0)
+    assert rise.voltages == (0, 0.2, 0.5, 0.9, 1)
+    assert rise.rows[2] == pytest.approx((0, 16e-12, 32e-12, 64e-12, 96e-12), rel=1e-12, abs=0)
+    fall = waveforms["bent:fall"]
+    assert fall.voltages == (0, 0.1, 0.6, 1) and fall.rows[0] == pytest.approx((2e-12, 5e-12, 7e-12, 10e-12), rel=1e-12, abs=0)
+    assert waveforms[None].name is None and waveforms[None].voltages == (0, 0.3, 1)
+
+
+def test_pins_name_their_waveforms_and_fall_back_on_the_cell():
+    own = read_cell(WAVEFORMS, "curved_dff").pins
+    inherited = read_cell(WAVEFORMS, "cell_named_dff").pins
+    both = read_cell(WAVEFORMS, "mixed_dff").pins
+    assert (own["CLK"].driver_waveform_rise, own["CLK"].driver_waveform_fall) == ("bent:rise", "bent:fall")
+    assert (inherited["CLK"].driver_waveform_rise, inherited["CLK"].driver_waveform_fall) == ("bent:rise", "bent:fall")
+    assert (inherited["D"].driver_waveform_rise, inherited["D"].driver_waveform_fall) == ("bent:rise", "bent:fall")
+    # a pin's driver_waveform covers both edges ahead of the cell's own
+    assert (both["D"].driver_waveform_rise, both["D"].driver_waveform_fall) == ("line", "line")
+    assert (both["CLK"].driver_waveform_rise, both["CLK"].driver_waveform_fall) == ("bent:rise", "bent:fall")
+    plain_pins = read_cell(WAVEFORMS, "plain_dff").pins
+    assert plain_pins["D"].driver_waveform_rise is None and plain_pins["D"].driver_waveform_fall is None
+
+
+def test_kit_waveforms(sky130_header, ihp_header):
+    assert ihp_header.driver_waveforms == {}
+    ramp = sky130_header.driver_waveforms["ramp"]
+    assert len(ramp.slews) == 8 and ramp.voltages == (0, 0.5, 1)
+    assert ramp.rows[0] == pytest.approx((0, 8.3333333e-12, 16.666667e-12), rel=1e-12, abs=0)
+    assert read_cell(SKY130_TT, "sky130_fd_sc_hd__dfxtp_1").pins["D"].driver_waveform_fall == "ramp"
+
+    header = read_header(ASAP7_SEQ)
+    print(f"asap7 groups: {', '.join(str(name) for name in header.driver_waveforms)}")
+    rise = header.driver_waveforms["PreDriver20.5:rise"]
+    assert header.time_unit == "1ps" and len(rise.slews) == 7 and len(rise.voltages) == 17
+    assert rise.slews[-1] == pytest.approx(320e-12, rel=1e-12, abs=0)
+    assert rise.rows[-1][-1] == pytest.approx(426e-12, rel=1e-12, abs=0)
+    pins = read_cell(ASAP7_SEQ, "DFFHQNx1_ASAP7_75t_R").pins
+    for pin in ("CLK", "D"):
+        assert (pins[pin].driver_waveform_rise, pins[pin].driver_waveform_fall) == ("PreDriver20.5:rise", "PreDriver20.5:fall")

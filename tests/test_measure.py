@@ -25,7 +25,7 @@ def flip_flop(clear=True):
 def context(cell, slews=(20e-12,), loads=(1e-15,), constraint_slews=(20e-12,)):
     levels = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
     return SimpleNamespace(cell=cell, slews=list(slews), loads=list(loads), constraint_slews=list(constraint_slews),
-                           thresholds=levels, vdd=VDD, corner=SimpleNamespace(vdd=VDD))
+                           thresholds=levels, vdd=VDD, corner=SimpleNamespace(vdd=VDD), kit=SimpleNamespace(start="op"))
 
 
 def result(values, name="made-up"):

@@ -1,14 +1,19 @@
 # The setup search deck, run by ngspice on a made-up cell whose push-out is known in closed form
 
 import math
+import re
+from dataclasses import replace
+from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from overt import pool
-from overt.bench import Thresholds
+from overt import bench, pool
+from overt.bench import FALL, RISE, Thresholds, Wave
 from overt.cell import Cell
 from overt.errors import MeasureError, SpiceError
+from overt.kits.liberty_header import read_cell, read_header
 from overt.measure import Context, constraints
 
 VDD = 1.2
@@ -34,11 +39,10 @@ bq Q VSS v = {low:g} + ({VDD:g} - {low:g}) * min(1, max(0, (time - {{crossing}})
                 None, 0, {"Q": False}, None, text, "")
 
 
-def context(cell):
+def context(cell, levels=Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)):
     kit = SimpleNamespace(search_split="group", model_lines=lambda corner: [], spiceinit=lambda: "set num_threads=1\n",
                           version=lambda corner: "made-up cell", environment=lambda: {})
     corner = SimpleNamespace(kit="nokit", name="test", vdd=VDD, temp=25)
-    levels = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
     return Context(cell, corner, kit, None, levels, [], [1e-15], [10e-12, 100e-12, 300e-12], "")
 
 
@@ -127,3 +131,123 @@ def test_a_search_past_its_transient_limit_fails(tmp_path, monkeypatch):
     print(f"the search takes {needed} transients")
     with pytest.raises(MeasureError, match=f"took {needed - 1} transients, the most a search may"):
         constraints.parse(own, [run(own, tmp_path / "short", group)], [group])
+
+
+# Driver waveforms
+
+WAVEFORMS = Path(__file__).parent / "cases/header/driver_waveform.lib"
+
+
+def curved(same):
+    """Thresholds of the curved test cell, its fall shape replaced by its rise shape where same is set."""
+    levels = Thresholds.from_header(read_header(WAVEFORMS), read_cell(WAVEFORMS, "curved_dff"))
+    return replace(levels, fall_shape=levels.rise_shape) if same else levels
+
+
+def pwl_sources(text):
+    """{source: (node, other node, [(time, level) words])} of the PWL sources of a deck."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(v\S+) (\S+) (\S+) pwl\((.*)\)", line)
+        if match:
+            words = match[4].split()
+            found[match[1]] = (match[2], match[3], list(zip(words[0::2], words[1::2])))
+    return found
+
+
+def evaluated(points, parameters):
+    """(time, volts) array of PWL words, with the parameter expressions worked out."""
+    def number(word):
+        return float(eval(word[1:-1], {"max": max, "floor": math.floor}, parameters)) if word.startswith("{") else float(word)
+    return np.array([(number(time), number(level)) for time, level in points])
+
+
+def columns(text):
+    return {match[1]: [float(word) for word in match[2].split()] for match in re.finditer(r"^compose (\w+) values (.*)$", text, re.M)}
+
+
+def node_volts(sources, node, parameters, times):
+    """Volts of a node driven by a stack of PWL sources down to ground, at the given times."""
+    total = np.zeros(len(times))
+    while node != "0":
+        [(plus, minus, points)] = [source for source in sources.values() if source[0] == node]
+        wave = evaluated(points, parameters)
+        total += np.interp(times, wave[:, 0], wave[:, 1])
+        node = minus
+    return total
+
+
+@pytest.mark.parametrize("same", [True, False], ids=["one shape", "two shapes"])
+def test_shaped_deck_drives_the_points_of_its_waves(same):
+    levels = curved(same)
+    own = context(made_up(40e-12), levels)
+    slews = own.constraint_slews
+    clock_node, data_node = bench.node("CLK", 0), bench.node("D", 0)
+    for number, group in enumerate(constraints.groups(own)):
+        text = constraints.deck(own, number, group).text
+        sources, table = pwl_sources(text), columns(text)
+        print(f"group {number}: sources {', '.join(sources)}")
+        assert (len(sources) == 2) == same
+        for position, search in enumerate(group):
+            # take the columns at full precision, so that the rounding of the deck's six digits (up to 5e-6) does not move the points
+            clock_slew = slews[search.clock_slew]
+            parameters = dict(ev=1e-9, ef=2e-9, dt=1.1e-9, cr=levels.ramp(clock_slew, RISE), dr=levels.ramp(slews[search.data_slew], search.edge),
+                              ld=levels.crossing_share(search.edge), dl=(1 - search.edge) * VDD, dh=search.edge * VDD)
+            for column, name in (("clock_ramp", "cr"), ("data_ramp", "dr"), ("lead_share", "ld")):
+                assert table[column][position] == pytest.approx(parameters[name], rel=5e-6, abs=0), column
+            assert (table["data_low"][position], table["data_high"][position]) == (parameters["dl"], parameters["dh"])
+
+            # the clock against a wave whose falling edge is as long as its rising one
+            fall_slew = parameters["cr"] / levels.ramp(1, FALL)
+            clock = Wave(0).add(1e-9, clock_slew, 1).add(2e-9, fall_slew, 0).points(levels, VDD)
+            drawn = evaluated(sources[f"v{clock_node}"][2], parameters)
+            assert drawn[:, 0] == pytest.approx([time for time, _ in clock], abs=1e-18)
+            assert drawn[:, 1] == pytest.approx([volts for _, volts in clock], abs=1e-6)
+
+            # the data at every point of either, because the two may differ in their points
+            data = np.array(Wave(search.edge ^ 1).add(1.1e-9, slews[search.data_slew], search.edge).points(levels, VDD))
+            points = [evaluated(words, parameters)[:, 0] for _, _, words in sources.values()]
+            times = np.unique(np.concatenate([data[:, 0], *points]))
+            assert node_volts(sources, data_node, parameters, times) == pytest.approx(np.interp(times, data[:, 0], data[:, 1]), abs=1e-7)
+
+            # held data, as in the reference runs, stays at its level
+            held = dict(parameters, dh=parameters["dl"])
+            assert node_volts(sources, data_node, held, times) == pytest.approx(np.full(len(times), parameters["dl"]), abs=1e-12)
+        print(f"group {number}: {len(group)} searches match the waves")
+
+
+@pytest.mark.parametrize("same", [True, False], ids=["one shape", "two shapes"])
+@pytest.mark.parametrize("edge", [RISE, FALL], ids=["rising data", "falling data"])
+def test_shaped_sources_cross_their_thresholds_in_ngspice(tmp_path, same, edge):
+    levels = curved(same)
+    own = context(made_up(40e-12), levels)
+    clock_slew, data_slew = 30e-12, 70e-12
+    parameters = dict(ev=1e-9, ef=2e-9, dt=1.3e-9, cr=levels.ramp(clock_slew, RISE), dr=levels.ramp(data_slew, edge),
+                      ld=levels.crossing_share(edge), dl=(1 - edge) * VDD, dh=edge * VDD)
+    benches = [".param " + " ".join(f"{name}={number:.12g}" for name, number in parameters.items())]
+    benches += constraints.shaped_sources(levels, "clk_0", "d_0", VDD)
+    measures = [f"meas tran clock_at when v(clk_0)={levels.input_level(RISE) * VDD:.6g} rise=1",
+                bench.transition("clock_slew", "clk_0", RISE, 0, levels, VDD),
+                f"meas tran data_at when v(d_0)={levels.input_level(edge) * VDD:.6g} {bench.edge_word(edge)}=1",
+                bench.transition("data_slew", "d_0", edge, 0, levels, VDD)]
+    deck = own.deck(f"sources-{edge}", benches, measures, needs=["clock_at", "clock_slew", "data_at", "data_slew"],
+                    tstop=1.6e-9, tmax=5e-12)
+    [result] = pool.run([deck], tmp_path, progress=print)
+    found = {name: pool.value(result, name) for name in ("clock_at", "clock_slew", "data_at", "data_slew")}
+    print(", ".join(f"{name} {number:.7g} s" for name, number in found.items()))
+    assert found["clock_at"] == pytest.approx(1e-9, abs=2e-15)
+    assert found["data_at"] == pytest.approx(1.3e-9, abs=2e-15)
+    assert found["clock_slew"] == pytest.approx(clock_slew * levels.derate, rel=1e-5, abs=0)
+    assert found["data_slew"] == pytest.approx(data_slew * levels.derate, rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("same", [True, False], ids=["one shape", "two shapes"])
+def test_shaped_searches_land_in_their_brackets(tmp_path, same):
+    # the made-up cell only captures a rising data edge, so the falling sources run in the test above
+    own = context(made_up(40e-12, 0.4, 0.3), curved(same))
+    group = setup_rise(own)
+    tables, records = constraints.parse(own, [run(own, tmp_path, group)], [group])
+    for search, record in zip(group, records):
+        wanted = exact(own, search, 40e-12, 0.4, 0.3)
+        print(f"search {search.index}: written {record['value'] * 1e12:.3f} ps, exact {wanted * 1e12:.3f} ps")
+        assert wanted - 1e-15 <= record["value"] <= wanted + constraints.RESOLUTION + 1e-15

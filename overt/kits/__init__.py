@@ -18,5 +18,6 @@ def adapter(name, field="kit"):
             from .ihp import Ihp
             _BUILT[name] = Ihp()
         else:
-            raise ConfigError(f"{field} = {name!r} has no adapter yet; it stands in signoff/pending")
+            from .asap7 import Asap7
+            _BUILT[name] = Asap7()
     return _BUILT[name]

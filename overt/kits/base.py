@@ -44,7 +44,7 @@ def nets_of(block):
             continue
         letter = words[0][0].lower()
         terminals = [word for word in words[1:] if "=" not in word]
-        if letter in "mx":
+        if letter in "mnx":
             terminals = terminals[:-1]
         elif letter in "crlb":
             terminals = terminals[:2]
@@ -54,6 +54,19 @@ def nets_of(block):
         for net in terminals:
             if net.lower() not in ports and net.lower() not in found:
                 found.append(net.lower())
+    return found
+
+
+def called(text, block):
+    """The .subckt blocks of text that a block's instances call, each once, in the order they are called."""
+    found, names = [], []
+    for line in re.sub(r"\n\+", " ", block).splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and words[-1].lower() not in names:
+            names.append(words[-1].lower())
+            inner = subcircuit(text, words[-1])
+            if inner is not None:
+                found.append(inner)
     return found
 
 
@@ -91,6 +104,11 @@ class Kit:
     reference_corner = ""
     search_split = "direction"
     runs_per_deck = 1
+
+    # How a bench starts: "op" from the operating point, where the first capture stores the value, or "ic"
+    # with the slave latch set by .ic and checked before the first clock edge
+    start = "op"
+    leakage_bench = True
 
     # Liberty files of the kit
 
@@ -165,6 +183,10 @@ class Kit:
 
     def model_lines(self, corner):
         raise NotImplementedError
+
+    def model_summary(self, corner):
+        """The model lines as the report shows them."""
+        return "; ".join(self.model_lines(corner))
 
     def model_files(self, corner):
         """The device model files that the corner's model lines load."""

@@ -2,7 +2,7 @@
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -165,6 +165,14 @@ def parse(text, path, first_line=1):
 # Header
 
 @dataclass(frozen=True)
+class DriverWaveform:
+    name: str | None     # None for the library's default waveform
+    slews: tuple         # s
+    voltages: tuple      # shares of the swing travelled, 0 to 1
+    rows: tuple          # times of each slew's row, s
+
+
+@dataclass(frozen=True)
 class Header:
     path: Path
     library: str
@@ -183,6 +191,7 @@ class Header:
     default_operating_conditions: str
     operating_conditions: dict
     voltage_map: dict
+    driver_waveforms: dict = field(default_factory=dict)   # by driver_waveform_name, the default under None
 
     @property
     def time_scale(self):
@@ -301,6 +310,17 @@ def read_header(path):
             fields.fail(f"voltage_map ({plain(entry)}) is not a name and a number")
         voltage_map[plain(entry[0])] = volts
 
+    # Read the driver waveforms
+    templates = {plain(group.args[0]): group for group in library.groups if group.group_name.endswith("_template") and group.args}
+    time_scale = unit_scale(units["time_unit"], UNITS["time_unit"])
+    waveforms = {}
+    for group in library.get_groups("normalized_driver_waveform"):
+        waveform = driver_waveform(group, templates, file, time_scale)
+        if waveform.name in waveforms:
+            label = f'driver_waveform_name "{waveform.name}"' if waveform.name is not None else "a normalized_driver_waveform without a name"
+            fields.fail(f"{label} is given twice")
+        waveforms[waveform.name] = waveform
+
     return Header(
         path=path,
         library=plain(library.args[0]),
@@ -319,7 +339,53 @@ def read_header(path):
         default_operating_conditions=default,
         operating_conditions=conditions,
         voltage_map=voltage_map,
+        driver_waveforms=waveforms,
     )
+
+
+def rising(values):
+    return all(low < high for low, high in zip(values, values[1:]))
+
+
+def listed(values):
+    return ", ".join(f"{value:g}" for value in values)
+
+
+def driver_waveform(group, templates, file, time_scale):
+    """One normalized_driver_waveform group, its indices taken from its template where the group has none."""
+    name = optional(group, "driver_waveform_name")
+    fields = Fields(group, file, f'normalized_driver_waveform "{name}": ' if name is not None else "normalized_driver_waveform default: ")
+    template = templates.get(plain(group.args[0])) if group.args else None
+
+    # Read both indices
+    index = {}
+    for key in ("index_1", "index_2"):
+        value = group.get_attribute(key)
+        if value is None and template is not None:
+            value = template.get_attribute(key)
+        if value is None:
+            fields.fail(f"{key} is neither in the group nor in a template of that name")
+        index[key] = index_values(value, fields, key)
+    slews, voltages = index["index_1"], index["index_2"]
+    if not slews or slews[0] <= 0 or not rising(slews):
+        fields.fail(f'index_1 = "{listed(slews)}" is not a rising list of positive slews')
+    if len(voltages) < 2 or voltages[0] != 0 or voltages[-1] != 1 or not rising(voltages):
+        fields.fail(f'index_2 = "{listed(voltages)}" does not rise from 0 to 1')
+
+    # Check one row of rising times for each slew
+    rows = fields.raw("values")
+    rows = rows if isinstance(rows, list) else [rows]
+    if len(rows) != len(slews):
+        fields.fail(f"values has {len(rows)} rows, not one for each of the {len(slews)} slews of index_1")
+    times = []
+    for number, row in enumerate(rows, 1):
+        row = index_values(row, fields, f"values row {number}")
+        if len(row) != len(voltages):
+            fields.fail(f"values row {number} has {len(row)} times, not one for each of the {len(voltages)} voltages of index_2")
+        if not rising(row):
+            fields.fail(f'values row {number} = "{listed(row)}" does not rise')
+        times.append(tuple(time * time_scale for time in row))
+    return DriverWaveform(name, tuple(slew * time_scale for slew in slews), tuple(voltages), tuple(times))
 
 
 # Shipped corners
@@ -362,6 +428,8 @@ class PinView:
     function: str | None
     related_power_pin: str | None
     related_ground_pin: str | None
+    driver_waveform_rise: str | None = None   # None where neither the pin nor its cell names one
+    driver_waveform_fall: str | None = None
 
 
 @dataclass(frozen=True)
@@ -379,6 +447,16 @@ class CellView:
 def optional(group, key):
     value = group.get_attribute(key)
     return None if value is None else plain(value)
+
+
+def waveform_names(group, inherited):
+    """(rise, fall) driver waveform names of a group: its own for one edge, then its own for both, then inherited."""
+    both = optional(group, "driver_waveform")
+    found = []
+    for edge, fallback in zip(("rise", "fall"), inherited):
+        own = optional(group, f"driver_waveform_{edge}")
+        found.append(own if own is not None else both if both is not None else fallback)
+    return tuple(found)
 
 
 def index_values(value, fields, key):
@@ -408,7 +486,9 @@ def read_cell(path, name):
 
     # Collect signal and supply pins
     pins, pg_pins = {}, {}
+    inherited = waveform_names(cell, (None, None))
     for group in cell.get_groups("pin"):
+        rise, fall = waveform_names(group, inherited)
         for pin in map(plain, group.args):
             inner = Fields(group, file, f"cell {name}: pin {pin}: ")
             pins[pin] = PinView(
@@ -418,6 +498,8 @@ def read_cell(path, name):
                 function=optional(group, "function"),
                 related_power_pin=optional(group, "related_power_pin"),
                 related_ground_pin=optional(group, "related_ground_pin"),
+                driver_waveform_rise=rise,
+                driver_waveform_fall=fall,
             )
     for group in cell.get_groups("pg_pin"):
         for pin in map(plain, group.args):

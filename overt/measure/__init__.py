@@ -48,7 +48,7 @@ class Context:
             temp=f"{self.corner.temp:g}",
             options=options or self.options,
             vdd=f"{self.vdd:.6g}",
-            netlist=self.cell.netlist.strip(),
+            netlist=(self.cell.support + self.cell.netlist).strip(),
             benches="\n".join(benches),
             measures="\n".join(measures),
             tstop=f"{tstop:.6g}" if tstop else "",
@@ -86,7 +86,7 @@ class Context:
             if number:
                 blocks.append("reset")
             blocks.append(f"tran {tmax / 10:.6g} {tstop:.6g} 0 {tmax:.6g}")
-            blocks += [MEASURE.sub(lambda match: f"{match[1]}{match[2]}_r{number}", line) for line in measures]
+            blocks += suffixed(measures, f"_r{number}")
             blocks += ["destroy all", ""]
             needs += [f"{name}_r{number}" for name in run_needs]
         deck = self.deck(part, [shape], [], needs, options=options, template="batch", parameters=parameters,
@@ -97,6 +97,19 @@ class Context:
         """Batch decks of as many runs as the kit's model load earns, named by their first run."""
         size = self.kit.runs_per_deck
         return [self.batch(f"{part}-{start}", runs[start:start + size], options) for start in range(0, len(runs), size)]
+
+
+def suffixed(measures, suffix):
+    """Measure lines with suffix added to each measure's name, also where a control line reads it."""
+    names = [match[2] for match in map(MEASURE.match, measures) if match]
+    pattern = re.compile(r"\b(" + "|".join(map(re.escape, names)) + r")\b") if names else None
+    found = []
+    for line in measures:
+        if MEASURE.match(line):
+            found.append(MEASURE.sub(lambda match: f"{match[1]}{match[2]}{suffix}", line))
+        else:
+            found.append(pattern.sub(lambda match: match[1] + suffix, line) if pattern else line)
+    return found
 
 
 def unfold(results, decks):

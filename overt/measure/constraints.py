@@ -32,7 +32,7 @@ PREPARE_STEP = 100e-12
 # Largest move of a setup or hold value against a run at reltol 1e-5, over all 36 searches of each cell at
 # its reference corner in the runs of the convergence study of the user guide; it includes where the two
 # brackets fell. tests/built/test_convergence.py holds three points of each table to the resolution.
-OPTION_ERROR = {"sky130": 0.69e-12, "ihp-sg13g2": 0.66e-12}
+OPTION_ERROR = {"sky130": 0.69e-12, "ihp-sg13g2": 0.66e-12, "asap7": 0.81e-12}
 
 STATUS = {2: "its hunt reached the edge of the offset range without the crossing",
           3: "it took {steps} transients, the most a search may, without closing its bracket",
@@ -99,19 +99,22 @@ def deck(context, number, group):
     captured = group[0].captured
     stored = 1 - captured
     slews = context.constraint_slews
-    clock_share = thresholds.input_level(RISE)
+    clock_share = thresholds.crossing_share(RISE)
 
     # one instance, started in the state that the preparation run leaves
     waves = {pin: cell.quiet_level(pin) for pin in cell.inputs}
     bench_lines = bench.instance(cell, 0, {pin: level for pin, level in waves.items() if pin not in (cell.clock, group[0].pin)},
                                  {pin: context.loads[0] for pin in cell.outputs}, thresholds, vdd)
     clock_node, data_node = bench.node(cell.clock, 0), bench.node(group[0].pin, 0)
-    fall_share = 1 - thresholds.input_level(FALL)
-    bench_lines += [
-        f"v{clock_node} {clock_node} 0 pwl(0 0 {{ev-{clock_share:g}*cr}} 0 {{ev+{1 - clock_share:g}*cr}} {vdd:.6g} "
-        f"{{ef-{fall_share:g}*cr}} {vdd:.6g} {{ef+{1 - fall_share:g}*cr}} 0)",
-        f"v{data_node} {data_node} 0 pwl(0 {{dl}} {{dt-ld*dr}} {{dl}} {{dt+(1-ld)*dr}} {{dh}})",
-    ]
+    if thresholds.rise_shape is None and thresholds.fall_shape is None:
+        fall_share = thresholds.crossing_share(FALL)
+        bench_lines += [
+            f"v{clock_node} {clock_node} 0 pwl(0 0 {{ev-{clock_share:g}*cr}} 0 {{ev+{1 - clock_share:g}*cr}} {vdd:.6g} "
+            f"{{ef-{fall_share:g}*cr}} {vdd:.6g} {{ef+{1 - fall_share:g}*cr}} 0)",
+            f"v{data_node} {data_node} 0 pwl(0 {{dl}} {{dt-ld*dr}} {{dl}} {{dt+(1-ld)*dr}} {{dh}})",
+        ]
+    else:
+        bench_lines += shaped_sources(thresholds, clock_node, data_node, vdd)
     nodes = [bench.node(pin, 0) for pin in cell.outputs] + [f"x0.{net}" for net in nets_of(cell.netlist)]
     parameters = ".param " + " ".join(f"ns_{number}=0" for number in range(len(nodes)))
     # .ic rather than .nodeset, because nodes between two off transistors keep the charge of the last capture,
@@ -124,10 +127,9 @@ def deck(context, number, group):
                "reference_row": [], "reach": [], "seeded": [], "above": [], "beside": []}
     for position, search in enumerate(group):
         data_ramp = thresholds.ramp(slews[search.data_slew], search.edge)
-        share = thresholds.input_level(search.edge)
         columns["clock_ramp"].append(thresholds.ramp(slews[search.clock_slew], RISE))
         columns["data_ramp"].append(data_ramp)
-        columns["lead_share"].append(share if search.edge == RISE else 1 - share)
+        columns["lead_share"].append(thresholds.crossing_share(search.edge))
         columns["data_low"].append((1 - search.edge) * vdd)
         columns["data_high"].append(search.edge * vdd)
         columns["hold"].append(int(search.kind == "hold"))
@@ -167,6 +169,47 @@ def deck(context, number, group):
     needs = [f"reference_{row}" for row in range(len(slews))]
     needs += [f"{name}_{position}" for position in range(len(group)) for name in ("status", "steps", "low", "high")]
     return context.deck(f"setup-hold-{number}", [], [], needs=needs, template="search", **fields)
+
+
+def shaped_sources(thresholds, clock_node, data_node, vdd):
+    """Clock and data sources whose edges follow the driver waveform, one PWL point per point of its shape.
+
+    The clock rises through its threshold at ev and falls at ef, both edges cr long. The data edge crosses at dt,
+    dr long, with a share ld of it before the crossing, and goes from dl to dh."""
+    shapes = {edge: thresholds.shape(edge) or bench.STRAIGHT for edge in (RISE, FALL)}
+
+    # Write the clock's two edges
+    # Write the clock's points in the data's form, with the crossing share as the lead_share column holds it
+    points = ["0 0"]
+    for edge, at in ((RISE, "ev"), (FALL, "ef")):
+        share = float(f"{thresholds.crossing_share(edge):.6g}")
+        for time, travelled in shapes[edge]:
+            level = travelled if edge == RISE else 1 - travelled
+            points.append(f"{snapped(f'{at}+({time:.9g}-{share:.6g})*cr')} {level * vdd:.6g}")
+    lines = [f"v{clock_node} {clock_node} 0 pwl({' '.join(points)})"]
+
+    # Write one data source where both edges have one shape
+    if shapes[RISE] == shapes[FALL]:
+        levels = ["{dl}" if travelled == 0 else "{dh}" if travelled == 1 else f"{{dl+{travelled:.9g}*(dh-dl)}}"
+                  for _, travelled in shapes[RISE]]
+        return lines + [f"v{data_node} {data_node} 0 pwl(0 {{dl}} {data_points(shapes[RISE], levels)})"]
+
+    # Otherwise stack a rising source on a falling one, because dl and dh set the direction of each search.
+    # The source of the other direction holds its level.
+    rising = data_points(shapes[RISE], [f"{{max(dh-dl,0)*{travelled:.9g}}}" for _, travelled in shapes[RISE]])
+    falling = data_points(shapes[FALL], [f"{{dl-max(dl-dh,0)*{travelled:.9g}}}" for _, travelled in shapes[FALL]])
+    return lines + [f"v{data_node}_rise {data_node} {data_node}_fall pwl(0 0 {rising})",
+                    f"v{data_node}_fall {data_node}_fall 0 pwl(0 {{dl}} {falling})"]
+
+
+def data_points(shape, levels):
+    return " ".join(f"{snapped(f'dt+({time:.9g}-ld)*dr')} {level}" for (time, _), level in zip(shape, levels))
+
+
+def snapped(expression):
+    """A PWL time on a grid of 1e-18 s. A clock and a data point that fall together where an offset lies on the
+    shape's own time grid differ by rounding alone (1e-22 s), which stops ngspice with a time step too small."""
+    return f"{{floor(({expression})*1e18+0.5)*1e-18}}"
 
 
 def preparation(context, nodes, stored):

@@ -2,11 +2,14 @@
 
 import numpy as np
 
-from .. import bench
+from .. import bench, startup
 from ..bench import FALL, RISE, Wave
 from ..errors import MeasureError
 from ..pool import value
 from . import QUICK_SLEW, SETTLE
+
+# Time at which a bench set by .ic must still hold its stored value, before the first clock edge
+START_CHECK = 0.25e-9
 
 
 def timeline(context, slew):
@@ -33,6 +36,8 @@ def decks(context):
                 waves[pin] = data if pin == cell.data[0] else cell.quiet_level(pin)
             benches += bench.instance(cell, load_index, waves, {pin: load for pin in cell.outputs}, context.thresholds, context.vdd,
                                       integrate=[f"vvdd_{load_index}"])
+            benches += startup.initial(context, load_index, 0)
+            measures += startup.checks(context, load_index, 0, START_CHECK, bench.node)
             for capture, at in enumerate((rise_at, fall_at), 1):
                 stored = 1 if capture == 1 else 0
                 start, stop = at - ramp / 2 - 0.05e-9, at + half - ramp / 2 - 0.05e-9

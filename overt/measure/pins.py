@@ -4,7 +4,7 @@ import itertools
 
 import numpy as np
 
-from .. import bench
+from .. import bench, startup
 from ..bench import FALL, RISE, Wave
 from ..errors import MeasureError
 from ..pool import value
@@ -19,14 +19,16 @@ from . import QUICK_SLEW
 LEAKAGE_END = 1e-3
 LEAKAGE_EARLY = 0.75e-3
 LEAKAGE_OPTIONS = "klu method=gear reltol=1e-4 gmin=1e-16"
+LEAKAGE_START_CHECK = 0.15e-9
 
 
 def when(cell, levels):
-    """Liberty condition of pin levels, inputs first, then the stored value as Q."""
+    """Liberty condition of pin levels, inputs first, then the stored value as the first output that carries it,
+    or as the first output where none does."""
     words = [pin if levels[pin] else f"!{pin}" for pin in cell.inputs if pin in levels]
-    for pin in cell.outputs:
-        if "stored" in levels and not cell.inverted[pin]:
-            words.append(pin if levels["stored"] else f"!{pin}")
+    if "stored" in levels:
+        pin = next((pin for pin in cell.outputs if not cell.inverted[pin]), cell.outputs[0])
+        words.append(pin if cell.output_after(pin, levels["stored"]) else f"!{pin}")
     return "&".join(words)
 
 
@@ -86,6 +88,8 @@ def decks(context):
             supply, driver = f"vvdd_{index}", f"v{bench.node(toggled, index)}"
             benches += bench.instance(cell, index, waves, {pin: context.loads[0] for pin in cell.outputs}, context.thresholds, vdd,
                                       integrate=[supply, driver])
+            benches += startup.initial(context, index, levels.get("stored", 0))
+            measures += startup.checks(context, index, levels.get("stored", 0), times[0] / 2, bench.node)
             windows = [(times[1] - ramp / 2, times[2] - ramp / 2), (times[2] - ramp / 2, end)]
             for number, (begin, stop) in enumerate(windows, 1):
                 begin, stop = begin - 0.05e-9, stop - 0.05e-9
@@ -167,6 +171,8 @@ def leakage_deck(context):
         if cell.clear:
             waves[cell.clear].add(2.8e-9, QUICK_SLEW, state[cell.clear])
         benches += bench.instance(cell, index, waves, {pin: context.loads[0] for pin in cell.outputs}, context.thresholds, vdd)
+        benches += startup.initial(context, index, state["stored"])
+        measures += startup.checks(context, index, state["stored"], LEAKAGE_START_CHECK, bench.node)
         for source in [f"vvdd_{index}"] + [f"v{bench.node(pin, index)}" for pin in cell.inputs]:
             for name, at in ((f"a_{source}", LEAKAGE_EARLY), (f"b_{source}", LEAKAGE_END)):
                 measures.append(bench.current_at(name, source, at))

@@ -6,7 +6,7 @@ import numpy as np
 
 from .. import bench
 from ..bench import FALL, RISE, Wave
-from ..errors import MeasureError
+from ..errors import ConfigError, MeasureError
 from ..pool import value
 from . import QUICK_SLEW, SETTLE
 
@@ -74,6 +74,8 @@ def decks(context):
     """The grid corners with every side state; the rest of the grid waits for slowest_sides."""
     if not context.cell.clear:
         return []
+    if context.kit.start != "op":
+        raise ConfigError(f"cell {context.cell.name}: clear arcs of a kit whose benches start by .ic are not built yet")
     return context.batches("clear-corners", [run(context, slew, corner_points(context)) for slew in corner_indices(context.slews)])
 
 

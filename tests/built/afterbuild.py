@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parents[2]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 CELLS = {"sky130": "sky130_fd_sc_hd__dfxtp_1", "ihp-sg13g2": "sg13g2_dfrbp_1"}
+# the ASAP7 cell, for the tests that take their benches from the adapter
+ADAPTED = {**CELLS, "asap7": "DFFHQNx1_ASAP7_75t_R"}
 
 # models, cell netlist and start-up lines of each kit, written out here rather than taken from the adapters
 KITS = {
@@ -63,7 +65,7 @@ def ramp(t50, slew, start, end, span=0.6):
 def context(kit):
     """The measurement context of the kit's first cell at its default corner."""
     corners, _ = config.load(ROOT, None, None)
-    return context_of(next(corner for corner in corners if corner.kit == kit), CELLS[kit], ROOT)
+    return context_of(next(corner for corner in corners if corner.kit == kit), ADAPTED[kit], ROOT)
 
 
 def written_cell(own):

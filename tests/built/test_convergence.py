@@ -9,8 +9,9 @@ import dataclasses
 import numpy as np
 import pytest
 
-from afterbuild import CELLS, ROOT, context, table, written_cell
+from afterbuild import ADAPTED, ROOT, context, table, written_cell
 from overt import pool
+from overt.errors import SpiceError
 from overt.measure import OPTIONS, constraints, nldm, pins, reset, unfold
 
 TIGHT = OPTIONS.replace("reltol=1e-3", "reltol=1e-5")
@@ -33,7 +34,7 @@ def written_constraints(own):
     return found
 
 
-@pytest.mark.parametrize("kit", list(CELLS))
+@pytest.mark.parametrize("kit", list(ADAPTED))
 def test_setup_and_hold_within_the_resolution(kit):
     assert TIGHT != OPTIONS
     own = context(kit)
@@ -67,7 +68,13 @@ def compare(kind, base, tight, delay):
     return bool(np.all(moved <= allowed))
 
 
-@pytest.mark.parametrize("kit", list(CELLS))
+# A listed miss (signoff/pending, overt:check:asap7-bench-options): the ASAP7 benches find no operating point
+# at reltol 1e-4 or tighter, so their tables cannot be run again at reltol 1e-5
+BENCH_KITS = [kit if kit != "asap7" else pytest.param(kit, marks=pytest.mark.xfail(
+    strict=True, raises=SpiceError, reason="the ASAP7 benches find no operating point at reltol 1e-5")) for kit in ADAPTED]
+
+
+@pytest.mark.parametrize("kit", BENCH_KITS)
 def test_bench_tables_at_reltol_1e_5(kit):
     assert TIGHT != OPTIONS
     whole = context(kit)

@@ -1,6 +1,6 @@
 [[corner]]
-name = "tt_025C_1v80"
+name = "sf_0p70V_25C"
 kit = "asap7"
-process = "tt"
+process = "sf"
 vdd = 0.70
 temp = 25

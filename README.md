@@ -2,12 +2,13 @@
 
 OVERT re-characterises flip-flops of the open process kits at corners the kits do not ship. Every table comes from the project's own ngspice runs on the kit's device models, and the result is Liberty in the kit's own units and thresholds, which OpenSTA and Yosys read and which merges with the kit's libraries in a flow.
 
-This release characterises two cells at their kits' reference corners.
+This release characterises three cells, one of each kit, at their kits' reference corners.
 
 | Kit | Cell | Netlist characterised | Corner |
 |---|---|---|---|
 | sky130A | sky130_fd_sc_hd__dfxtp_1 | Magic extraction of the kit layout, written by `signoff extract` | tt_025C_1v80 |
 | ihp-sg13g2 | sg13g2_dfrbp_1 | kit SPICE netlist, with the kit's `.spiceinit` beside every deck | typ_1p20V_25C |
+| asap7 | DFFHQNx1_ASAP7_75t_R | kit SPICE netlist `asap7sc7p5t_28_R.sp` with its parasitic networks, MOS cards as instances of the kit's compiled BSIM-CMG | tt_0p70V_25C |
 
 Everything else of the specification that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
 
@@ -24,7 +25,7 @@ From a fresh clone on 2 cores, `make` took 163 s of wall time and `make test` 46
 
 `make` writes one Liberty file per cell and corner under `build/lib/KIT/CORNER/CELL.lib`, the merged library `build/lib/KIT/CORNER.lib`, and the report under `build/report/`. `overt run` merges the libraries of the corners it ran, so they are current after every run. Set `JOBS` to limit the ngspice runs at once (`make JOBS=2`); the default is the number of cores. `make bench` characterises the same corners and cells from an empty cache and prints the CPU seconds and transient analyses of every step. The user guide, `doc/user_guide.md`, describes the benches, the setup and hold search and the simulator options.
 
-The project needs these tools on `PATH`: ngspice (45), `signoff`, Magic (for the extraction that `signoff extract` runs), OpenSTA (`sta`) and Yosys. `PDK_ROOT` defaults to `/opt/pdk`.
+The project needs these tools on `PATH`: ngspice (45), `signoff`, Magic (for the extraction that `signoff extract` runs), OpenSTA (`sta`) and Yosys. `PDK_ROOT` defaults to `/opt/pdk`, and `FLOW_HOME`, which holds the ASAP7 Liberty files under `platforms/asap7/lib/NLDM`, to `/opt/orfs/flow`.
 
 `signoff` is the project's sign-off. `make test` runs `signoff run` on each configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -35,8 +36,8 @@ The corner list and the cell list are TOML files. `config/corners.toml` and `con
 | Corner field | Meaning |
 |---|---|
 | `name` | Liberty-style name, such as `ss_125C_1v60` |
-| `kit` | `sky130` or `ihp-sg13g2` (`asap7` has no adapter yet) |
-| `process` | `tt`, `ss`, `ff`, `sf` or `fs` |
+| `kit` | `sky130`, `ihp-sg13g2` or `asap7` |
+| `process` | `tt`, `ss`, `ff`, `sf` or `fs` (`asap7` has `tt`, `ss` and `ff`) |
 | `vdd` | supply in volts |
 | `temp` | temperature in degrees Celsius |
 | `extrapolated` | must be `true` for a temperature outside -40 to 125 C or a supply outside the kit's shipped range; the Liberty header carries the flag. The limits of extrapolation are in the user guide (Corners) |
@@ -47,7 +48,7 @@ A cell list holds `[[cell]]` tables with `kit` and `name`. A corner or cell that
 
 Every simulation is a deck rendered from a template in `overt/decks/`. The cell netlist is written into the deck text and a comment line carries a hash of the kit's model files, so the deck text decides the result. `overt/pool.py` runs the decks in parallel, one ngspice thread a run and one run folder a worker, and keeps each result in a cache under `build/cache/` keyed by the deck text. A run that prints an ngspice error, a redefinition or an ignored line, exits non-zero, or lacks a measure that a table needs fails, and a failure is never cached.
 
-Input edges are straight ramps from 0 to the supply. A table slew is the time between the kit's slew thresholds, so a 20 to 80 % slew of 100 ps is a ramp of 167 ps. Delays run from the input threshold to the output threshold of the kit's header.
+Input edges follow the driver waveform that the kit's Liberty names for the inputs, and are straight ramps from 0 to the supply where it names none or a straight one. A table slew is the time between the kit's slew thresholds, so a 20 to 80 % slew of 100 ps is a ramp of 167 ps. Delays run from the input threshold to the output threshold of the kit's header. On ASAP7 every bench sets the cell's slave latch with `.ic` and stops unless the output holds that value before the first clock edge.
 
 | Table | Bench |
 |---|---|
@@ -57,10 +58,10 @@ Input edges are straight ramps from 0 to the supply. A table slew is the time be
 | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge from the pin's source over the swing, with no output moving |
 | `internal_power` of inputs | supply energy of each edge with no output moving, less leakage, per clock or data level |
 | `internal_power` of outputs | supply energy of each capture, less leakage and half the load's CV^2 for each switching output, shared among the outputs that switch |
-| `leakage_power`, `cell_leakage_power` | supply and input currents in every state of the inputs and the stored value, after 1 ms of settling, with gmin at 1e-16 S |
+| `leakage_power`, `cell_leakage_power` | supply and input currents in every state of the inputs and the stored value, after 1 ms of settling, with gmin at 1e-16 S (not on ASAP7 yet, see `signoff/pending`) |
 
 On sky130 the models take 5 to 8 s to load, so every slew of a bench runs in one deck there. The report `build/report/KIT/CORNER.md` gives, for each cell, the CPU seconds and the number of transient analyses of each step, the clock and data levels simulated for the clear arcs, and for every setup and hold search its value, bracket and transients, with the resolution.
 
 ## Tests
 
-`make test` runs the unit tests (`pytest`), characterises the default corners and cells, runs `signoff run` on `signoff/sky130hd.toml` and `signoff/ihp-sg13g2.toml`, writes the errors against the kit into each corner report (`overt report`), and runs the after-build checks in `tests/built/` (second simulations of written figures, the stored-state start, the clear levels, the simulator options and the comparison with the kit). It ends by printing `signoff/pending`. `.ci/run` installs what the tests use and runs `make test`.
+`make test` runs the unit tests (`pytest`), characterises the default corners and cells, runs `signoff run` on `signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml`, writes the errors against the kit into each corner report (`overt report`), and runs the after-build checks in `tests/built/` (second simulations of written figures, the stored-state start, the clear levels, the simulator options and the comparison with the kit). It ends by printing `signoff/pending`. `.ci/run` installs what the tests use and runs `make test`.

@@ -23,8 +23,9 @@ A corner inside the kit's shipped ranges of temperature and supply needs no flag
 |---|---|---|
 | sky130 | -55 to 150 C | 1.152 to 1.95 V |
 | ihp-sg13g2 | -55 to 150 C | 0.972 to 1.65 V |
+| asap7 | -55 to 150 C | 0.567 to 0.77 V |
 
-Neither kit states a temperature range for the MOS models of its standard cells (the sky130 BSIM4 cards and the IHP PSP cards carry no `tmin` or `tmax`), so the limits are -55 C and 150 C, the widest range that digital parts are qualified over (the military low end and automotive grade 0). The highest supply is one the devices can carry. The SkyWater device documentation (1.8V NMOS FET, operating voltages where the SPICE models are valid) gives 0 to 1.95 V for the 1.8 V devices. For IHP no rating is on this machine, so the highest supply is that of the kit's own fast_1p65V_m40C tables. The lowest supply is a tenth below the kit's lowest shipped table. Further down the cells approach their threshold voltages, where delays grow by decades and the benches' fixed windows no longer hold an edge.
+Neither kit states a temperature range for the MOS models of its standard cells (the sky130 BSIM4 cards and the IHP PSP cards carry no `tmin` or `tmax`), so the limits are -55 C and 150 C, the widest range that digital parts are qualified over (the military low end and automotive grade 0). The highest supply is one the devices can carry. The SkyWater device documentation (1.8V NMOS FET, operating voltages where the SPICE models are valid) gives 0 to 1.95 V for the 1.8 V devices. For IHP and ASAP7 no rating is on this machine, so the highest supply is that of the kit's own fastest tables (fast_1p65V_m40C and FF 0.77 V). The lowest supply is a tenth below the kit's lowest shipped table. Further down the cells approach their threshold voltages, where delays grow by decades and the benches' fixed windows no longer hold an edge.
 
 A cell list is checked against the corner list as a whole. Every kit of the cell list must have a corner and every corner's kit a cell, and every cell must be a flip-flop in the kit's Liberty. A list that breaks this is refused with a one-line error naming the cell or corner.
 
@@ -49,7 +50,7 @@ The models are loaded once per ngspice process. On sky130 that load takes 5 to 8
 
 ## Benches
 
-Input edges are straight ramps from 0 to the supply, placed by their threshold crossing. A table slew is the time between the kit's slew thresholds, so a 20 to 80 % slew of 100 ps is a ramp of 167 ps.
+Input edges follow the driver waveform that the kit's Liberty names for the cell's inputs (`normalized_driver_waveform`), placed by their input threshold crossing and scaled so that the time between the slew thresholds is the table slew. Where the library names none, or a straight one as sky130 does, an edge is a straight ramp from 0 to the supply, so a 20 to 80 % slew of 100 ps is a ramp of 167 ps. The ASAP7 sequential library names a curved waveform ("PreDriver20.5"), whose edge of 5 ps slew lasts 6.66 ps and crosses 50 % at 37 % of its length. The written library carries the same waveform groups and pin attributes, so signoff drives its own simulations with them.
 
 | Table | Bench |
 |---|---|
@@ -112,18 +113,18 @@ A value is good to the wider of its final bracket and the error of the simulator
 
 Every timing bench runs with `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, and search transients with a 20 ps largest step. These options were chosen by running each bench again at reltol 1e-5 and taking the largest move of every table kind.
 
-| Table kind | sky130 dfxtp_1 | IHP dfrbp_1 |
-|---|---|---|
-| clock-to-Q delay | 0.07 ps (0.006 %) | 0.07 ps (0.03 %) |
-| output transition | 1.28 ps (0.41 %) | 0.25 ps (0.50 %) |
-| clear delay | none | 0.11 ps (0.03 %) |
-| clear transition | none | 0.23 ps (0.46 %) |
-| capture and clear energy | 0.47 % | 0.43 % |
-| input energy | 0.77 % | 1.49 % |
-| pin capacitance | under 0.001 % | under 0.001 % |
-| setup and hold | 0.69 ps | 0.66 ps |
+| Table kind | sky130 dfxtp_1 | IHP dfrbp_1 | ASAP7 DFFHQNx1 |
+|---|---|---|---|
+| clock-to-Q delay | 0.07 ps (0.006 %) | 0.07 ps (0.03 %) | not measured |
+| output transition | 1.28 ps (0.41 %) | 0.25 ps (0.50 %) | not measured |
+| clear delay | none | 0.11 ps (0.03 %) | none |
+| clear transition | none | 0.23 ps (0.46 %) | none |
+| capture and clear energy | 0.47 % | 0.43 % | not measured |
+| input energy | 0.77 % | 1.49 % | not measured |
+| pin capacitance | under 0.001 % | under 0.001 % | not measured |
+| setup and hold | 0.69 ps | 0.66 ps | 0.81 ps |
 
-The bench rows are from `tests/built/test_convergence.py`, which runs every bench at the middle input slew with both options, in the `.ci/run` of commit 05a4dc4. The setup and hold row compares all 36 searches of each cell, run once with the present options and once at reltol 1e-5. It is the larger of two such runs, at commit 087cc5d (0.50 and 0.66 ps) and at commit 7f020a3, whose first hunting step follows the ramps (0.69 and 0.63 ps). That difference holds the placement of both 1 ps brackets as well as the options, and it is what the report takes as the error of the options. A run with a 50 ps largest step in place of 20 ps moved no value by more than 0.54 ps and saved no CPU time measurably on an IHP search deck, so the step stays at 20 ps. signoff holds delays and slews to 5 % or 2 ps, and the options leave at most a fifth of that. The same test repeats the comparison with every build, and requires setup and hold at the three diagonal points of each table to lie within the stated resolution of the written values. In the `.ci/run` of commit 05a4dc4 the largest move was 0.58 ps on sky130 and 0.63 ps on IHP.
+The bench rows are from `tests/built/test_convergence.py`, which runs every bench at the middle input slew with both options, in the `.ci/run` of commit 05a4dc4. The setup and hold row compares all 36 searches of each cell, run once with the present options and once at reltol 1e-5. It is the larger of two such runs, at commit 087cc5d (0.50 and 0.66 ps) and at commit 7f020a3, whose first hunting step follows the ramps (0.69 and 0.63 ps). That difference holds the placement of both 1 ps brackets as well as the options, and it is what the report takes as the error of the options. The ASAP7 benches find no operating point at reltol 1e-4 or tighter, so their tables are not measured against reltol 1e-5 (`signoff/pending`). The ASAP7 figure compares all 36 searches of DFFHQNx1_ASAP7_75t_R at tt_0p70V_25C, run once with each option on the tree that added the adapter (0.808 ps, a hold of a falling D at the slowest slews). A run with a 50 ps largest step in place of 20 ps moved no value by more than 0.54 ps and saved no CPU time measurably on an IHP search deck, so the step stays at 20 ps. signoff holds delays and slews to 5 % or 2 ps, and the options leave at most a fifth of that. The same test repeats the comparison with every build, and requires setup and hold at the three diagonal points of each table to lie within the stated resolution of the written values. In the `.ci/run` of commit 05a4dc4 the largest move was 0.58 ps on sky130 and 0.63 ps on IHP.
 
 In a study of the benches at the first, middle and last slew at commit 7bc30f1, halving reltol, trtol, chgtol or the largest time step one at a time moved no clock-to-Q or clear delay by more than 0.11 ps (0.02 %). It moved the sky130 output transition by up to 1.33 ps (0.17 %).
 
@@ -136,6 +137,16 @@ The leakage bench runs at reltol 1e-4 with gmin at 1e-16 S, and reads the curren
 | mean leakage | 58.93 pW | 19.60 pW | 15.67 pW | 15.28 pW | 15.24 pW | 15.24 pW |
 
 The share falls in proportion to gmin, so at 1e-16 S it is about 0.004 pW, a tenth of a percent of the 3.1 pW that the cell leaks at ss, -40 C, 1.60 V. With gmin that small the currents settle slowly: at 20 us they are still 2 to 10 % high, and at 200 us within 0.3 %, which is why the bench runs to 1 ms and refuses a current that moves by more than 1 % over its last quarter. The IHP cell gives the same 527.7 pW at every gmin from 1e-9 to 1e-17 S, so its PSP models take no gmin share. `tests/built/test_leakage.py` simulates one state of each cell again in a hand-written deck at gmin 1e-18 S and requires the written figure within 2 %. The written sky130 figure, 15.24 pW, is 1.8 times the kit's 8.44 pW. signoff's own simulation at gmin 1e-15 S agrees with it within 0.3 %, so the remaining gap is not gmin, and its cause is not known.
+
+## ASAP7
+
+The ASAP7 adapter simulates the kit's `.sp` netlist, which holds each cell's parasitic resistor and capacitor networks as blocks of their own. Its MOS cards become instances of the BSIM-CMG model that the kit compiles for ngspice (`models/osdi/bsimcmg.osdi`, loaded by an `osdi` line in the `.spiceinit` beside every deck): the letter M becomes N, `w` is dropped, and `nfin` and `l` are kept. The model cards of the corner's file (`7nm_TT.pm` and so on) are written into every deck without `version`, `nseg`, `capmod` and `coremod`, which the compiled model does not define and ngspice would drop with a warning. `tests/test_asap7.py` runs one operating point on the kit's file and on the written cards and requires the same figures. The shipped corners are named from each library's header, as `tt_0p70V_25C`, `ss_0p63V_100C` and `ff_0p77V_0C`.
+
+The kit's library stores the inverse of the data (`ff (IQN, IQNN)` with `next_state : "!D"`), and QN is IQN. QN therefore carries the inverted sense: it falls when a 1 is captured, and the leakage and energy conditions name QN at the level it takes.
+
+A bench on ASAP7 does not rely on the operating point to pick the stored value. The adapter finds the slave latch from the netlist (the node whose inverter drives QN, and the inverter that feeds it back), and every bench sets those two nodes with `.ic` to the value it stores first. The master latch is transparent while the clock is low, so the data level sets it. Each bench then measures QN before its first clock edge and the deck stops with an error if QN is not at that value, so a bench that starts in the wrong state fails and is not measured. Without `.ic` the cell found an operating point at TT 0.70 V 25 C with QN high, a state that no input decides, and at FF 0.77 V -40 C it found none from a zero start.
+
+No leakage is written for the ASAP7 cell yet. The bench of the other kits found no operating point at reltol 1e-4. A transient at the timing options settled too slowly, with the supply current of the clock-low states still moving by several percent after 1 ms. `signoff/pending` gives the measurements.
 
 ## Comparison with the kit
 
