@@ -35,6 +35,10 @@ class Cell:
     def output_after(self, output, stored):
         return 1 - stored if self.inverted[output] else stored
 
+    def observed(self):
+        """The first output that carries the stored value itself, or the first output where none does."""
+        return next((pin for pin in self.outputs if not self.inverted[pin]), self.outputs[0])
+
 
 def flip_flop(view):
     """(ff group, clock pin) of a cell's Liberty view, refused unless it is an edge-triggered flip-flop on one pin."""

@@ -83,7 +83,7 @@ def start_up(kit, cell):
     """How the benches of a cell start, and why."""
     if kit.start == "op":
         return "operating point from zero; the first clock edge of each bench stores its value before any measured edge"
-    nodes = ", ".join(node for node, _ in startup.latch(cell, startup.observed(cell)))
+    nodes = ", ".join(node for node, _ in startup.latch(cell, cell.observed()))
     outputs = ", ".join(cell.outputs)
     return (f".ic on the slave latch nodes {nodes}, set to the value the bench stores first, and the deck stops unless "
             f"{outputs} holds that value before the first clock edge; the operating point alone picks a state that no input "

@@ -130,16 +130,12 @@ def latch(cell, output):
     return _latch(cell.support + cell.netlist, cell.name, output, tuple(sorted(cell.power)), tuple(sorted(cell.ground)))
 
 
-def observed(cell):
-    return next((pin for pin in cell.outputs if not cell.inverted[pin]), cell.outputs[0])
-
-
 def initial(context, index, stored):
     """.ic lines that set the latch of bench index to the stored value, on a kit that starts that way."""
     if context.kit.start != "ic":
         return []
     cell = context.cell
-    output = observed(cell)
+    output = cell.observed()
     level = cell.output_after(output, stored)
     return [f".ic v(x{index}.{node})={(1 - level if inverted else level) * context.vdd:.6g}" for node, inverted in latch(cell, output)]
 

@@ -88,14 +88,9 @@ def reach(context, search):
     return clock / 2 + data / 2 + MARGIN
 
 
-def observed(cell):
-    """The output whose push-out is judged: the first that carries the stored value itself."""
-    return next((pin for pin in cell.outputs if not cell.inverted[pin]), cell.outputs[0])
-
-
 def deck(context, number, group):
     cell, vdd, thresholds = context.cell, context.vdd, context.thresholds
-    output = observed(cell)
+    output = cell.observed()
     captured = group[0].captured
     stored = 1 - captured
     slews = context.constraint_slews

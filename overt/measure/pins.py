@@ -27,7 +27,7 @@ def when(cell, levels):
     or as the first output where none does."""
     words = [pin if levels[pin] else f"!{pin}" for pin in cell.inputs if pin in levels]
     if "stored" in levels:
-        pin = next((pin for pin in cell.outputs if not cell.inverted[pin]), cell.outputs[0])
+        pin = cell.observed()
         words.append(pin if cell.output_after(pin, levels["stored"]) else f"!{pin}")
     return "&".join(words)
 
