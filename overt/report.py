@@ -86,8 +86,7 @@ def start_up(kit, cell):
     nodes = ", ".join(node for node, _ in startup.latch(cell, cell.observed()))
     outputs = ", ".join(cell.outputs)
     return (f".ic on the slave latch nodes {nodes}, set to the value the bench stores first, and the deck stops unless "
-            f"{outputs} holds that value before the first clock edge; the operating point alone picks a state that no input "
-            "decides, and at FF 0.77 V -40 C it finds none from a zero start")
+            f"{outputs} holds that value before the first clock edge; {kit.start_reason}")
 
 
 def provenance(corner, results, root):

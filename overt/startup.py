@@ -14,15 +14,31 @@ P_MODEL = re.compile(r"^p(?:mos|fet|ch)|pmos|pfet", re.I)
 N_MODEL = re.compile(r"^n(?:mos|fet|ch)|nmos|nfet", re.I)
 
 
-class Nets:
+class Joined:
+    """Nodes joined into nets."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, one, other):
+        self.parent[self.find(one)] = self.find(other)
+
+
+class Nets(Joined):
     """Nets of a .subckt block: nodes joined by resistors, also those inside the resistor networks it calls."""
 
     def __init__(self, text, cell):
+        super().__init__()
         block = subcircuit(text, cell)
         if block is None:
             raise ConfigError(f"cell {cell}: its netlist holds no .subckt {cell}")
-        self.ports = ports_of(block)
-        self.parent = {}
         self.devices = []     # (kind, drain, gate, source) with nets as node names
         self.order = []       # nodes in the order the block names them
         for line in CONTINUATION.sub(" ", block).splitlines()[1:]:
@@ -41,16 +57,6 @@ class Nets:
                 self.devices.append((kind, *(word.lower() for word in words[1:4])))
             self.order += words[1:]
 
-    def find(self, node):
-        self.parent.setdefault(node, node)
-        while self.parent[node] != node:
-            self.parent[node] = self.parent[self.parent[node]]
-            node = self.parent[node]
-        return node
-
-    def join(self, one, other):
-        self.parent[self.find(one)] = self.find(other)
-
     def join_network(self, text, nodes, name):
         """Join the outer nodes of a called block that its resistors connect."""
         inner = subcircuit(text, name)
@@ -59,8 +65,7 @@ class Nets:
         lines = CONTINUATION.sub(" ", inner).splitlines()
         if any(line.split()[0][0].lower() not in "rc*" for line in lines[1:-1] if line.split()):
             return
-        local = Nets.__new__(Nets)
-        local.parent = {}
+        local = Joined()
         for line in lines[1:-1]:
             words = line.split()
             if words and words[0][0].lower() == "r":

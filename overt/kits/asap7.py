@@ -76,6 +76,7 @@ class Asap7(Kit):
     netlist_kind = "kit SPICE netlist (.sp), MOS cards as BSIM-CMG instances"
     config = "signoff/asap7.toml"
     start = "ic"
+    start_reason = "the operating point alone picks a state that no input decides, and at FF 0.77 V -40 C it finds none from a zero start"
 
     # The leakage bench neither settles nor converges here yet; signoff/pending holds the row
     leakage_bench = False
@@ -126,11 +127,11 @@ class Asap7(Kit):
         block = subcircuit(self.netlist_text, cell)
         if block is None:
             raise ConfigError(f"cell {cell} is not in {self.netlist_source()}")
-        names = [line.split()[-1] for line in CONTINUATION.sub(" ", block).splitlines() if line[:1] in ("X", "x")]
-        parts = called(self.netlist_text, block)
-        if len(parts) != len({name.lower() for name in names}):
-            missing = sorted({name for name in names if subcircuit(self.netlist_text, name) is None})
+        names = {line.split()[-1] for line in CONTINUATION.sub(" ", block).splitlines() if line[:1] in ("X", "x")}
+        missing = sorted(name for name in names if subcircuit(self.netlist_text, name) is None)
+        if missing:
             raise ConfigError(f"cell {cell} calls {', '.join(missing)}, which {self.netlist_source()} does not hold")
+        parts = called(self.netlist_text, block)
         return self.netlist_source(), "".join(convert(part) for part in parts) + convert(block)
 
     # ngspice set-up

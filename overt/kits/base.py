@@ -108,6 +108,7 @@ class Kit:
     # How a bench starts: "op" from the operating point, where the first capture stores the value, or "ic"
     # with the slave latch set by .ic and checked before the first clock edge
     start = "op"
+    start_reason = ""
     leakage_bench = True
 
     # Liberty files of the kit
