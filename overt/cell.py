@@ -1,5 +1,6 @@
 # Cell description for the benches
 
+import itertools
 import re
 from dataclasses import dataclass
 
@@ -27,6 +28,7 @@ class Cell:
     netlist: str          # the .subckt block that is characterised
     netlist_path: str
     support: str = ""     # blocks that it calls, such as the parasitic networks of a kit's extracted netlist
+    next_state: str = ""  # the ff group's next_state, with a leading ! taken off where it stores the inverse
 
     def quiet_level(self, pin):
         """Level of a pin that leaves the cell free to clock."""
@@ -34,6 +36,24 @@ class Cell:
 
     def output_after(self, output, stored):
         return 1 - stored if self.inverted[output] else stored
+
+    def sides(self, pin):
+        """[(levels of the other data pins, sense)] under which pin decides the value stored.
+
+        One side state is kept for each sense: True where the pin's level is stored, False where its inverse is.
+        A pin with both senses, such as the scan enable of a multiplexed flip-flop, has two."""
+        others = [other for other in self.data if other != pin]
+        if not self.next_state:
+            return [({other: 0 for other in others}, True)]
+        found = {}
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            low, high = (evaluate(self.next_state, {**side, pin: level}) for level in (0, 1))
+            if low != high:
+                found.setdefault(bool(high), side)
+        if not found:
+            raise ConfigError(f"cell {self.name}: next_state {self.next_state!r} never depends on {pin}")
+        return [(side, sense) for sense, side in sorted(found.items(), reverse=True)]
 
     def observed(self):
         """The first output that carries the stored value itself, or the first output where none does."""
@@ -97,15 +117,91 @@ def describe(kit, name, root):
         clear_active = 0 if storage["clear"].replace(" ", "").strip('"').startswith("!") else 1
     if storage.get("preset"):
         raise ConfigError(f"cell {name}: preset flip-flops are not characterised yet")
-    data = [pin for pin in NAME.findall(storage.get("next_state", "")) if pin in inputs and pin != clock]
+    data = list(dict.fromkeys(pin for pin in NAME.findall(next_state) if pin in inputs and pin != clock))
     if not data:
         raise ConfigError(f"cell {name}: next_state names no input")
+    written = storage.get("next_state", "").strip().strip('"').strip()
+    stored_function = written[1:] if negated else written
+    try:
+        evaluate(stored_function, dict.fromkeys(data, 0))
+    except ValueError as error:
+        raise ConfigError(f"cell {name}: next_state {next_state!r} cannot be read: {error}") from None
 
     return Cell(name, kit.name, ports, power, ground, inputs, outputs, clock, data, clear, clear_active,
-                inverted, view, block, str(path), support)
+                inverted, view, block, str(path), support, stored_function)
 
 
 class _Probe:
     """A stand-in corner that tells supply ports apart by their volts."""
 
     vdd = 1.0
+
+
+# Liberty functions
+
+TOKEN = re.compile(r"\s*([A-Za-z_]\w*|[01]|[!'&*|+^()])")
+
+
+def evaluate(function, levels):
+    """0 or 1: a Liberty function of pin names, with ! and ' for not, & * or a space for and, | + for or, ^ for xor."""
+    tokens, at = [], 0
+    function = function.strip()
+    while at < len(function):
+        match = TOKEN.match(function, at)
+        if not match:
+            raise ValueError(f"unexpected {function[at:].strip()[:10]!r}")
+        tokens.append(match[1])
+        at = match.end()
+    value, rest = _either(tokens, levels)
+    if rest:
+        raise ValueError(f"unexpected {rest[0]!r}")
+    return value
+
+
+def _either(tokens, levels):
+    value, tokens = _xor(tokens, levels)
+    while tokens and tokens[0] in "|+":
+        other, tokens = _xor(tokens[1:], levels)
+        value |= other
+    return value, tokens
+
+
+def _xor(tokens, levels):
+    value, tokens = _both(tokens, levels)
+    while tokens and tokens[0] == "^":
+        other, tokens = _both(tokens[1:], levels)
+        value ^= other
+    return value, tokens
+
+
+def _both(tokens, levels):
+    value, tokens = _term(tokens, levels)
+    while tokens and (tokens[0] in "&*" or tokens[0] == "(" or tokens[0] == "!" or NAME.fullmatch(tokens[0]) or tokens[0] in "01"):
+        other, tokens = _term(tokens[1:] if tokens[0] in "&*" else tokens, levels)
+        value &= other
+    return value, tokens
+
+
+def _term(tokens, levels):
+    if not tokens:
+        raise ValueError("it ends early")
+    head, tokens = tokens[0], tokens[1:]
+    if head == "!":
+        value, tokens = _term(tokens, levels)
+        value = 1 - value
+    elif head == "(":
+        value, tokens = _either(tokens, levels)
+        if not tokens or tokens[0] != ")":
+            raise ValueError("a ( is not closed")
+        tokens = tokens[1:]
+    elif head in ("0", "1"):
+        value = int(head)
+    elif NAME.fullmatch(head):
+        if head not in levels:
+            raise ValueError(f"{head} is no data input")
+        value = levels[head]
+    else:
+        raise ValueError(f"unexpected {head!r}")
+    while tokens and tokens[0] == "'":
+        value, tokens = 1 - value, tokens[1:]
+    return value, tokens

@@ -28,8 +28,10 @@ CSV_KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "sle
              "rise_constraint": "constraint", "fall_constraint": "constraint"}
 BINS = (-50.0, -20.0, -10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0, 20.0, 50.0)
 
-# Index ends are written to about seven digits, so a point this close past an end counts as on it.
-EDGE = 1e-6
+# Index ends are written to six or seven digits, and two tables of one kit cell may round the same end
+# differently (sky130_fd_sc_hd__sdfxtp_1 ends its delay index at 0.162974 pF and its power index at
+# 0.1629738 pF), so a point this close past an end counts as on it.
+EDGE = 1e-5
 
 
 class ComparisonError(OvertError):

@@ -231,12 +231,14 @@ def corner_text(corner, results, root=None):
                   f"{sum(steps)} transients, {min(steps)} to {max(steps)} a search, {sum(steps) / len(steps):.1f} on average. "
                   f"The widest final bracket is {widest * 1e12:.3g} ps, and the simulator options move a value by up to "
                   f"{error * 1e12:.3g} ps against a run at reltol 1e-5, so the resolution is {max(widest, error) * 1e12:.3g} ps. "
-                  "The value written is the passing end of each bracket.", "",
-                  "| pin | kind | data edge | clock slew | data slew | value | bracket | transients |",
-                  "|---|---|---|---|---|---|---|---|"]
+                  "The value written is the passing end of each bracket. The other data pins are held at the side "
+                  "levels given, and where a pin is searched at two of them the later value is written.", "",
+                  "| pin | side levels | kind | data edge | clock slew | data slew | value | bracket | transients | written |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         for record in result.searches:
-            lines.append(f"| {record['pin']} | {record['kind']} | {record['edge']} | {record['clock_slew'] * 1e12:.4g} ps "
-                         f"| {record['data_slew'] * 1e12:.4g} ps | {record['value'] * 1e12:.2f} ps | {record['bracket'] * 1e12:.2f} ps "
-                         f"| {record['steps']} |")
+            lines.append(f"| {record['pin']} | {record['side'] or 'none'} | {record['kind']} | {record['edge']} "
+                         f"| {record['clock_slew'] * 1e12:.4g} ps | {record['data_slew'] * 1e12:.4g} ps "
+                         f"| {record['value'] * 1e12:.2f} ps | {record['bracket'] * 1e12:.2f} ps | {record['steps']} "
+                         f"| {'yes' if record['written'] else 'no'} |")
         lines.append("")
     return "\n".join(lines)

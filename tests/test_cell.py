@@ -1,11 +1,13 @@
 # Pin roles and grids of the kit cells
 
+import itertools
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from overt.cell import describe
+from overt.cell import Cell, describe, evaluate
 from overt.characterise import grids
 from overt.errors import ConfigError
 from overt.kits import adapter
@@ -66,3 +68,82 @@ def test_grids_refuse_a_cell_without_tables():
     cell.view.arcs = cell.view.arcs[1:]
     with pytest.raises(ConfigError, match="clock-to-output"):
         grids(cell, header)
+
+
+# Liberty functions and the side states of each data pin
+
+SCAN = "(D&!SCE) | (SCD&SCE)"
+
+
+def scan_cell(next_state=SCAN, data=("D", "SCE", "SCD")):
+    inputs = ["CLK", *data]
+    return Cell("scan", "nokit", ["Q", *inputs, "VDD", "VSS"], {"VDD"}, {"VSS"}, inputs, ["Q"], "CLK", list(data),
+                None, 0, {"Q": False}, None, "", "", "", next_state)
+
+
+@pytest.mark.parametrize("function, levels, expected", [
+    ("D", {"D": 1}, 1),
+    ("!D", {"D": 1}, 0),
+    ("D'", {"D": 0}, 1),
+    ("A&B", {"A": 1, "B": 0}, 0),
+    ("A*B", {"A": 1, "B": 1}, 1),
+    ("A B", {"A": 1, "B": 0}, 0),
+    ("A|B", {"A": 0, "B": 1}, 1),
+    ("A+B", {"A": 0, "B": 0}, 0),
+    ("A^B", {"A": 1, "B": 1}, 0),
+    ("!(A|B)", {"A": 0, "B": 0}, 1),
+    ("A|B&C", {"A": 0, "B": 1, "C": 0}, 0),
+    ("A|B&C", {"A": 1, "B": 0, "C": 0}, 1),
+])
+def test_liberty_functions_evaluate(function, levels, expected):
+    assert evaluate(function, levels) == expected
+
+
+def test_the_scan_multiplexer_evaluates_in_every_state():
+    for d, scd, sce in itertools.product((0, 1), repeat=3):
+        assert evaluate(SCAN, {"D": d, "SCD": scd, "SCE": sce}) == (scd if sce else d)
+
+
+@pytest.mark.parametrize("function, reason", [
+    ("D&", "ends early"), ("(D|E", "not closed"), ("D|X", "X is no data input"), ("D # E", "unexpected '# E'"),
+    ("D)", "unexpected"), ("", "ends early"),
+])
+def test_a_garbled_function_is_refused(function, reason):
+    with pytest.raises(ValueError, match=re.escape(reason)):
+        evaluate(function, {"D": 0, "E": 0})
+
+
+def test_each_scan_pin_is_searched_where_it_decides_the_stored_value():
+    cell = scan_cell()
+    sides = {pin: cell.sides(pin) for pin in cell.data}
+    print(sides)
+    assert sides["D"] == [({"SCE": 0, "SCD": 0}, True)]
+    assert sides["SCD"] == [({"D": 0, "SCE": 1}, True)]
+    # the select pin stores its own level with D low and SCD high, and its inverse the other way round
+    assert sides["SCE"] == [({"D": 0, "SCD": 1}, True), ({"D": 1, "SCD": 0}, False)]
+    for pin, found in sides.items():
+        for levels, sense in found:
+            for level in (0, 1):
+                assert evaluate(SCAN, {**levels, pin: level}) == (level if sense else 1 - level)
+
+
+def test_a_pin_that_never_decides_is_refused():
+    cell = scan_cell("D&!SCE", data=("D", "SCE", "SCD"))
+    with pytest.raises(ConfigError, match="never depends on SCD"):
+        cell.sides("SCD")
+
+
+def test_kit_scan_cell_roles():
+    cell = describe(adapter("sky130"), "sky130_fd_sc_hd__sdfxtp_1", ROOT)
+    print(cell.inputs, cell.data, cell.next_state)
+    # each data pin once, though the function names SCE twice
+    assert cell.data == ["D", "SCE", "SCD"]
+    assert [sense for _, sense in cell.sides("SCE")] == [True, False]
+
+
+def test_an_inverting_store_keeps_the_data_sense():
+    # "!D" stores the inverse, which QN's sense carries, so D itself is searched in its own sense
+    cell = describe(adapter("asap7"), "DFFHQNx1_ASAP7_75t_R", ROOT)
+    print(cell.next_state, cell.inverted)
+    assert cell.next_state == "D" and cell.inverted == {"QN": True}
+    assert cell.sides("D") == [({}, True)]

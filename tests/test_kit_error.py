@@ -65,10 +65,13 @@ def test_past_the_range_is_refused():
     refused(lambda: table.at({"slew": 15 * PS}), "test table", "no load")
 
     # Just past the end by print rounding counts as on it, twice that is refused
-    on_end = table.at({"slew": 40 * PS * (1 + 0.5e-6), "load": 7 * FF})
-    print(f"slew 0.5 ppm past the end: {on_end:g}")
+    on_end = table.at({"slew": 40 * PS * (1 + 5e-6), "load": 7 * FF})
+    print(f"slew 5 ppm past the end: {on_end:g}")
     assert on_end == pytest.approx(20)
-    refused(lambda: table.at({"slew": 40 * PS * (1 + 2e-6), "load": 7 * FF}), "slew 40.00008 ps")
+    refused(lambda: table.at({"slew": 40 * PS * (1 + 20e-6), "load": 7 * FF}), "slew 40.0008 ps")
+
+    # the kit's delay index end against its power index end of one cell, 1.2 ppm apart
+    assert table.at({"slew": 40 * PS, "load": 7 * FF * 0.162974 / 0.1629738}) == pytest.approx(20)
 
 
 def test_one_axis_table():

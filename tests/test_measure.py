@@ -15,10 +15,11 @@ from overt.pool import Result
 VDD = 1.2
 
 
-def flip_flop(clear=True):
-    """A flip-flop with Q and Q_N, and an active-low clear when asked."""
+def flip_flop(clear=True, inverse=True):
+    """A flip-flop with Q, and Q_N where inverse is set, and an active-low clear when asked."""
     inputs = ["CLK", "D"] + (["RESET_B"] if clear else [])
-    return Cell("ff", "nokit", ["Q", "Q_N", *inputs, "VDD", "VSS"], {"VDD"}, {"VSS"}, inputs, ["Q", "Q_N"], "CLK", ["D"],
+    outputs = ["Q", "Q_N"] if inverse else ["Q"]
+    return Cell("ff", "nokit", [*outputs, *inputs, "VDD", "VSS"], {"VDD"}, {"VSS"}, inputs, outputs, "CLK", ["D"],
                 "RESET_B" if clear else None, 0, {"Q": False, "Q_N": True}, None, "", "")
 
 
@@ -93,9 +94,10 @@ def clear_grid(own, slowest, sides=None):
     return corners, inner, sides
 
 
+@pytest.mark.parametrize("inverse", [True, False], ids=["Q and Q_N", "Q alone"])
 @pytest.mark.parametrize("slowest", [(1, 3, 3), (3, 3, 1), (2, 2, 2)])
-def test_clear_takes_the_slowest_side_state(slowest):
-    own = context(flip_flop(), slews=(20e-12, 100e-12, 1e-9), loads=(1e-15, 5e-15, 2e-14))
+def test_clear_takes_the_slowest_side_state(slowest, inverse):
+    own = context(flip_flop(inverse=inverse), slews=(20e-12, 100e-12, 1e-9), loads=(1e-15, 5e-15, 2e-14))
     corners, inner, sides = clear_grid(own, slowest)
     assert sides == sorted({slowest[0], slowest[2]})
     tables = reset.parse(own, corners, inner, sides)
@@ -203,6 +205,74 @@ def test_search_order_walks_the_slews_in_a_snake():
     own.kit = kit("group")
     order = [(search.clock_slew, search.data_slew) for search in constraints.groups(own)[0]]
     assert order == [(0, 0), (0, 1), (0, 2), (1, 2), (1, 1), (1, 0), (2, 0), (2, 1), (2, 2)]
+
+
+def scan_flip_flop():
+    inputs = ["CLK", "D", "SCE", "SCD"]
+    return Cell("scan", "nokit", ["Q", *inputs, "VDD", "VSS"], {"VDD"}, {"VSS"}, inputs, ["Q"], "CLK", ["D", "SCE", "SCD"],
+                None, 0, {"Q": False}, None, "", "", "", "(D&!SCE) | (SCD&SCE)")
+
+
+def sided_results(own, passing):
+    """Search results whose passing end is passing(search)."""
+    found = []
+    for group in constraints.groups(own):
+        values = {f"reference_{row}": 1e-10 for row in range(len(own.constraint_slews))}
+        for position, search in enumerate(group):
+            values |= {f"status_{position}": 1, f"steps_{position}": 5, f"low_{position}": passing(search) - 0.5e-12,
+                       f"high_{position}": passing(search)}
+        found.append(result(values))
+    return found
+
+
+@pytest.mark.parametrize("later", [0, 1], ids=["D low SCD high later", "D high SCD low later"])
+def test_scan_enable_writes_the_later_of_its_two_side_states(later):
+    own = context(scan_flip_flop(), constraint_slews=(20e-12, 0.1e-9, 1e-9))
+    own.kit = kit("direction")
+
+    # SCE's setup and hold are 30 ps later in one side state, and differ by slew point so that a mix-up shows
+    def passing(search):
+        base = {"setup": 50e-12, "hold": -20e-12}[search.kind] + 3e-12 * search.clock_slew + 1e-12 * search.data_slew
+        return base + (30e-12 if search.pin == "SCE" and search.side == later else 0)
+
+    tables, records = constraints.parse(own, sided_results(own, passing))
+    for kind in ("setup", "hold"):
+        for edge in (1, 0):
+            for clock_slew in range(3):
+                for data_slew in range(3):
+                    base = {"setup": 50e-12, "hold": -20e-12}[kind] + 3e-12 * clock_slew + 1e-12 * data_slew
+                    assert tables["SCE", kind, edge][clock_slew, data_slew] == pytest.approx(base + 30e-12, abs=1e-16)
+                    assert tables["D", kind, edge][clock_slew, data_slew] == pytest.approx(base, abs=1e-16)
+    sce = [record for record in records if record["pin"] == "SCE"]
+    print({record["side"] for record in sce})
+    assert len(sce) == 72 and {record["side"] for record in sce} == {"D=0 SCD=1", "D=1 SCD=0"}
+    assert all(record["written"] == (record["side_index"] == later) for record in sce)
+    assert {record["side"] for record in records if record["pin"] == "SCD"} == {"D=0 SCE=1"}
+
+
+def test_scan_groups_hold_one_side_state_and_one_stored_value():
+    own = context(scan_flip_flop(), constraint_slews=(20e-12, 0.1e-9, 1e-9))
+    own.kit = kit("direction")
+    found = constraints.groups(own)
+    print([(group[0].pin, group[0].side, group[0].captured, len(group)) for group in found])
+    assert [len(group) for group in found] == [18] * 8
+    for group in found:
+        assert len({(search.pin, search.side, search.captured) for search in group}) == 1
+    # the inverse sense turns which value a data edge stores
+    inverse = next(search for group in found for search in group if search.pin == "SCE" and not search.sense
+                   and search.kind == "setup" and search.edge == 1)
+    assert inverse.captured == 0
+
+
+def test_scan_pins_toggle_in_each_side_state_that_selects_them():
+    cell = scan_flip_flop()
+    found = [(pin, pins.when(cell, levels)) for pin, levels, _ in pins.states(cell) if pin != "CLK"]
+    print(found)
+    assert found == [("D", "!CLK&!SCE&!SCD"), ("D", "CLK&!SCE&!SCD"),
+                     ("SCE", "!CLK&!D&SCD"), ("SCE", "CLK&!D&SCD"), ("SCE", "!CLK&D&!SCD"), ("SCE", "CLK&D&!SCD"),
+                     ("SCD", "!CLK&!D&SCE"), ("SCD", "CLK&!D&SCE")]
+    # a plain flip-flop keeps its two data states
+    assert [levels for pin, levels, _ in pins.states(flip_flop()) if pin == "D"] == [{"CLK": 0, "RESET_B": 1}, {"CLK": 1, "RESET_B": 1}]
 
 
 # Leakage

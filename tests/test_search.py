@@ -133,6 +133,45 @@ def test_a_search_past_its_transient_limit_fails(tmp_path, monkeypatch):
         constraints.parse(own, [run(own, tmp_path / "short", group)], [group])
 
 
+# Scan flip-flop: the select pin in both of its side states
+
+def scan_made_up(early_side, late_side):
+    """A scan flip-flop whose Q goes to (SCE ? SCD : D), with SCE taken at the level its edge brings and D and SCD
+    read from their pins. Its push-out follows that of made_up, with the edge at early_side while D is low
+    and at late_side while D is high."""
+    text = f"""\
+.subckt scan_made_up CLK D SCD SCE Q VDD VSS
+.param offset = {{dl == dh ? 1 : ev - dt}}
+bq Q VSS v = {VDD:g} * ((1 - target()) + (2 * target() - 1) * min(1, max(0, (time - crossing()) / 200p + 0.5)))
+.func target() {{dh > {VDD / 2:g} ? (v(SCD) > {VDD / 2:g} ? 1 : 0) : (v(D) > {VDD / 2:g} ? 1 : 0)}}
+.func edge() {{v(D) > {VDD / 2:g} ? {late_side:.6g} : {early_side:.6g}}}
+.func crossing() {{offset > edge() ? ev + {CLOCK_TO_Q:.6g} * (1 + {SPREAD:g} * ln(1 + {WIDTH:.6g} / max(offset - edge(), 1e-18))) : 1}}
+.ends
+"""
+    inputs = ["CLK", "D", "SCD", "SCE"]
+    return Cell("scan_made_up", "nokit", [*inputs, "Q", "VDD", "VSS"], {"VDD"}, {"VSS"}, inputs, ["Q"], "CLK",
+                ["D", "SCE", "SCD"], None, 0, {"Q": False}, None, text, "", "", "(D&!SCE) | (SCD&SCE)")
+
+
+@pytest.mark.parametrize("edges", [(40e-12, 90e-12), (90e-12, 40e-12)], ids=["D high later", "D low later"])
+def test_scan_enable_setup_is_the_later_of_its_side_states(tmp_path, edges):
+    # SCE rising stores SCD: with D low and SCD high Q rises, with D high and SCD low it falls. A deck that drove
+    # the other side levels would store the other value and stop at its reference run.
+    own = context(scan_made_up(*edges))
+    rising = [group for group in constraints.groups(own) if group[0].pin == "SCE" and group[0].kind == "setup"
+              and group[0].edge == RISE]
+    assert [group[0].side for group in rising] == [0, 1] and [group[0].captured for group in rising] == [1, 0]
+    results = [run(own, tmp_path / f"side_{group[0].side}", group) for group in rising]
+    tables, records = constraints.parse(own, results, rising)
+    for search, record in zip(rising[0] + rising[1], records):
+        wanted = exact(own, search, edges[search.side], 0, 0)
+        print(f"side {record['side']}: written {record['value'] * 1e12:.3f} ps, exact {wanted * 1e12:.3f} ps")
+        assert wanted - 1e-15 <= record["value"] <= wanted + constraints.RESOLUTION + 1e-15
+    later = exact(own, rising[0][0], max(edges), 0, 0)
+    print(f"table {tables['SCE', 'setup', RISE][0, 0] * 1e12:.3f} ps, later side {later * 1e12:.3f} ps")
+    assert later <= tables["SCE", "setup", RISE][0, 0] <= later + constraints.RESOLUTION
+
+
 # Driver waveforms
 
 WAVEFORMS = Path(__file__).parent / "cases/header/driver_waveform.lib"

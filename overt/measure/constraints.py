@@ -27,6 +27,9 @@ REFERENCE_WINDOW = 3e-9
 # over tens of ns on IHP (net12 of sg13g2_dfrbp_1 0.80, 0.86, 0.89 V after 1, 10, 30 ns), which moves hold at
 # the fastest clock by up to 3 ps, so the gap is close to that of a bench that simulates the first capture.
 PREPARE_SETTLE = 10e-9
+# Quiet time before the preparation's first clock edge. The preparation starts with every node at 0 V, and the
+# scan path of sky130_fd_sc_hd__sdfxtp_1 clocked 50 ps after that start stored the wrong value.
+PREPARE_START = 2e-9
 PREPARE_STEP = 100e-12
 
 # Largest move of a setup or hold value against a run at reltol 1e-5, over all 36 searches of each cell at
@@ -51,35 +54,62 @@ class Search:
     edge: int          # data edge, RISE or FALL
     clock_slew: int    # index into constraint_slews
     data_slew: int
+    side: int = 0      # index into the cell's side states of the pin
+    sense: bool = True # the pin's level is stored, not its inverse
 
     @property
     def captured(self):
         """Value the measured clock edge stores when the search passes."""
-        return self.edge if self.kind == "setup" else 1 - self.edge
+        arrived = self.edge if self.sense else 1 - self.edge
+        return arrived if self.kind == "setup" else 1 - arrived
+
+    @property
+    def key(self):
+        return self.pin, self.side, self.kind, self.edge
 
 
 def searches(context):
-    """Every search of a cell, each group's 3 by 3 slews in a snake, so that each search follows a neighbour."""
+    """Every search of a cell, each group's 3 by 3 slews in a snake, so that each search follows a neighbour.
+
+    A pin is searched in every side state of the cell's other data pins that it has, and the worse is written."""
     found = []
     size = len(context.constraint_slews)
     for pin in context.cell.data:
-        for kind in ("setup", "hold"):
-            for edge in (RISE, FALL):
-                for clock_slew in range(size):
-                    order = range(size) if clock_slew % 2 == 0 else reversed(range(size))
-                    for data_slew in order:
-                        found.append(Search(len(found), pin, kind, edge, clock_slew, data_slew))
+        for side, (_, sense) in enumerate(context.cell.sides(pin)):
+            for kind in ("setup", "hold"):
+                for edge in (RISE, FALL):
+                    for clock_slew in range(size):
+                        order = range(size) if clock_slew % 2 == 0 else reversed(range(size))
+                        for data_slew in order:
+                            found.append(Search(len(found), pin, kind, edge, clock_slew, data_slew, side, sense))
     return found
 
 
 def groups(context, found=None):
-    """Searches in deck order, split by output direction and pin, and further where the kit asks for it."""
+    """Searches in deck order, split by pin, side state and output direction, and further where the kit asks for it."""
     found = searches(context) if found is None else found
     split = {}
     for search in found:
-        key = (search.pin, search.captured) if context.kit.search_split == "direction" else (search.pin, search.kind, search.edge)
+        if context.kit.search_split == "direction":
+            key = (search.pin, search.side, search.captured)
+        else:
+            key = search.key
         split.setdefault(key, []).append(search)
     return list(split.values())
+
+
+def side_levels(cell, search):
+    """Levels of the cell's other data pins while the search runs."""
+    return cell.sides(search.pin)[search.side][0]
+
+
+def side_name(cell, search):
+    return " ".join(f"{pin}={level}" for pin, level in side_levels(cell, search).items())
+
+
+def pin_level(search, stored):
+    """Level of the searched pin that stores the value stored."""
+    return stored if search.sense else 1 - stored
 
 
 def reach(context, search):
@@ -91,16 +121,18 @@ def reach(context, search):
 def deck(context, number, group):
     cell, vdd, thresholds = context.cell, context.vdd, context.thresholds
     output = cell.observed()
-    captured = group[0].captured
+    first = group[0]
+    captured = first.captured
     stored = 1 - captured
     slews = context.constraint_slews
     clock_share = thresholds.crossing_share(RISE)
 
-    # one instance, started in the state that the preparation run leaves
+    # one instance, started in the state that the preparation run leaves, the other data pins at their side levels
     waves = {pin: cell.quiet_level(pin) for pin in cell.inputs}
-    bench_lines = bench.instance(cell, 0, {pin: level for pin, level in waves.items() if pin not in (cell.clock, group[0].pin)},
+    waves.update(side_levels(cell, first))
+    bench_lines = bench.instance(cell, 0, {pin: level for pin, level in waves.items() if pin not in (cell.clock, first.pin)},
                                  {pin: context.loads[0] for pin in cell.outputs}, thresholds, vdd)
-    clock_node, data_node = bench.node(cell.clock, 0), bench.node(group[0].pin, 0)
+    clock_node, data_node = bench.node(cell.clock, 0), bench.node(first.pin, 0)
     if thresholds.rise_shape is None and thresholds.fall_shape is None:
         fall_share = thresholds.crossing_share(FALL)
         bench_lines += [
@@ -115,7 +147,7 @@ def deck(context, number, group):
     # .ic rather than .nodeset, because nodes between two off transistors keep the charge of the last capture,
     # which an operating point would pull to a rail; on sky130 that moved setup of a falling D by up to 9 ps
     initial = "\n".join(f".ic v({node})={{ns_{number}}}" for number, node in enumerate(nodes))
-    prepare = preparation(context, nodes, stored)
+    prepare = preparation(context, nodes, pin_level(first, stored))
 
     # per-search columns
     columns = {"clock_ramp": [], "data_ramp": [], "lead_share": [], "data_low": [], "data_high": [], "hold": [],
@@ -131,14 +163,14 @@ def deck(context, number, group):
         columns["reference_row"].append(search.clock_slew)
         columns["reach"].append(reach(context, search))
         previous = group[position - 1] if position else None
-        seeded = previous is not None and (previous.pin, previous.kind, previous.edge) == (search.pin, search.kind, search.edge)
+        seeded = previous is not None and previous.key == search.key
         columns["seeded"].append(int(seeded))
 
         # along a row of data slews, add the step that the row before took between the same slews
         above = beside = 0
         if seeded and previous.clock_slew == search.clock_slew:
             earlier = {(other.clock_slew, other.data_slew): number for number, other in enumerate(group[:position])
-                       if (other.pin, other.kind, other.edge) == (search.pin, search.kind, search.edge)}
+                       if other.key == search.key}
             row = search.clock_slew - 1
             if (row, search.data_slew) in earlier and (row, previous.data_slew) in earlier:
                 above, beside = earlier[row, search.data_slew] + 1, earlier[row, previous.data_slew] + 1
@@ -155,7 +187,8 @@ def deck(context, number, group):
         bench="\n".join(bench_lines), searches="\n".join(lines), output=bench.node(output, 0),
         guard=f"{GUARD:.6g}", clock_lead=f"{clock_share:g}", early=f"{GUARD / 2:.6g}", window=f"{WINDOW:g}",
         reference_window=f"{REFERENCE_WINDOW:.6g}", step=f"{context.search_step:.6g}", threshold=f"{threshold:.6g}",
-        stored=f"{cell.output_after(output, stored) * vdd:.6g}", captured=f"{level:.6g}", data_captured=f"{captured * vdd:.6g}",
+        stored=f"{cell.output_after(output, stored) * vdd:.6g}", captured=f"{level:.6g}",
+        data_captured=f"{pin_level(first, captured) * vdd:.6g}",
         parameters=parameters, initial=initial, prepare=prepare,
         tolerance=f"{0.1 * vdd:.6g}", half_swing=f"{0.5 * vdd:.6g}", push_out=f"{PUSH_OUT:g}",
         least_push=f"{LEAST_PUSH:g}", far=f"{FAR:g}", resolution=f"{RESOLUTION:.6g}", nudge=f"{RESOLUTION / 2:.6g}",
@@ -208,9 +241,10 @@ def snapped(expression):
 
 
 def preparation(context, nodes, stored):
-    """Control lines that store a value with a quick clock pulse, move D to the level in 'level' and keep every node as .ic."""
+    """Control lines that store a value with a quick clock pulse, move the searched pin to the level in 'level' and keep
+    every node as .ic. stored is the level of the searched pin that stores the value."""
     vdd, ramp = context.vdd, context.thresholds.ramp(QUICK_SLEW, RISE)
-    rise = GUARD + ramp
+    rise = PREPARE_START + ramp
     fall = rise + 0.5e-9 + ramp
     move = fall + 0.3e-9 + ramp
     stop = move + ramp + PREPARE_SETTLE
@@ -232,9 +266,11 @@ def decks(context):
 def parse(context, results, decked=None):
     """{(pin, kind, edge): array over (clock slew, data slew)}, and the search records for the report.
 
-    decked lists the searches of each result, by default the groups of the cell."""
+    Where a pin is searched in more than one side state, each point takes the largest value of them, the
+    latest setup or hold. decked lists the searches of each result, by default the groups of the cell; with a
+    part of them, the points it lacks are NaN."""
     size = len(context.constraint_slews)
-    tables, records = {}, []
+    sided, records, points = {}, [], []
     for group, result in zip(decked or groups(context), results, strict=True):
         for position, search in enumerate(group):
             status = int(value(result, f"status_{position}"))
@@ -246,11 +282,23 @@ def parse(context, results, decked=None):
             low, high = value(result, f"low_{position}"), value(result, f"high_{position}")
             if not 0 < high - low <= RESOLUTION * 1.001:
                 raise MeasureError(f"{result.name}: {name} ended with a bracket of {(high - low) * 1e12:.3g} ps")
-            key = (search.pin, search.kind, search.edge)
-            tables.setdefault(key, np.zeros((size, size)))[search.clock_slew, search.data_slew] = high
+            table = sided.setdefault((search.pin, search.kind, search.edge), {})
+            table.setdefault(search.side, np.full((size, size), np.nan))[search.clock_slew, search.data_slew] = high
             records.append({"pin": search.pin, "kind": search.kind, "edge": "rise" if search.edge == RISE else "fall",
+                            "side": side_name(context.cell, search), "side_index": search.side,
                             "clock_slew": context.constraint_slews[search.clock_slew],
                             "data_slew": context.constraint_slews[search.data_slew],
                             "value": high, "bracket": high - low, "steps": int(value(result, f"steps_{position}")),
                             "reference_delay": value(result, f"reference_{search.clock_slew}")})
+            points.append(((search.pin, search.kind, search.edge), (search.clock_slew, search.data_slew)))
+
+    tables = {}
+    for key, by_side in sided.items():
+        stack = np.array([by_side[side] for side in sorted(by_side)])
+        if decked is None and np.isnan(stack).any():
+            raise MeasureError(f"{context.cell.name}: {key[0]} {key[1]} {'rise' if key[2] == RISE else 'fall'} "
+                               "lacks a search at some slew point")
+        tables[key] = stack.max(axis=0)
+    for record, (key, point) in zip(records, points):
+        record["written"] = bool(record["value"] == tables[key][point])
     return tables, records

@@ -38,9 +38,11 @@ def states(cell):
     clear = {cell.clear: 1 - cell.clear_active} if cell.clear else {}
     for level in (0, 1):
         found.append((cell.clock, {**{pin: level for pin in cell.data}, **clear, "stored": level}, RISE))
+    # a data pin toggles in each side state under which it decides the stored value, such as SCD with SCE high
     for pin in cell.data:
-        for level in (0, 1):
-            found.append((pin, {cell.clock: level, **clear}, RISE))
+        for side, _ in cell.sides(pin):
+            for level in (0, 1):
+                found.append((pin, {cell.clock: level, **side, **clear}, RISE))
     if cell.clear:
         edge = FALL if cell.clear_active == 0 else RISE
         found.append((cell.clear, {cell.clock: 0, **{pin: 0 for pin in cell.data}, "stored": 0}, edge))

@@ -1,8 +1,11 @@
 # The clear arcs inside the grid are simulated only in the clock and data levels that were slowest at its
 # corners; here every level is simulated at two inner slews and the written delay must be the slowest
 
-from afterbuild import ROOT, context, table, written_cell
-from overt import pool
+import pytest
+
+from afterbuild import ROOT, table, written_cell
+from overt import config, pool
+from overt.characterise import context_of
 from overt.measure import reset, unfold
 
 SLEWS = (2, 4)
@@ -19,8 +22,14 @@ def written(own):
     return found
 
 
-def test_written_clear_delay_is_the_slowest_level():
-    own = context("ihp-sg13g2")
+def context(kit, name):
+    corners, _ = config.load(ROOT, None, None)
+    return context_of(next(corner for corner in corners if corner.kit == kit), name, ROOT)
+
+
+@pytest.mark.parametrize("kit, name", [("ihp-sg13g2", "sg13g2_dfrbp_1"), ("sky130", "sky130_fd_sc_hd__dfrtp_4")])
+def test_written_clear_delay_is_the_slowest_level(kit, name):
+    own = context(kit, name)
     every = list(range(len(reset.SIDES)))
     points = reset.inner_points(own, every)
     runs = [reset.run(own, slew, points) for slew in SLEWS]

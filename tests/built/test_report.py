@@ -21,9 +21,11 @@ def costs():
 
 def search_steps():
     text = REPORT.read_text()
-    section = text[text.index("## Setup and hold of sg13g2_dfrbp_1"):]
-    rows = [line for line in section.splitlines() if re.match(r"\| D \| (setup|hold) \|", line)]
-    return [int(row.strip("|").split("|")[-1]) for row in rows]
+    start = text.index("## Setup and hold of sg13g2_dfrbp_1")
+    end = text.find("\n## ", start + 1)
+    section = text[start:end if end > 0 else len(text)]
+    rows = [line for line in section.splitlines() if re.match(r"\| D \| [^|]+ \| (setup|hold) \|", line)]
+    return [int(row.strip("|").split("|")[-2]) for row in rows]
 
 
 def test_transients_of_the_ihp_cell():
