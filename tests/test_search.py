@@ -39,8 +39,8 @@ bq Q VSS v = {low:g} + ({VDD:g} - {low:g}) * min(1, max(0, (time - {{crossing}})
                 None, 0, {"Q": False}, None, text, "")
 
 
-def context(cell, levels=Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)):
-    kit = SimpleNamespace(search_split="group", model_lines=lambda corner: [], spiceinit=lambda: "set num_threads=1\n",
+def context(cell, levels=Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0), start="op"):
+    kit = SimpleNamespace(search_split="group", start=start, model_lines=lambda corner: [], spiceinit=lambda: "set num_threads=1\n",
                           version=lambda corner: "made-up cell", environment=lambda: {})
     corner = SimpleNamespace(kit="nokit", name="test", vdd=VDD, temp=25)
     return Context(cell, corner, kit, None, levels, [], [1e-15], [10e-12, 100e-12, 300e-12], "")
@@ -62,10 +62,12 @@ def setup_rise(own):
     return constraints.groups(own)[0]
 
 
+@pytest.mark.parametrize("start", ["op", "ic"])
 @pytest.mark.parametrize("shares", [(0.0, 0.0), (0.4, 0.3), (-0.3, 0.5)])
-def test_every_search_lands_in_its_bracket(tmp_path, shares):
-    # ramp shares that move the crossing by up to 200 ps between neighbours, so most seeds miss
-    own = context(made_up(40e-12, *shares))
+def test_every_search_lands_in_its_bracket(tmp_path, shares, start):
+    # ramp shares that move the crossing by up to 200 ps between neighbours, so most seeds miss; a kit that
+    # starts by .ic prepares each search from the state the preparation before left
+    own = context(made_up(40e-12, *shares), start=start)
     group = setup_rise(own)
     tables, records = constraints.parse(own, [run(own, tmp_path, group)], [group])
     for search, record in zip(group, records):

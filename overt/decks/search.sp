@@ -24,6 +24,7 @@ ${searches}
 
 * reference clock-to-Q at each clock ramp, with the data held at the captured level
 let level = ${data_captured}
+let prepared = -1
 ${prepare}
 let reference = vector(references)
 let row = 0

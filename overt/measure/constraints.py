@@ -248,15 +248,40 @@ def preparation(context, nodes, stored):
     fall = rise + 0.5e-9 + ramp
     move = fall + 0.3e-9 + ramp
     stop = move + ramp + PREPARE_SETTLE
-    lines = ["* preparation: store the value with a quick clock pulse, then move the data to its level with the clock low",
-             f"alterparam cr = {ramp:.6g}", f"alterparam ev = {rise:.6g}", f"alterparam ef = {fall:.6g}",
-             f"alterparam dr = {ramp:.6g}", "alterparam ld = 0.5", f"alterparam dt = {move:.6g}",
-             f"alterparam dl = {stored * vdd:.6g}", "alterparam dh = $&level",
-             "reset", f"tran {PREPARE_STEP:.6g} {stop:.6g} 0 {PREPARE_STEP:.6g}"]
-    for number, node in enumerate(nodes):
-        lines += [f"let held = v({node})[length(v({node})) - 1]", f"alterparam ns_{number} = $&held"]
-    lines += ["destroy all", "alterparam ef = 1", "let prepared = level"]
+
+    # Start from the operating point with the inputs at their first levels, so that a node that floats while a
+    # pin is static takes the level it settles to, not one left by the last preparation. On a kit whose cells
+    # find no operating point alone, move the pin from where the last preparation left it by an edge instead.
+    if context.kit.start == "op":
+        lines = ["* preparation: start from the operating point with the data at the level that stores the value",
+                 "alterparam ev = 1", "alterparam ef = 2", "alterparam dt = 1", f"alterparam dl = {stored * vdd:.6g}",
+                 f"alterparam dh = {stored * vdd:.6g}", "reset", "op"]
+        lines += kept(nodes, final=False) + ["destroy all"]
+    else:
+        lines = ["* preparation: move the searched pin by an edge to the level that stores the value, where it stands elsewhere",
+                 f"if prepared ge 0 and abs(prepared - {stored * vdd:.6g}) gt {0.01 * vdd:.6g}",
+                 f"alterparam cr = {ramp:.6g}", "alterparam ev = 1", "alterparam ef = 2",
+                 f"alterparam dr = {ramp:.6g}", "alterparam ld = 0.5", f"alterparam dt = {PREPARE_START / 2:.6g}",
+                 "alterparam dl = $&prepared", f"alterparam dh = {stored * vdd:.6g}",
+                 "reset", f"tran {PREPARE_STEP:.6g} {PREPARE_START:.6g} 0 {PREPARE_STEP:.6g}"]
+        lines += kept(nodes) + ["destroy all", "end"]
+
+    lines += ["* preparation: store the value with a quick clock pulse, then move the data to its level with the clock low",
+              f"alterparam cr = {ramp:.6g}", f"alterparam ev = {rise:.6g}", f"alterparam ef = {fall:.6g}",
+              f"alterparam dr = {ramp:.6g}", "alterparam ld = 0.5", f"alterparam dt = {move:.6g}",
+              f"alterparam dl = {stored * vdd:.6g}", "alterparam dh = $&level",
+              "reset", f"tran {PREPARE_STEP:.6g} {stop:.6g} 0 {PREPARE_STEP:.6g}"]
+    lines += kept(nodes) + ["destroy all", "alterparam ef = 1", "let prepared = level"]
     return "\n".join(lines)
+
+
+def kept(nodes, final=True):
+    """Control lines that keep the value of every node as its .ic: the last of a transient, or an operating point's."""
+    lines = []
+    for number, node in enumerate(nodes):
+        held = f"v({node})[length(v({node})) - 1]" if final else f"v({node})"
+        lines += [f"let held = {held}", f"alterparam ns_{number} = $&held"]
+    return lines
 
 
 def decks(context):

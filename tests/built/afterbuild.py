@@ -36,8 +36,10 @@ KITS = {
 }
 
 
-def simulate(folder, kit, body, control, options=OPTIONS):
-    """Run one deck of body lines and control lines on the kit's typical models; return {name: value}."""
+def simulate(folder, kit, body, control, options=OPTIONS, netlist=None):
+    """Run one deck of body lines and control lines on the kit's typical models; return {name: value}.
+
+    The deck includes the kit's own cell netlist unless another is given."""
     setting = KITS[kit]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -46,7 +48,8 @@ def simulate(folder, kit, body, control, options=OPTIONS):
         spiceinit = (PDK / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n"
     (folder / ".spiceinit").write_text(spiceinit)
     deck = folder / "check.sp"
-    deck.write_text("\n".join(["* hand-written check", setting["models"], f".include {setting['netlist']}", ".temp 25",
+    included = netlist or setting["netlist"]
+    deck.write_text("\n".join(["* hand-written check", setting["models"], f".include {included}", ".temp 25",
                                options, *body, ".control", *control, ".endc", ".end", ""]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                           env={**os.environ, "PDK_ROOT": str(PDK), **setting["env"]})
