@@ -2,12 +2,12 @@
 
 OVERT re-characterises flip-flops of the open process kits at corners the kits do not ship. Every table comes from the project's own ngspice runs on the kit's device models, and the result is Liberty in the kit's own units and thresholds, which OpenSTA and Yosys read and which merges with the kit's libraries in a flow.
 
-This release characterises three cells, one of each kit, at their kits' reference corners.
+This release characterises the first-release cells of sky130 and IHP and the first cell of ASAP7, each at its kit's reference corner.
 
-| Kit | Cell | Netlist characterised | Corner |
+| Kit | Cells | Netlist characterised | Corner |
 |---|---|---|---|
-| sky130A | sky130_fd_sc_hd__dfxtp_1 | Magic extraction of the kit layout, written by `signoff extract` | tt_025C_1v80 |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | kit SPICE netlist, with the kit's `.spiceinit` beside every deck | typ_1p20V_25C |
+| sky130A | sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_1 | Magic extraction of the kit layout, written by `signoff extract` | tt_025C_1v80 |
+| ihp-sg13g2 | sg13g2_dfrbp_1, sg13g2_dfrbp_2 | kit SPICE netlist, with the kit's `.spiceinit` beside every deck | typ_1p20V_25C |
 | asap7 | DFFHQNx1_ASAP7_75t_R | kit SPICE netlist `asap7sc7p5t_28_R.sp` with its parasitic networks, MOS cards as instances of the kit's compiled BSIM-CMG | tt_0p70V_25C |
 
 Everything else of the specification that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
@@ -54,9 +54,9 @@ Input edges follow the driver waveform that the kit's Liberty names for the inpu
 |---|---|
 | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` from the clock | one transient per clock slew, one cell per load on the kit's own index grid, two captures per cell |
 | `clear` and `preset` arcs from an asynchronous clear | one transient per clear slew, one cell per load and per level of clock and data at the corners of the grid, inside it only the levels that were slowest at a corner; the slowest is written |
-| `setup_rising`, `hold_rising` | a search for a 10 % push-out of clock-to-Q over its value with the data held, on three clock slews by three data slews: one cell a deck, started in its stored state, each search seeded from the one before and closed by regula falsi on the interpolated time of Q's last crossing; the passing end of a 1 ps bracket is written |
+| `setup_rising`, `hold_rising` | a search for a 10 % push-out of clock-to-Q over its value with the data held, on three clock slews by three data slews, for every pin of the `next_state` function with the other data pins at levels under which it decides the stored value: one cell a deck, started in its stored state, each search seeded from the one before and closed by regula falsi on the interpolated time of Q's last crossing; the passing end of a 1 ps bracket is written, and the later of the two pairings of D and SCD for a scan enable |
 | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge from the pin's source over the swing, with no output moving |
-| `internal_power` of inputs | supply energy of each edge with no output moving, less leakage, per clock or data level |
+| `internal_power` of inputs | supply energy of each edge with no output moving, less leakage, per clock level and per side state of the other data pins under which the pin decides the stored value |
 | `internal_power` of outputs | supply energy of each capture, less leakage and half the load's CV^2 for each switching output, shared among the outputs that switch |
 | `leakage_power`, `cell_leakage_power` | supply and input currents in every state of the inputs and the stored value, after 1 ms of settling, with gmin at 1e-16 S (not on ASAP7 yet, see `signoff/pending`) |
 

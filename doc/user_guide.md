@@ -58,12 +58,12 @@ Input edges follow the driver waveform that the kit's Liberty names for the cell
 | `clear` and `preset` arcs | one transient per clear slew, one instance per load and clock and data level; the slowest level is written |
 | `setup_rising`, `hold_rising` | searches for a 10 % push-out of clock-to-Q, described below |
 | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge from the pin's source over the swing, with no output moving |
-| `internal_power` | supply energy of each event less leakage and, for outputs, half the load's CV^2 |
+| `internal_power` | supply energy of each event less leakage and, for outputs, half the load's CV^2; a data input toggles in each side state under which it decides the stored value (SCD with SCE high, SCE with D and SCD apart) |
 | `leakage_power`, `cell_leakage_power` | supply and input currents in every state, after 1 ms, with gmin at 1e-16 S |
 
 ### Clear arcs
 
-The clock and data levels at the time of the clear edge change the clear delay, so the written delay must be that of the slowest level. All four levels are simulated at the four corners of the grid. Inside the grid only the levels that were the slowest at some corner are simulated, and the slowest of those is written. At the corners of the grid of sg13g2_dfrbp_1 at typ_1p20V_25C the clock level decides: with the clock low the delay is longest at the fastest clear slew, with the clock high at the slowest, and the data level moves it by under 0.3 ps. Two of the four levels are therefore simulated inside the grid. `tests/built/test_clear_sides.py` simulates all four levels at two inner slews and requires the written delay to be the slowest of them within 0.5 ps.
+The clock and data levels at the time of the clear edge change the clear delay, so the written delay must be that of the slowest level. All four levels are simulated at the four corners of the grid. Inside the grid only the levels that were the slowest at some corner are simulated, and the slowest of those is written. At the corners of the grid of sg13g2_dfrbp_1 at typ_1p20V_25C the clock level decides: with the clock low the delay is longest at the fastest clear slew, with the clock high at the slowest, and the data level moves it by under 0.3 ps. Two of the four levels are therefore simulated inside the grid. On sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80, at the second and fourth clear slews of that test, the data level moved the clear delay by under 0.01 ps and the clock level by up to 3.6 ps. The clock high was the slower level at most points and the clock low at one (second slew, fifth load), and three levels are simulated inside its grid. `tests/built/test_clear_sides.py` simulates all four levels at two inner slews of both cells and requires the written delay to be the slowest of them within 0.5 ps.
 
 ## Setup and hold
 
@@ -82,7 +82,13 @@ The first layout held all 36 searches of a cell as 36 instances in one transient
 | one transient of one instance alone, same window | 0.22 to 0.28 s | 0.71 to 0.80 s |
 | one transient of one instance started in its stored state | 0.10 to 0.13 s | 0.37 to 0.43 s |
 
-The searches of a cell are split by output direction, because the stored value of the instance is fixed within a deck. On IHP, where the model load costs nothing, each direction is split again by setup and hold, which gives four decks of nine searches and keeps every deck short of a quarter of `make` on 2 cores. On sky130 the two decks of 18 searches each pay the model load once. The kit adapter states this as `search_split`.
+The searches of a cell are split by pin, side state and output direction, because the levels of the other inputs and the stored value of the instance are fixed within a deck. On IHP, where the model load costs nothing, each direction is split again by setup and hold, which gives four decks of nine searches and keeps every deck short of a quarter of `make` on 2 cores. On sky130 the two decks of 18 searches each pay the model load once. The kit adapter states this as `search_split`.
+
+### Scan flip-flop
+
+A data pin is searched with the cell's other data pins held at levels under which the searched pin decides the stored value. The levels follow from the `next_state` function of the kit's Liberty. On sky130_fd_sc_hd__sdfxtp_1 (`(D&!SCE) | (SCD&SCE)`) D is searched with SCE and SCD low, and SCD with SCE high and D low. SCE decides the stored value only while D and SCD differ, and then in two ways: with D low and SCD high it stores its own level, with D high and SCD low the inverse. The kit gives SCE one setup table and one hold table for each of its edges, with no `when`, so both pairings are searched and the later value is written. The two differ by far more than the resolution and either can be the later one. In the build of commit 2d6d685 at tt_025C_1v80, for a rising SCE with 10 ps clock and SCE slews, setup is 275.4 ps with D high and 148.3 ps with D low, while with a 1.5 ns SCE slew it is 385.0 and 420.9 ps. The report lists every search with its side levels and marks the value written.
+
+SCD is searched at one pairing only, with D low, because the level of a pin that is not selected does not change what is stored. The scan cell therefore takes 144 searches, four times those of sky130_fd_sc_hd__dfxtp_1, in eight decks of 18.
 
 ### Stored state
 
@@ -91,6 +97,8 @@ Each transient starts with the cell already holding the value that the measured 
 `.ic` is used rather than `.nodeset` because some nodes lie between two transistors that are both off and keep the charge of the last capture. On the sky130 extraction of dfxtp_1 the node between the clocked pull-ups of the master latch holds 1.08 V after a capture with D high, from 1 ns to 30 ns after it, while an operating point pulls it to 1.80 V. Started from that operating point, setup and hold of a falling D moved by up to 9.3 ps against the layout that simulated the first capture.
 
 On IHP such nodes drift over tens of nanoseconds (net12 of sg13g2_dfrbp_1 is at 0.80, 0.86 and 0.89 V at 1, 10 and 30 ns after the capture), and hold at the fastest clock slew follows by up to 3 ps. The preparation run therefore leaves 10 ns between its last edge and the state it keeps, close to the gap between the first capture and the measured edge in the layout before. This is a property of the cell, so a library that states hold at the fastest clock to better than 3 ps must also state the idle time before the edge.
+
+On sky130 and IHP each preparation starts from the operating point, with the searched pin at the level that stores the value and the clock low, and its clock pulse comes 2 ns later. A node that floats while a pin is static therefore holds the level it settles to, as in a cell whose inputs have stood still, and not the level that the preparation before left. The preparation's capture then sets the nodes that the clock reaches, such as the master's pull-up stack above, so the search transients still start in the state after a capture. This matters on the scan path of sky130_fd_sc_hd__sdfxtp_1, whose multiplexer has two such nodes between transistors gated by SCE and SCD (`a_657_47` and `a_640_369` of the extraction). At commit dbc2ec7, where each preparation started from the state of the one before with SCE stepped at its start, the SCE setup of a rising edge came out 8.8 ps and 9.6 ps earlier at the two points of `tests/built/test_scan_setup.py`, and the hand-written bench found push-outs of 19.8 % and 13.1 % at the written values. From the operating point (commit 2d6d685) the written values, 275.4 and 420.9 ps, give 9.9 % and 10.0 % there. The same change moved no setup or hold value of a D pin by more than 0.6 ps, and in the build of commit 2d6d685, against the libraries of commit 33e5a02 the cells built before moved by at most 0.47 ps (sky130_fd_sc_hd__dfxtp_1), 0.44 ps (sg13g2_dfrbp_1) and 0.05 ps (DFFHQNx1_ASAP7_75t_R), within the resolution. ASAP7 cells find no operating point alone, so there each preparation after the first starts from the state the one before left and moves the searched pin to its new level by an edge with the clock low. The first preparation of every deck on ASAP7 starts with every node at 0 V, which is why the clock pulse waits 2 ns (clocked 50 ps after such a start, the scan path of sky130_fd_sc_hd__sdfxtp_1 stored a 1 with SCD low).
 
 `tests/built/test_stored_start.py` compares the reference clock-to-Q of every search deck with a hand-written bench that simulates the first capture, and requires them to agree within 1 ps. In the `.ci/run` of commit 05a4dc4 they agreed within 0.16 ps on both kits. A transient whose output does not start at the stored value ends the deck with an error.
 
@@ -162,6 +170,7 @@ Some of the differences come from how the kit's tables were made. These causes w
 | sky130 `CLK` and `D` capacitance | 9 to 19 % over | Not settled. The kit's rise and fall figures differ, so the kit did not take the full swing. Charge from the start of the edge to its 50 % crossing has the kit's ratio of rise to fall on both pins, but meets the values only with 0.2 fF added, and a second window fits as well. |
 | IHP `CLK` and `D` capacitance | CLK 26 to 48 % over, D within 22 % | Not settled. No window of the edge, slew or state fits all IHP pins, on the kit netlist or on an extraction. |
 | IHP setup and hold at the slowest data slew | up to 50.6 ps (setup) and 101.3 ps (hold) over | Not measured yet. |
+| sky130_fd_sc_hd__sdfxtp_1 SCE setup and hold | up to 118.7 ps over the kit (setup of a rising SCE at 1.5 ns clock and SCE slews, 308.7 against 190.0 ps) | In part the pairing of D and SCD. The written table is the later of both pairings, which differ by up to 127 ps. The kit's setup of a falling SCE follows the pairing with D low and SCD high (median +1.4 ps from it), so it lies up to 114.5 ps under the written value where the other pairing is later. The kit's setup of a rising SCE and its hold tables follow neither pairing, and their cause is not settled. Read from the report of the build of commit 2d6d685, whose search table gives both pairings. |
 | sky130 setup of a falling D | up to 72 ps over the kit (475.9 against 403.6 ps at 1.5 ns clock and data slews) | Not settled. At the kit's offset the cell does not capture at all, so no push-out criterion explains it (the kit's header states the same 10 % as this project). The older model set moves the point by 12 ps. |
 
 ## Cost
@@ -176,3 +185,16 @@ Some of the differences come from how the kit's tables were made. These causes w
 | sg13g2_dfrbp_1 | now | 57.8 s, 7 | 75.2 s, 9 | 21.3 s, 7 | 2.1 s, 1 | 93.0 s, 266 | 249.3 s, 290 |
 
 The layout before was run with two jobs on two cores of its own, on a machine of 8 cores where other runs used other cores, and took 936 s of wall time. The present layout is the `make bench` run of commit 7f020a3 with one job on one core of its own and nothing else running, 325 s of wall time. On this machine the CPU seconds of one deck vary by up to a third between runs: the same measurement at commit 534a1c5 gave 88.4 s and 321.5 s, and three runs on 2 cores and one on 4 gave 72 to 89 s and 242 to 307 s.
+
+The whole CI sample, six cells at their reference corners, was measured by the `make bench` run of commit dbc2ec7 with two jobs on two cores of their own (cores 2 and 3 of 8, while tests ran on others). It took 971 CPU s and 492 s of wall time.
+
+| Cell | clock-to-Q | clear | pins | leakage | setup and hold | total |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | 19.6 s, 7 | none | 9.0 s, 7 | 4.4 s, 1 | 33.6 s, 258 | 66.5 s, 273 |
+| sky130_fd_sc_hd__dfrtp_4 | 26.9 s, 7 | 52.9 s, 9 | 13.3 s, 7 | 4.8 s, 1 | 42.9 s, 263 | 140.7 s, 287 |
+| sky130_fd_sc_hd__sdfxtp_1 | 26.4 s, 7 | none | 31.7 s, 7 | 7.1 s, 1 | 204.6 s, 1133 | 269.8 s, 1148 |
+| sg13g2_dfrbp_1 | 46.9 s, 7 | 59.3 s, 9 | 20.4 s, 7 | 2.2 s, 1 | 73.4 s, 266 | 202.2 s, 290 |
+| sg13g2_dfrbp_2 | 47.7 s, 7 | 50.3 s, 9 | 18.0 s, 7 | 1.9 s, 1 | 77.0 s, 263 | 194.8 s, 287 |
+| DFFHQNx1_ASAP7_75t_R | 45.1 s, 7 | none | 14.3 s, 7 | none | 37.7 s, 262 | 97.0 s, 276 |
+
+The longest deck was the inner clear batch of sky130_fd_sc_hd__dfrtp_4 (45.2 CPU s, seven slews of 21 instances), and the longest search deck one of the eight of sky130_fd_sc_hd__sdfxtp_1 (32.9 CPU s). Neither is a tenth of the wall time, so no deck sets the length of `make` on 2 cores.
