@@ -160,7 +160,7 @@ def evaluate(function, levels):
 
 def _either(tokens, levels):
     value, tokens = _xor(tokens, levels)
-    while tokens and tokens[0] in "|+":
+    while tokens and tokens[0] in ("|", "+"):
         other, tokens = _xor(tokens[1:], levels)
         value |= other
     return value, tokens
@@ -176,8 +176,9 @@ def _xor(tokens, levels):
 
 def _both(tokens, levels):
     value, tokens = _term(tokens, levels)
-    while tokens and (tokens[0] in "&*" or tokens[0] == "(" or tokens[0] == "!" or NAME.fullmatch(tokens[0]) or tokens[0] in "01"):
-        other, tokens = _term(tokens[1:] if tokens[0] in "&*" else tokens, levels)
+    # a space between two terms is an and as well
+    while tokens and (tokens[0] in ("&", "*", "(", "!", "0", "1") or NAME.fullmatch(tokens[0])):
+        other, tokens = _term(tokens[1:] if tokens[0] in ("&", "*") else tokens, levels)
         value &= other
     return value, tokens
 

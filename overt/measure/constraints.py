@@ -27,8 +27,8 @@ REFERENCE_WINDOW = 3e-9
 # over tens of ns on IHP (net12 of sg13g2_dfrbp_1 0.80, 0.86, 0.89 V after 1, 10, 30 ns), which moves hold at
 # the fastest clock by up to 3 ps, so the gap is close to that of a bench that simulates the first capture.
 PREPARE_SETTLE = 10e-9
-# Quiet time before the preparation's first clock edge. The preparation starts with every node at 0 V, and the
-# scan path of sky130_fd_sc_hd__sdfxtp_1 clocked 50 ps after that start stored the wrong value.
+# Quiet time before the preparation's first clock edge. The first preparation on ASAP7 starts with every node at
+# 0 V, and from such a start the scan path of sky130_fd_sc_hd__sdfxtp_1 clocked 50 ps later stored the wrong value.
 PREPARE_START = 2e-9
 PREPARE_STEP = 100e-12
 
