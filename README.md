@@ -21,7 +21,7 @@ make        # installs the package into .venv, characterises the default corners
 make test   # unit tests, the characterisation, signoff run on every configuration, the report's errors against the kit, the after-build checks and the pending list
 ```
 
-From a fresh clone of commit 730524e on 2 cores, `make` took 242 s of wall time (cores 2 and 3, while unit tests ran on the machine) and `make test` 615 s (its `.ci/run`, 10 min 15 s in all). `make` prints a line for every deck as it finishes, and a line every 30 s for each deck that has run longer than that.
+From a fresh clone of commit f984a17 on 2 cores, `make` took 551 s of wall time (cores 2 and 3, while a `.ci/run` used cores 0 and 1) and `make test` 1126 s (its `.ci/run`, 18 min 46 s in all). `make` prints a line for every deck as it finishes, and a line every 30 s for each deck that has run longer than that.
 
 `make` writes one Liberty file per cell and corner under `build/lib/KIT/CORNER/CELL.lib`, the merged library `build/lib/KIT/CORNER.lib`, and the report under `build/report/`. `overt run` merges the libraries of the corners it ran, so they are current after every run. Set `JOBS` to limit the ngspice runs at once (`make JOBS=2`); the default is the number of cores. `make bench` characterises the same corners and cells from an empty cache and prints the CPU seconds and transient analyses of every step. The user guide, `doc/user_guide.md`, describes the benches, the setup and hold search and the simulator options.
 
