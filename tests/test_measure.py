@@ -250,6 +250,16 @@ def test_scan_enable_writes_the_later_of_its_two_side_states(later):
     assert {record["side"] for record in records if record["pin"] == "SCD"} == {"D=0 SCE=1"}
 
 
+def test_a_failed_scan_search_names_its_side_levels():
+    own = context(scan_flip_flop(), constraint_slews=(20e-12, 0.1e-9, 1e-9))
+    own.kit = kit("direction")
+    found = sided_results(own, lambda search: 50e-12)
+    position = next(number for number, search in enumerate(constraints.groups(own)[4]) if search.kind == "setup")
+    found[4].values[f"status_{position}"] = [2.0]
+    with pytest.raises(MeasureError, match=r"\(SCE setup \w+ D=1 SCD=0\) failed: its hunt reached the edge"):
+        constraints.parse(own, found)
+
+
 def test_scan_groups_hold_one_side_state_and_one_stored_value():
     own = context(scan_flip_flop(), constraint_slews=(20e-12, 0.1e-9, 1e-9))
     own.kit = kit("direction")

@@ -299,7 +299,8 @@ def parse(context, results, decked=None):
     for group, result in zip(decked or groups(context), results, strict=True):
         for position, search in enumerate(group):
             status = int(value(result, f"status_{position}"))
-            name = f"search {position} ({search.pin} {search.kind} {'rise' if search.edge == RISE else 'fall'})"
+            levels = side_name(context.cell, search)
+            name = f"search {position} ({' '.join(filter(None, (search.pin, search.kind, 'rise' if search.edge == RISE else 'fall', levels)))})"
             if status != 1:
                 steps = int(value(result, f"steps_{position}"))
                 reason = STATUS.get(status, f"status {status}").format(steps=steps)
@@ -310,7 +311,7 @@ def parse(context, results, decked=None):
             table = sided.setdefault((search.pin, search.kind, search.edge), {})
             table.setdefault(search.side, np.full((size, size), np.nan))[search.clock_slew, search.data_slew] = high
             records.append({"pin": search.pin, "kind": search.kind, "edge": "rise" if search.edge == RISE else "fall",
-                            "side": side_name(context.cell, search), "side_index": search.side,
+                            "side": levels, "side_index": search.side,
                             "clock_slew": context.constraint_slews[search.clock_slew],
                             "data_slew": context.constraint_slews[search.data_slew],
                             "value": high, "bracket": high - low, "steps": int(value(result, f"steps_{position}")),

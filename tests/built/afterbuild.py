@@ -65,10 +65,10 @@ def ramp(t50, slew, start, end, span=0.6):
     return f"{t50 - full / 2:.6g} {start:.6g} {t50 + full / 2:.6g} {end:.6g}"
 
 
-def context(kit):
-    """The measurement context of the kit's first cell at its default corner."""
+def context(kit, cell=None):
+    """The measurement context of a cell, by default the kit's first, at the kit's default corner."""
     corners, _ = config.load(ROOT, None, None)
-    return context_of(next(corner for corner in corners if corner.kit == kit), ADAPTED[kit], ROOT)
+    return context_of(next(corner for corner in corners if corner.kit == kit), cell or ADAPTED[kit], ROOT)
 
 
 def written_cell(own):

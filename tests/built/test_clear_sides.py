@@ -3,9 +3,8 @@
 
 import pytest
 
-from afterbuild import ROOT, table, written_cell
-from overt import config, pool
-from overt.characterise import context_of
+from afterbuild import ROOT, context, table, written_cell
+from overt import pool
 from overt.measure import reset, unfold
 
 SLEWS = (2, 4)
@@ -20,11 +19,6 @@ def written(own):
             if str(timing["related_pin"]).strip('"') == own.cell.clear:
                 found[pin.args[0]] = table((timing.get_groups("cell_rise") or timing.get_groups("cell_fall"))[0]) * own.header.time_scale
     return found
-
-
-def context(kit, name):
-    corners, _ = config.load(ROOT, None, None)
-    return context_of(next(corner for corner in corners if corner.kit == kit), name, ROOT)
 
 
 @pytest.mark.parametrize("kit, name", [("ihp-sg13g2", "sg13g2_dfrbp_1"), ("sky130", "sky130_fd_sc_hd__dfrtp_4")])
