@@ -300,7 +300,8 @@ def parse(context, results, decked=None):
         for position, search in enumerate(group):
             status = int(value(result, f"status_{position}"))
             levels = side_name(context.cell, search)
-            name = f"search {position} ({' '.join(filter(None, (search.pin, search.kind, 'rise' if search.edge == RISE else 'fall', levels)))})"
+            words = (search.pin, search.kind, "rise" if search.edge == RISE else "fall", levels)
+            name = f"search {position} ({' '.join(word for word in words if word)})"
             if status != 1:
                 steps = int(value(result, f"steps_{position}"))
                 reason = STATUS.get(status, f"status {status}").format(steps=steps)
