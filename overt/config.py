@@ -172,7 +172,14 @@ def load_corners(root, path=None):
                 f"{label}.extrapolated = true, but {temp:g} C and {vdd:g} V lie inside the ranges of {kit_name}; remove the flag"
             )
 
-        corners.append(Corner(name=name, kit=kit_name, process=process, vdd=vdd, temp=temp, extrapolated=extrapolated))
+        # Refuse a shipped corner's name on other conditions
+        corner = Corner(name=name, kit=kit_name, process=process, vdd=vdd, temp=temp, extrapolated=extrapolated)
+        same = next((found for found in kit.shipped if found.name == name), None)
+        if same is not None and kit.shipped_match(corner) is not same:
+            entry.fail(f"{label}.name = {shown(name)} is the shipped corner {same.process}, {same.vdd:g} V, {same.temp:g} C "
+                       f"of {kit_name}, but this corner is {process}, {vdd:g} V, {temp:g} C; give it another name")
+
+        corners.append(corner)
         corners.labels.setdefault(kit_name, label)
     return corners
 

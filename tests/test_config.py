@@ -111,6 +111,10 @@ CORNER_REFUSALS = [
     ("process_missing.toml", "corner[1].process", ('"typ"',)),
     ("unknown_field.toml", "corner[1].corner_name", ("not a known field",)),
     ("duplicate.toml", "corner[2].name", ("corner[1]",)),
+    ("shipped_name_all.toml", "corner[1].name", ("fast_1p32V_m40C", "ff, 1.32 V, -40 C", "ss, 1.2 V, 25 C")),
+    ("shipped_name_process.toml", "corner[1].name", ("ff, 1.32 V, -40 C", "ss, 1.32 V, -40 C")),
+    ("shipped_name_vdd.toml", "corner[1].name", ("ss, 1.6 V, 100 C", "ss, 1.602 V, 100 C")),
+    ("shipped_name_temp.toml", "corner[1].name", ("ss, 1.6 V, 100 C", "ss, 1.6 V, 100.6 C")),
     ("vdd_missing.toml", "corner[1].vdd", ("missing",)),
     ("kit_missing.toml", "corner[1].kit", ("missing",)),
     ("unknown_table.toml", "corners", ("not a known key",)),
@@ -122,6 +126,12 @@ CORNER_REFUSALS = [
 @pytest.mark.parametrize("file, field, reasons", CORNER_REFUSALS, ids=[case[0] for case in CORNER_REFUSALS])
 def test_corner_refusal(file, field, reasons):
     refused(lambda: corners_of(file), file, field, *reasons)
+
+
+def test_shipped_name_inside_the_match_is_accepted():
+    # 0.9 mV and 0.4 C from the shipped corner, inside the match of 1 mV and 0.5 C
+    corners = corners_of("shipped_name_inside.toml")
+    assert [(corner.name, corner.process) for corner in corners] == [("ss_100C_1v60", "ss")]
 
 
 def test_missing_corner_file():

@@ -1,0 +1,6 @@
+[[corner]]
+name = "ss_100C_1v60"
+kit = "sky130"
+process = "ss"
+vdd = 1.6009
+temp = 100.4

@@ -1,0 +1,6 @@
+[[corner]]
+name = "fast_1p32V_m40C"
+kit = "ihp-sg13g2"
+process = "ss"
+vdd = 1.32
+temp = -40
