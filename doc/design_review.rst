@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Each finding below gives the failing case the reviewers showed, the fix that the design carries, and the test or run that covers it. The findings of a review of the changes after the first cells, and a set of cases found later by reading the plan, follow the first. Where the part is not built yet, the row says so and names its row in ``signoff/pending``.
+The plan was reviewed before any design work. Each finding below gives the failing case the reviewers showed, the fix that the design carries, and the test or run that covers it. The findings of a review of the changes after the first cells, of a review of the changes after the holdout probes, and a set of cases found later by reading the plan, follow the first. Where the part is not built yet, the row says so and names its row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -102,7 +102,45 @@ Findings of the review after the first cells
      - medium
      - After grid refinement the project's reader and signoff's ``reference`` check interpolate differently, and can put one kit median on both sides of its bound.
      - The report takes delay and slew errors from signoff's report and reads only what signoff does not compare.
-     - Built in ``overt/kit_error.py``. ``tests/test_kit_error.py`` tests the project's reader off the grid in both axes and in the last interval, on a table whose corners all differ, and ``tests/built/test_kit_error_built.py`` requires the delay and slew rows that the report reads to give signoff's gated median.
+     - Built in ``overt/kit_error.py``. ``tests/test_kit_error.py`` tests the project's reader against hand calculations, off the grid in both axes and in the last interval, on a table whose corners all differ. No test of the project recomputes a figure of signoff's or uses one as its reference. ``tests/built/test_kit_error_built.py`` runs the comparison on every written cell of both kit configurations.
+
+Findings of the review after the holdout probes
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 16
+     - high
+     - At reltol 1e-5 a falling data edge spans only 2.5 decades on sky130 and ASAP7 with one-decade local slopes, and 1.25 to 1.5 with quarter-decade slopes, short of the three decades a fit needs. A missed fit would drop the only cell the kit-median gate judges at that corner.
+     - The minimum of three decades stands. The simulator options and the width of a local slope are chosen per kit from spans measured at tighter options. A cell whose fit misses leaves only its metastability figures out, and its timing tables stay judged.
+     - Not built yet: ``overt:figure:metastability``.
+   * - 17
+     - high
+     - Metastability at six cell-corners with its slave bench, unseen-offset balance and resolution run comes to about 24 minutes, and one IHP die fit costs about 290 CPU s, more than the die line can hold.
+     - The budget is recounted at measured costs. CI fits metastability at four cell-corners with a limit on transients an edge, dies use 8 oscillators, and die fits run on a subset of dies.
+     - ``make bench`` gives the CPU seconds of each step. The characterisation budget is not met yet: ``overt:budget:characterisation``. The metastability and die parts are not built yet: ``overt:figure:metastability`` and ``overt:method:die-budget``.
+   * - 18
+     - medium
+     - The middle slew of sky130's constraint index is 0.5 ns at tt and 2.5 ns at ss. A metastability bench at the middle slew is 0.35 ns slower at ss from the bench alone, about two decades of MTBF, so the worst case over corners would partly pick the coarsest grid.
+     - The metastability bench's clock slew, data slew and load are given once a kit, in seconds and farads, and are the same at every corner. The report states them.
+     - Not built yet: ``overt:figure:metastability``.
+   * - 19
+     - high
+     - If ff_n40C_1v76 misses by the model set and ss_100C_1v60 misses as on older benches (11.0 %), both sky130 absent corners leave CI and no sky130 fit at an absent corner can be delivered.
+     - ss_100C_1v60 is measured again with the benches that follow the corner, on its own grid. tt_125C_1v80, proven at tt_100C_1v80, is the fallback.
+     - Not built yet: ``overt:corner:sky130/ss_125C_1v60`` and ``overt:corner:sky130/ff_n40C_1v80``.
+   * - 20
+     - medium
+     - A cause that the project cannot remove, such as kit ff tables made with another model set, keeps a row on the pending list for good, so no release can be cut.
+     - Not changed. No release is cut while the list holds a row, and a release waits until the sky130 ff corners pass or the cause is removed.
+     - ``overt:config:release`` stands in ``signoff/pending`` until then.
 
 Cases of the second review
 --------------------------
