@@ -17,7 +17,7 @@ Set `JOBS` to limit the ngspice runs at once. Each run uses one thread and its o
 
 ## Corners
 
-A corner inside the kit's shipped ranges of temperature and supply needs no flag. A corner outside them must set `extrapolated = true`, and the Liberty header carries the flag. Past the limits below a corner is refused, flag or not, before any simulation.
+A corner from -40 to 125 C, inside the kit's shipped range of supply, needs no flag. The temperature rule is the same on every kit and is not the kit's shipped range: sky130 ships tables up to 100 C only, yet a sky130 corner at 125 C needs no flag. A corner outside these ranges must set `extrapolated = true`, and the Liberty header carries the flag. Past the limits below a corner is refused, flag or not, before any simulation.
 
 | Kit | Temperature | Supply |
 |---|---|---|
@@ -63,7 +63,7 @@ Input edges follow the driver waveform that the kit's Liberty names for the cell
 
 ### Clear arcs
 
-The clock and data levels at the time of the clear edge change the clear delay, so the written delay must be that of the slowest level. All four levels are simulated at the four corners of the grid. Inside the grid only the levels that were the slowest at some corner are simulated, and the slowest of those is written. At the corners of the grid of sg13g2_dfrbp_1 at typ_1p20V_25C the clock level decides: with the clock low the delay is longest at the fastest clear slew, with the clock high at the slowest, and the data level moves it by under 0.3 ps. Two of the four levels are therefore simulated inside the grid. On sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80, at the second and fourth clear slews of that test, the data level moved the clear delay by under 0.01 ps and the clock level by up to 3.6 ps. The clock high was the slower level at most points and the clock low at one (second slew, fifth load), and three levels are simulated inside its grid. `tests/built/test_clear_sides.py` simulates all four levels at two inner slews of both cells and requires the written delay to be the slowest of them within 0.5 ps.
+The clock and data levels at the time of the clear edge change the clear delay, so the written delay must be that of the slowest level. All four levels are simulated at the four corners of the grid. Inside the grid only the levels that were the slowest at some corner are simulated, and the slowest of those is written. At the corners of the grid of sg13g2_dfrbp_1 at typ_1p20V_25C the clock level decides: with the clock low the delay is longest at the fastest clear slew, with the clock high at the slowest. In the decks of `tests/built/test_clear_sides.py` in the `.ci/run` of commit 0aad144, at the second and fourth clear slews, the data level moved the delay by at most 0.11 ps and the clock level by up to 56 ps. Two of the four levels are therefore simulated inside the grid. On sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80, at the second and fourth clear slews of that test, the data level moved the clear delay by under 0.01 ps and the clock level by up to 3.6 ps. The clock high was the slower level at most points and the clock low at one (second slew, fifth load), and three levels are simulated inside its grid. `tests/built/test_clear_sides.py` simulates all four levels at two inner slews of both cells and requires the written delay to be the slowest of them within 0.5 ps.
 
 ## Setup and hold
 
@@ -115,7 +115,7 @@ Each new point replaces the end whose verdict it shares, so the bracket always h
 
 ### Resolution
 
-A value is good to the wider of its final bracket and the error of the simulator options. The report states the larger of the two as the resolution, 1 ps for both cells at their reference corners.
+A value is good to the wider of its final bracket and the error of the simulator options. The report states the larger of the two as the resolution. In the `.ci/run` of commit 0aad144 it was 0.78 ps for sg13g2_dfrbp_1, 0.90 ps for sg13g2_dfrbp_2 and sky130_fd_sc_hd__dfxtp_1, 0.99 ps for sky130_fd_sc_hd__sdfxtp_1, and 1 ps for sky130_fd_sc_hd__dfrtp_4 and DFFHQNx1_ASAP7_75t_R, each at its reference corner.
 
 ## Simulator options
 
@@ -132,7 +132,7 @@ Every timing bench runs with `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.1
 | pin capacitance | under 0.001 % | under 0.001 % | not measured |
 | setup and hold | 0.69 ps | 0.66 ps | 0.81 ps |
 
-The bench rows are from `tests/built/test_convergence.py`, which runs every bench at the middle input slew with both options, in the `.ci/run` of commit 05a4dc4. The setup and hold row compares all 36 searches of each cell, run once with the present options and once at reltol 1e-5. It is the larger of two such runs, at commit 087cc5d (0.50 and 0.66 ps) and at commit 7f020a3, whose first hunting step follows the ramps (0.69 and 0.63 ps). That difference holds the placement of both 1 ps brackets as well as the options, and it is what the report takes as the error of the options. The ASAP7 benches find no operating point at reltol 1e-4 or tighter, so their tables are not measured against reltol 1e-5 (`signoff/pending`). The ASAP7 figure compares all 36 searches of DFFHQNx1_ASAP7_75t_R at tt_0p70V_25C, run once with each option on the tree that added the adapter (0.808 ps, a hold of a falling D at the slowest slews). A run with a 50 ps largest step in place of 20 ps moved no value by more than 0.54 ps and saved no CPU time measurably on an IHP search deck, so the step stays at 20 ps. signoff holds delays and slews to 5 % or 2 ps, and the options leave at most a fifth of that. The same test repeats the comparison with every build, and requires setup and hold at the three diagonal points of each table to lie within the stated resolution of the written values. In the `.ci/run` of commit 05a4dc4 the largest move was 0.58 ps on sky130 and 0.63 ps on IHP.
+The bench rows are from `tests/built/test_convergence.py`, which runs every bench at the middle input slew with both options, in the `.ci/run` of commit 05a4dc4. The setup and hold row compares all 36 searches of each cell, run once with the present options and once at reltol 1e-5. It is the larger of two such runs, at commit 087cc5d (0.50 and 0.66 ps) and at commit 7f020a3, whose first hunting step follows the ramps (0.69 and 0.63 ps). That difference holds the placement of both 1 ps brackets as well as the options, and it is what the report takes as the error of the options. The ASAP7 benches find no operating point at reltol 1e-4 or tighter, so their tables are not measured against reltol 1e-5 (`signoff/pending`). The ASAP7 figure compares all 36 searches of DFFHQNx1_ASAP7_75t_R at tt_0p70V_25C, run once with each option at commit 730524e, which added the adapter (0.808 ps, a hold of a falling D at the slowest slews). A run with a 50 ps largest step in place of 20 ps moved no value by more than 0.54 ps and saved no CPU time measurably on an IHP search deck, so the step stays at 20 ps. signoff holds delays and slews to 5 % or 2 ps, and the options leave at most a fifth of that. The same test repeats the comparison with every build, and requires setup and hold at the three diagonal points of each table to lie within the stated resolution of the written values. In the `.ci/run` of commit 05a4dc4 the largest move was 0.58 ps on sky130 and 0.63 ps on IHP.
 
 In a study of the benches at the first, middle and last slew at commit 7bc30f1, halving reltol, trtol, chgtol or the largest time step one at a time moved no clock-to-Q or clear delay by more than 0.11 ps (0.02 %). It moved the sky130 output transition by up to 1.33 ps (0.17 %).
 
@@ -144,7 +144,7 @@ The leakage bench runs at reltol 1e-4 with gmin at 1e-16 S, and reads the curren
 |---|---|---|---|---|---|---|
 | mean leakage | 58.93 pW | 19.60 pW | 15.67 pW | 15.28 pW | 15.24 pW | 15.24 pW |
 
-The share falls in proportion to gmin, so at 1e-16 S it is about 0.004 pW, a tenth of a percent of the 3.1 pW that the cell leaks at ss, -40 C, 1.60 V. With gmin that small the currents settle slowly: at 20 us they are still 2 to 10 % high, and at 200 us within 0.3 %, which is why the bench runs to 1 ms and refuses a current that moves by more than 1 % over its last quarter. The IHP cell gives the same 527.7 pW at every gmin from 1e-9 to 1e-17 S, so its PSP models take no gmin share. `tests/built/test_leakage.py` simulates one state of each cell again in a hand-written deck at gmin 1e-18 S and requires the written figure within 2 %. The written sky130 figure, 15.24 pW, is 1.8 times the kit's 8.44 pW. signoff's own simulation at gmin 1e-15 S agrees with it within 0.3 %, so the remaining gap is not gmin, and its cause is not known.
+The share falls in proportion to gmin, so at 1e-16 S it is about 0.004 pW, a tenth of a percent of the 3.1 pW that the cell leaks at ss, -40 C, 1.60 V. With gmin that small the currents settle slowly: at 20 us they are still 2 to 10 % high, and at 200 us within 0.3 %, which is why the bench runs to 1 ms and refuses a current that moves by more than 1 % over its last quarter. In the gmin sweep recorded with commit 1cb1d21 the IHP cell gave the same 527.7 pW at every gmin from 1e-9 to 1e-17 S, so its PSP models take no gmin share. `tests/built/test_leakage.py` simulates one state of each cell again in a hand-written deck at gmin 1e-18 S and requires the written figure within 2 %. The written sky130 figure, 15.24 pW, is 1.8 times the kit's 8.44 pW. signoff's own simulation at gmin 1e-15 S agrees with it within 0.3 %, so the remaining gap is not gmin, and its cause is not known.
 
 ## ASAP7
 
@@ -160,18 +160,20 @@ No leakage is written for the ASAP7 cell yet. The bench of the other kits found 
 
 At a corner that the kit ships, `overt report` writes into the corner report a table of the median and worst error against the kit's tables for every table kind. Delay and slew errors are those of signoff's `reference` check, read from its `report.json` and `models/reference.CORNER.csv`, so that the gate and the report give one figure. Setup, hold, capacitance, energy and leakage are read from the written and the shipped Liberty by the project's own reader (`overt/kit_error.py`), which interpolates the kit's table at the written index points and refuses a point outside it. An error is written minus kit, in ps for setup and hold, in fJ for energy and in percent otherwise. An internal power group of the written library is compared with the kit's group of the same condition, or else with the kit's group whose condition is the closest one that covers it. A group with no partner is named in the report, never dropped.
 
-Some of the differences come from how the kit's tables were made. These causes were measured with hand-written ngspice decks against the libraries of commit 551dab9 at the reference corners.
+Some of the differences come from how the kit's tables were made. These causes were measured with hand-written ngspice decks against the libraries of commit 551dab9 at the reference corners. The IHP D capacitance and both ASAP7 rows are read from the reports and libraries of the `.ci/run` of commit 0aad144.
 
 | Table | Difference | Cause found |
 |---|---|---|
-| sky130 `rise_transition` | 15 % over the kit at the median, growing with load (9 % at 0.5 fF, 15 % at 162 fF) | The device models. On the same extraction the kit's older model set (`libs.tech/ngspice`) brings every point checked within -4 to +1.4 % of the kit, while the combined models that signoff requires give the 15 %. The plain netlist and 10 to 90 % thresholds were ruled out. |
+| sky130 `rise_transition` | 15 % over the kit at the median, growing with load (9 % at 0.5 fF, 15 % at 162 fF) | The device models. On the same extraction the kit's older model set (`libs.tech/ngspice`) brings the rising kinds (`cell_rise`, `rise_transition`) of every point checked within -4 to +1.4 % of the kit, while the combined models that signoff requires give the 15 %. It does not explain the falling kinds: at commit 33e5a02 a hand-written bench with the older models gave a `fall_transition` 15.6 % under the kit at 53 ps and 23.6 fF. The plain netlist and 10 to 90 % thresholds were ruled out. |
 | IHP output `rise_power`, `fall_power` | the written tables are flat in load, the kit's grow by 0.72 fJ a fF | How a capture's energy is shared. The written figure shares the energy of a capture equally between Q and Q_N, and the kit gives the rising output half its load's CV^2 (0.72 fJ a fF at 1.2 V). The report's row with half the load's CV^2 added shows it. |
 | IHP `RESET_B` capacitance | 26 % under the kit | Mostly the layout. A Magic extraction of the cell adds about 3 fF of wiring on RESET_B and gives 5.7 to 6.1 fF against the kit's 5.1 to 5.2 fF, while the kit netlist characterised here has no wiring. |
 | sky130 `CLK` and `D` capacitance | 9 to 19 % over | Not settled. The kit's rise and fall figures differ, so the kit did not take the full swing. Charge from the start of the edge to its 50 % crossing has the kit's ratio of rise to fall on both pins, but meets the values only with 0.2 fF added, and a second window fits as well. |
-| IHP `CLK` and `D` capacitance | CLK 26 to 48 % over, D within 22 % | Not settled. No window of the edge, slew or state fits all IHP pins, on the kit netlist or on an extraction. |
+| IHP `CLK` and `D` capacitance | CLK 26 to 48 % over, D `rise_capacitance` 21 % over (1.720 against 1.417 fF on sg13g2_dfrbp_1) | Not settled. No window of the edge, slew or state fits all IHP pins, on the kit netlist or on an extraction. |
 | IHP setup and hold at the slowest data slew | up to 50.6 ps (setup) and 101.3 ps (hold) over | Not measured yet. |
 | sky130_fd_sc_hd__sdfxtp_1 SCE setup and hold | up to 118.7 ps over the kit (setup of a rising SCE at 1.5 ns clock and SCE slews, 308.7 against 190.0 ps) | In part the pairing of D and SCD. The written table is the later of both pairings, which differ by up to 127 ps. The kit's setup of a falling SCE follows the pairing with D low and SCD high (median +1.4 ps from it), so it lies up to 114.5 ps under the written value where the other pairing is later. The kit's setup of a rising SCE and its hold tables follow neither pairing, and their cause is not settled. Read from the report of the build of commit 2d6d685, whose search table gives both pairings. |
 | sky130 setup of a falling D | up to 72 ps over the kit (475.9 against 403.6 ps at 1.5 ns clock and data slews) | Not settled. At the kit's offset the cell does not capture at all, so no push-out criterion explains it (the kit's header states the same 10 % as this project). The older model set moves the point by 12 ps. |
+| ASAP7 output `rise_power` | up to 11.81 fJ over the kit (12.37 against 0.56 fJ at the 320 ps clock slew and 46.08 fF) | What the figure counts. Half the load's CV^2 at 0.7 V and 46.08 fF is 11.29 fJ, which the pull-up dissipates while QN rises. The written figure keeps it and the kit's leaves it out, so the written figure less 11.29 fJ is 1.08 fJ against the kit's 0.56 fJ. |
+| ASAP7 `CLK`-`QN` delay | up to 11.7 % over the kit at the 320 ps clock slew and the smallest load (98.56 against 88.24 ps for `cell_fall`), 5.1 to 6.7 % at the median | Not settled. |
 
 ## Cost
 
