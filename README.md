@@ -60,7 +60,7 @@ Input edges follow the driver waveform that the kit's Liberty names for the inpu
 | `internal_power` of outputs | supply energy of each capture, less leakage and half the load's CV^2 for each switching output, shared among the outputs that switch |
 | `leakage_power`, `cell_leakage_power` | supply and input currents in every state of the inputs and the stored value, after 1 ms of settling, with gmin at 1e-16 S (not on ASAP7 yet, see `signoff/pending`) |
 
-The kits also ship `min_pulse_width` constraints on CLK and on RESET_B. The written libraries have none yet, so STA checks no pulse width on these cells (`signoff/pending`).
+The kits also ship `min_pulse_width` constraints on CLK and on RESET_B. The written libraries have none yet. Read after the kit's library, as the user guide advises, OpenSTA checks the pulse width with the kit's figure at the kit's corner, and read alone it checks none (`signoff/pending`).
 
 On sky130 the models take 5 to 8 s to load, so every slew of a bench runs in one deck there. The report `build/report/KIT/CORNER.md` gives, for each cell, the CPU seconds and the number of transient analyses of each step, the clock and data levels simulated for the clear arcs, and for every setup and hold search its value, bracket and transients, with the resolution.
 
