@@ -1,6 +1,6 @@
 # OVERT
 
-OVERT re-characterises flip-flops of the open process kits at corners the kits do not ship. Every table comes from the project's own ngspice runs on the kit's device models, and the result is Liberty in the kit's own units and thresholds, which OpenSTA and Yosys read and which merges with the kit's libraries in a flow.
+OVERT re-characterises flip-flops of the open process kits at corners the kits do not ship. Every table comes from the project's own ngspice runs on the kit's device models, and the result is Liberty in the kit's own units and thresholds, which OpenSTA and Yosys read. A flow reads it after the kit's library, because a cell that is in both is timed from the library read last (user guide, Using the library in a flow).
 
 This release characterises the first-release cells of sky130 and IHP and the first cell of ASAP7, each at its kit's reference corner.
 

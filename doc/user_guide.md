@@ -29,6 +29,33 @@ Neither kit states a temperature range for the MOS models of its standard cells 
 
 A cell list is checked against the corner list as a whole. Every kit of the cell list must have a corner and every corner's kit a cell, and every cell must be a flip-flop in the kit's Liberty. A list that breaks this is refused with a one-line error naming the cell or corner.
 
+## Using the library in a flow
+
+A written library holds only the flip-flops that OVERT characterised, under the kit's cell names. A design that also reads the kit's library therefore sees each of these cells twice, and OpenSTA, like most STA tools, times a cell with the library read last that holds it. Read the kit's library first and OVERT's last. In the other order the flip-flops are timed with the kit's clock-to-Q, and no message says so. Where OVERT's library holds every cell of the design, you can read it alone.
+
+`sta/synchroniser.tcl` reads the libraries in this order and times `sta/synchroniser.v`, a two-flop synchroniser of sky130_fd_sc_hd__dfxtp_1 whose flops (`first` and `second`) share one clock, with its asynchronous input set as a false path. It reports the path from the clock of `first` through its Q to the D pin of `second`, and with `report_dcalc` the table lookup of the clock-to-Q of `first`. Run it from the project folder after `make`:
+
+```
+KIT_LIBERTY=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+OVERT_LIBERTY=build/lib/sky130/tt_025C_1v80.lib \
+sta -no_init -no_splash -exit sta/synchroniser.tcl
+```
+
+| Variable | Meaning |
+|---|---|
+| `KIT_LIBERTY` | the kit's Liberty file, read first |
+| `OVERT_LIBERTY` | the written library, read last: the merged library of a corner or the file of one cell |
+| `NETLIST` | a Verilog netlist of module `synchroniser` with instances `first` and `second`, by default `sta/synchroniser.v` |
+| `CLOCK_SLEW` | input transition of the clock in the library's time unit, by default 0.0531329 ns, a point of the written slew index |
+
+The script stops with a one-line error when a variable is unset or names no readable file, or when OVERT's library does not hold the cell of `first`. The clock is propagated, because OpenSTA gives an ideal clock zero slew at the flip-flops whatever the input transition of its port. Note that the `Library:` line of `report_dcalc` names the library that the cell was linked from, which is the first one read that holds it, not the library whose tables were looked up.
+
+The written cells carry no `min_pulse_width` yet, nor recovery and removal on RESET_B (`signoff/pending`). With both libraries read, in either order, OpenSTA warns about each of these groups of the kit's cells (Warning 1111). Read after the kit's library, OVERT's library leaves the pulse-width, recovery and removal checks to the kit's figures. Read first, it leaves them out, and read alone it leaves them out without a warning.
+
+The other cells of the design are still timed with the kit's tables at the kit's corner. At a corner that the kit does not ship, only the written flip-flops are timed at that corner, and every other cell keeps the figures of the kit's library that you read, because those cells are not re-characterised.
+
+`tests/built/test_sta_read_order.py` runs the script on the written sky130 library of tt_025C_1v80 and reads the rising and falling clock-to-Q of `first` from `report_dcalc`. It computes the same delays from the written table, at the clock slew of the third slew index point and the load of the D pin of `second`, and requires OpenSTA's figures within 0.05 ps. It then runs the script with the two libraries swapped and requires the kit's figures, after checking that the written and the kit's delays lie further apart than the tolerance.
+
 ## Decks
 
 Every simulation is a deck rendered from a template, and the rendered text is what the cache key covers. A failed deck is kept, with its log, under `build/runs/failed/`. To run any deck by hand, copy it with the kit's start-up file and run ngspice in batch mode:
