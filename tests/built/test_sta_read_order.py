@@ -147,7 +147,7 @@ def libraries():
 
 
 def test_bilinear_off_grid():
-    # Check a bilinear surface with unequal corners off the grid, on it, in the last interval and past each end
+    # Check a bilinear surface with unequal corners off the grid, on it, in the last interval and outside it
     slews, loads = [1.0, 2.0, 4.0], [10.0, 20.0, 50.0]
     surface = lambda slew, load: 3 + 2 * slew + 0.5 * load + 0.1 * slew * load
     values = [[surface(slew, load) for load in loads] for slew in slews]
