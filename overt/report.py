@@ -54,9 +54,11 @@ def file_hash(path):
 @functools.cache
 def ngspice_version():
     try:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except OSError as error:
         return f"not read ({error})"
+    if done.returncode:
+        return f"not read (ngspice -v exited with {done.returncode}{first_line(done.stderr)})"
     found = re.search(r"ngspice-[\w.+-]+", done.stdout + done.stderr)
     return found[0] if found else "not read (ngspice -v printed no version)"
 
@@ -67,12 +69,20 @@ def project_version(root):
         return f"OVERT {__version__}"
     try:
         done = subprocess.run(["git", "describe", "--always", "--dirty=, with local changes"], cwd=root,
-                              capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired):
-        return f"OVERT {__version__}, commit not read (no git)"
+                              capture_output=True, text=True)
+    except OSError as error:
+        return f"OVERT {__version__}, commit not read ({error})"
     if done.returncode:
-        return f"OVERT {__version__}, not a git checkout"
+        return f"OVERT {__version__}, commit not read (git describe exited with {done.returncode}{first_line(done.stderr)})"
+    if not done.stdout.strip():
+        return f"OVERT {__version__}, commit not read (git describe printed nothing)"
     return f"OVERT {__version__}, commit {done.stdout.strip()}"
+
+
+def first_line(text):
+    """The first non-blank line of a program's error output, after a colon, or nothing."""
+    line = next((line.strip() for line in text.splitlines() if line.strip()), "")
+    return f": {line}".replace("|", "/") if line else ""
 
 
 def shown(values, scale):
