@@ -9,6 +9,20 @@ from . import __version__
 from .errors import ConfigError
 
 GENERATED = "Written by overt/liberty.py (OVERT {version}) from the project's own ngspice runs. Do not edit; run make to rebuild."
+FROM_KIT = (
+    "units (time_unit, voltage_unit, current_unit, leakage_power_unit, pulling_resistance_unit, capacitive_load_unit)",
+    "thresholds (input_threshold_pct_*, output_threshold_pct_*, slew_lower_threshold_pct_*, slew_upper_threshold_pct_*) "
+    "and slew_derate_from_library",
+    "the supply names of voltage_map",
+    "the normalized_driver_waveform groups",
+    "cell area and cell_footprint",
+    "pg_pin names, pg_type and voltage_name",
+    "the ff group (its variables, clocked_on, next_state, clear, preset, clear_preset_var1, clear_preset_var2)",
+    "pin direction, clock, function, driver_waveform_rise, driver_waveform_fall, related_power_pin and related_ground_pin",
+    "the index grids (the slews and loads of the clock-to-output table, which every delay, slew and power table "
+    "takes, and three slews of the setup index) and the max_transition and max_capacitance they set",
+)
+OWN_CONDITIONS = "The operating conditions, nom_voltage, nom_temperature and the voltage_map levels are the corner's."
 DELAY_TEMPLATE = "overt_delay"
 POWER_TEMPLATE = "overt_power"
 WAVEFORM_TEMPLATE = "overt_driver_waveform"
@@ -68,7 +82,11 @@ def library_name(corner):
 
 def header(writer, corner, scale, grids, cell_views):
     """The library group's opening: the kit's units and thresholds, this corner's conditions."""
-    writer.line("/* " + GENERATED.format(version=__version__) + " */")
+    writer.line("/* " + GENERATED.format(version=__version__))
+    writer.line(f"   Taken from the kit's Liberty {scale.path.name} and not measured:")
+    for item in FROM_KIT:
+        writer.line(f"     {item}")
+    writer.line(f"   {OWN_CONDITIONS} */")
     writer.open(f"library ({library_name(corner)})")
     writer.attribute("delay_model", "table_lookup")
     for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):

@@ -10,6 +10,7 @@ from . import __version__
 from .characterise import STEPS
 from .errors import ConfigError
 from .kits import adapter
+from .liberty import FROM_KIT
 from .measure import OPTIONS
 from . import startup
 from .measure.constraints import option_error
@@ -113,8 +114,8 @@ def provenance(corner, results, root):
         time, cap = header.time_scale, header.capacitance_scale
         time_unit, cap_unit = header.time_unit, f"{header.capacitive_load_unit[0]:g} {header.capacitive_load_unit[1]}"
         lines += [f"| {result.cell.name} netlist | {kit.netlist_kind}, {result.cell.netlist_path} (sha256 {file_hash(result.cell.netlist_path)}) |",
-                  f"| {result.cell.name} kit Liberty | {header.path} (sha256 {file_hash(header.path)}), for units, "
-                  "thresholds and index grids |",
+                  f"| {result.cell.name} kit Liberty | {header.path} (sha256 {file_hash(header.path)}), the source of: "
+                  + "; ".join(FROM_KIT) + " |",
                   f"| {result.cell.name} slews | {shown(result.slews, time)} (unit {time_unit}) |",
                   f"| {result.cell.name} loads | {shown(result.loads, cap)} (unit {cap_unit}) |",
                   f"| {result.cell.name} constraint slews | {shown(result.constraint_slews, time)} (unit {time_unit}) |"]

@@ -14,9 +14,17 @@ from overt.characterise import CellResult
 from overt.corner import Corner
 from overt.errors import ConfigError
 from overt.kits import adapter
-from overt.kits.liberty_header import read_header
+from overt.kits.liberty_header import read_cell, read_header
 
 ROOT = Path(__file__).resolve().parents[1]
+# every attribute and group the writer copies from the kit's Liberty, as the header comment must name it
+KIT_ATTRIBUTES = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
+                  "capacitive_load_unit", "input_threshold_pct_*", "output_threshold_pct_*", "slew_lower_threshold_pct_*",
+                  "slew_upper_threshold_pct_*", "slew_derate_from_library", "voltage_map", "normalized_driver_waveform", "area",
+                  "cell_footprint", "pg_pin", "pg_type", "voltage_name", "ff", "clocked_on", "next_state", "clear", "preset",
+                  "clear_preset_var1", "clear_preset_var2", "direction", "clock", "function", "driver_waveform_rise",
+                  "driver_waveform_fall", "related_power_pin", "related_ground_pin", "index grids", "max_transition",
+                  "max_capacitance")
 
 
 def made_up_result(slews=3, loads=2):
@@ -95,3 +103,37 @@ def test_merge_refuses_a_cut_cell(tmp_path):
     with pytest.raises(ConfigError, match="cut.lib"):
         liberty.merge([cut], tmp_path / "cut_merged.lib")
     assert not (tmp_path / "cut_merged.lib").exists()
+
+
+def named(text, attribute):
+    return re.search(rf"(?<![\w-]){re.escape(attribute)}(?![\w-])", text) is not None
+
+
+def test_header_comment_names_what_the_kit_gave(tmp_path):
+    first, second = made_up_result(), made_up_result(slews=4, loads=3)
+    second.cell.name = "sg13g2_dfrbp_copy"
+    written = [liberty.write(tmp_path / "corner/a.lib", first.corner, [first]),
+               liberty.write(tmp_path / "corner/b.lib", second.corner, [second])]
+    merged = liberty.merge(written, tmp_path / "corner.lib")
+    for path in written + [merged]:
+        text = path.read_text()
+        comment = text[:text.index("*/")]
+        print(f"{path.name}:", comment)
+        assert "sg13g2_stdcell_typ_1p20V_25C.lib" in comment
+        missing = [attribute for attribute in KIT_ATTRIBUTES if not named(comment, attribute)]
+        assert not missing, f"{path.name} does not name {missing}"
+        assert "nom_voltage, nom_temperature" in comment and "are the corner's" in comment
+
+
+def test_named_kit_attributes_are_the_kit_s(tmp_path):
+    result = made_up_result()
+    path = liberty.write(tmp_path / "cell.lib", result.corner, [result])
+    own, kit = read_cell(path, "sg13g2_dfrbp_1"), result.cell.view
+    assert own.area == kit.area and own.footprint == kit.footprint and own.pg_pins == kit.pg_pins
+    assert own.storage == kit.storage
+    for name, pin in own.pins.items():
+        print(name, pin)
+        assert pin == kit.pins[name], name
+    header = read_header(path)
+    assert header.thresholds == result.header.thresholds and header.time_unit == result.header.time_unit
+    assert set(header.voltage_map) == {pg["voltage_name"] for pg in kit.pg_pins.values()}

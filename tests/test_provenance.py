@@ -1,11 +1,11 @@
-# Versions in the report's provenance
+# Provenance of the corner report
 
-import os
 import subprocess
 
 import pytest
 
 from overt import __version__, report
+from test_liberty import KIT_ATTRIBUTES, made_up_result, named
 
 
 def program(folder, name, lines, status=0):
@@ -103,3 +103,15 @@ def test_versions_are_read_without_a_time_limit(tmp_path, monkeypatch):
     assert [name for name, _ in calls] == ["ngspice", "git"]
     for name, options in calls:
         assert "timeout" not in options, name
+
+
+# Kit Liberty row
+
+def test_kit_liberty_row_names_what_the_kit_gave():
+    result = made_up_result()
+    lines = report.provenance(result.corner, [result], None)
+    row = next(line for line in lines if line.startswith("| sg13g2_dfrbp_1 kit Liberty |"))
+    print(row)
+    assert "sg13g2_stdcell_typ_1p20V_25C.lib (sha256 " in row
+    missing = [attribute for attribute in KIT_ATTRIBUTES if not named(row, attribute)]
+    assert not missing, f"the kit Liberty row does not name {missing}"

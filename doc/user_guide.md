@@ -156,6 +156,24 @@ A bench on ASAP7 does not rely on the operating point to pick the stored value. 
 
 No leakage is written for the ASAP7 cell yet. The bench of the other kits found no operating point at reltol 1e-4. A transient at the timing options settled too slowly, with the supply current of the clock-low states still moving by several percent after 1 ms. `signoff/pending` gives the measurements.
 
+## Provenance
+
+Every table of a written library comes from the project's own ngspice runs. What is not measured is taken from the Liberty of the kit's reference corner, and the header comment of every written library and per-cell file names it, as does the kit Liberty row of the report's provenance table.
+
+| Taken from the kit | Liberty names |
+|---|---|
+| units | `time_unit`, `voltage_unit`, `current_unit`, `leakage_power_unit`, `pulling_resistance_unit`, `capacitive_load_unit` |
+| thresholds | `input_threshold_pct_*`, `output_threshold_pct_*`, `slew_lower_threshold_pct_*`, `slew_upper_threshold_pct_*`, `slew_derate_from_library` |
+| supply names | the names of `voltage_map`, from the cells' `voltage_name` |
+| driver waveforms | the `normalized_driver_waveform` groups that the input pins name |
+| cell | `area`, `cell_footprint` |
+| supply pins | `pg_pin` names, `pg_type`, `voltage_name` |
+| storage | the `ff` group with its variables, `clocked_on`, `next_state`, `clear`, `preset`, `clear_preset_var1`, `clear_preset_var2` |
+| signal pins | `direction`, `clock`, `function`, `driver_waveform_rise`, `driver_waveform_fall`, `related_power_pin`, `related_ground_pin` |
+| index grids | the slews and loads of the kit's clock-to-output table, which every delay, slew and power table takes, three slews of its setup index, and the `max_transition` and `max_capacitance` that they set |
+
+The operating conditions, `nom_voltage`, `nom_temperature` and the `voltage_map` levels are the corner's own. The provenance table also gives the project's commit, the ngspice version, the model files, netlists and kit Liberty with their sha256, the thresholds, how each bench starts and the simulator options. A version that cannot be read, because the program is missing, exits with an error or prints no version, is written as "not read" with that reason.
+
 ## Comparison with the kit
 
 At a corner that the kit ships, `overt report` writes into the corner report a table of the median and worst error against the kit's tables for every table kind. Delay and slew errors are those of signoff's `reference` check, read from its `report.json` and `models/reference.CORNER.csv`, so that the gate and the report give one figure. Setup, hold, capacitance, energy and leakage are read from the written and the shipped Liberty by the project's own reader (`overt/kit_error.py`), which interpolates the kit's table at the written index points and refuses a point outside it. An error is written minus kit, in ps for setup and hold, in fJ for energy and in percent otherwise. An internal power group of the written library is compared with the kit's group of the same condition, or else with the kit's group whose condition is the closest one that covers it. A group with no partner is named in the report, never dropped.
