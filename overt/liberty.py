@@ -20,7 +20,7 @@ FROM_KIT = (
     "the ff group (its variables, clocked_on, next_state, clear, preset, clear_preset_var1, clear_preset_var2)",
     "pin direction, clock, function, driver_waveform_rise, driver_waveform_fall, related_power_pin and related_ground_pin",
     "the index grids (the slews and loads of the clock-to-output table, which every delay, slew and power table "
-    "takes, and three slews of the setup index) and the max_transition and max_capacitance they set",
+    "takes, and the first, middle and last slews of the setup index) and the max_transition and max_capacitance they set",
 )
 OWN_CONDITIONS = "The operating conditions, nom_voltage, nom_temperature and the voltage_map levels are the corner's."
 DELAY_TEMPLATE = "overt_delay"
