@@ -2,6 +2,7 @@
 
 import functools
 import hashlib
+import json
 import re
 import subprocess
 from pathlib import Path
@@ -140,6 +141,73 @@ def replace_section(text, heading, lines):
     return text[:start] + "\n".join(lines) + "\n" + text[end:]
 
 
+def signoff_run(root, corner):
+    """The output folder of the signoff run that judged the corner's written library as it stands now.
+
+    Every folder under build/signoff whose report.json lists the library among its inputs is a candidate, and the
+    one whose recorded sha256 is the file's own is taken. None, or two such, is refused."""
+    from .kit_error import ComparisonError
+
+    root = Path(root)
+    library = root / "build/lib" / corner.kit / f"{corner.name}.lib"
+    shown_library = library.relative_to(root)
+    if not library.is_file():
+        raise ComparisonError(f"corner {corner.label}: {shown_library} is not written; run overt run first")
+    digest = hashlib.sha256(library.read_bytes()).hexdigest()
+    outputs = root / "build/signoff"
+    current, older = [], []
+    for folder in sorted(outputs.iterdir()) if outputs.is_dir() else []:
+        if not folder.is_dir():
+            continue
+        recorded = judged_inputs(folder, root)
+        if recorded is None:
+            continue
+        for path, found in recorded.items():
+            if path == library.resolve():
+                (current if found == digest else older).append(folder.relative_to(root))
+
+    # pick the run of the present file
+    if len(current) == 1:
+        return root / current[0]
+    if current:
+        raise ComparisonError(f"corner {corner.label}: the signoff runs in {' and '.join(map(str, current))} each judged "
+                              f"{shown_library} as it stands, so which one to report is not decided; remove the folder "
+                              "whose configuration does not apply")
+    if older:
+        raise ComparisonError(f"corner {corner.label}: the signoff run in {', '.join(map(str, older))} judged an older "
+                              f"{shown_library}, whose sha256 differs; run signoff again")
+    raise ComparisonError(f"corner {corner.label}: no signoff run under build/signoff judged {shown_library}; "
+                          "run signoff on a configuration that lists it")
+
+
+def judged_inputs(folder, root):
+    """{resolved path: sha256} of the inputs that a signoff output folder's report.json records.
+
+    None for a folder that judges no library, such as one that signoff extract wrote (no models folder)."""
+    from .kit_error import ComparisonError
+
+    report = folder / "report.json"
+    shown_report = report.relative_to(root)
+    if not report.is_file():
+        if (folder / "models").is_dir():
+            raise ComparisonError(f"{shown_report}: no such signoff report, so the libraries that the run in "
+                                  f"{folder.relative_to(root)} judged cannot be read; run signoff again")
+        return None
+    try:
+        content = json.loads(report.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ComparisonError(f"{shown_report}: cannot be read as JSON ({error})".replace("\n", " ")) from None
+    inputs = content.get("inputs") if isinstance(content, dict) else None
+    if not isinstance(inputs, dict):
+        raise ComparisonError(f"{shown_report}: inputs is missing or not a table of files and their sha256")
+    found = {}
+    for path, digest in inputs.items():
+        if not isinstance(digest, str) or not re.fullmatch(r"[0-9a-f]{64}", digest):
+            raise ComparisonError(f"{shown_report}: inputs.{path} = {digest!r} is not a sha256")
+        found[(root / path).resolve()] = digest
+    return found
+
+
 def errors_section(corner, names, root):
     """The error section of one corner: at a shipped corner the kit comparison of every written cell."""
     from .kit_error import kit_errors, markdown
@@ -149,15 +217,21 @@ def errors_section(corner, names, root):
     if match is None:
         return errors_placeholder(corner)
     root = Path(root)
-    folder = root / "build/signoff" / Path(kit.config).stem
-    lines = [ERRORS_HEADING, "",
-             f"The kit ships this corner as {match.name}. Each written cell is set against the kit's tables in "
-             f"{match.path}. Delay and slew errors are signoff's, read from {folder.relative_to(root)}, because signoff "
-             "judges them. Setup, hold, capacitance, energy and leakage are read from both Liberty files by the project's "
-             "own reader.", ""]
-    for name in names:
-        own = root / "build/lib" / corner.kit / corner.name / f"{name}.lib"
-        if not own.exists():
+    owns = {name: root / "build/lib" / corner.kit / corner.name / f"{name}.lib" for name in names}
+    written = [name for name, own in owns.items() if own.exists()]
+    lines = [ERRORS_HEADING, ""]
+    if written:
+        folder = signoff_run(root, corner)
+        library = Path("build/lib") / corner.kit / f"{corner.name}.lib"
+        lines += [f"The kit ships this corner as {match.name}. Each written cell is set against the kit's tables in "
+                  f"{match.path}. Delay and slew errors are signoff's, because signoff judges them. They are read from "
+                  f"{folder.relative_to(root)}, the output of the signoff run that judged {library} as it stands now "
+                  "(the sha256 it records is the file's). Setup, hold, capacitance, energy and leakage are read from both "
+                  "Liberty files by the project's own reader.", ""]
+    else:
+        lines += [f"The kit ships this corner as {match.name}, but no cell was written at it.", ""]
+    for name, own in owns.items():
+        if name not in written:
             lines += [f"{name} was left out of the library at this corner, so it is not compared.", ""]
             continue
         lines += markdown(kit_errors(own, match.path, name, corner.name, folder))

@@ -1,5 +1,7 @@
 # Report figures against a hand count
 
+import hashlib
+import json
 import re
 from pathlib import Path
 
@@ -26,6 +28,17 @@ def search_steps():
     section = text[start:end if end > 0 else len(text)]
     rows = [line for line in section.splitlines() if re.match(r"\| D \| [^|]+ \| (setup|hold) \|", line)]
     return [int(row.strip("|").split("|")[-2]) for row in rows]
+
+
+def judged_by(kit, corner):
+    """The one signoff output folder whose report.json records the corner's library with its present sha256."""
+    library = f"build/lib/{kit}/{corner}.lib"
+    digest = hashlib.sha256((ROOT / library).read_bytes()).hexdigest()
+    found = [path.parent.relative_to(ROOT) for path in sorted((ROOT / "build/signoff").glob("*/report.json"))
+             if json.loads(path.read_text()).get("inputs", {}).get(library) == digest]
+    print(f"{library} judged by {found}")
+    assert len(found) == 1
+    return found[0]
 
 
 def test_transients_of_the_ihp_cell():
@@ -72,6 +85,7 @@ def test_report_gives_its_provenance_and_errors():
         errors = text[text.index("## Error against the kit"):text.index("## CPU time")]
         print(errors.splitlines()[2][:200])
         assert "Not read yet" not in errors
+        assert f"read from {judged_by(kit, corner)}, the output of the signoff run" in errors
         for kind in ("| delay, CLK-Q", "| slew, CLK-Q", "| setup |", "| hold |", "| capacitance |", "| energy, input pins |",
                      "| energy, output pins |", "| leakage, states |", "| leakage, cell |"):
             assert kind in errors, kind

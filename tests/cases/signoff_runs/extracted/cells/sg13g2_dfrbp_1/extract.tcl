@@ -1,0 +1,1 @@
+# made-up extraction script of a cell

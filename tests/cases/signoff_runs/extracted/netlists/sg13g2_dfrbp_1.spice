@@ -1,0 +1,1 @@
+* made-up extraction of a cell

@@ -1,0 +1,1 @@
+# made-up script of a run that stopped before its report

@@ -1,0 +1,97 @@
+# Signoff run that judged a corner
+
+import hashlib
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from overt.corner import Corner
+from overt.kit_error import ComparisonError
+from overt.report import signoff_run
+
+CASES = Path(__file__).parent / "cases/signoff_runs"
+CORNER = Corner("fast_1p32V_m40C", "ihp-sg13g2", "ff", 1.32, -40.0)
+
+
+def project(root, **folders):
+    """A project root with the corner's written library and signoff output folders, each named by a case folder."""
+    library = root / "build/lib/ihp-sg13g2/fast_1p32V_m40C.lib"
+    library.parent.mkdir(parents=True)
+    shutil.copy(CASES / "fast_1p32V_m40C.lib", library)
+    recorded = json.loads((CASES / "judged/report.json").read_text())["inputs"]["build/lib/ihp-sg13g2/fast_1p32V_m40C.lib"]
+    assert recorded == hashlib.sha256(library.read_bytes()).hexdigest(), "the judged case no longer records the case library"
+    for name, case in folders.items():
+        shutil.copytree(CASES / case, root / "build/signoff" / name)
+    print("signoff folders:", ", ".join(f"{name} ({case})" for name, case in folders.items()))
+    return root
+
+
+def refused(root, *fields):
+    with pytest.raises(ComparisonError) as caught:
+        signoff_run(root, CORNER)
+    message = str(caught.value)
+    print("refused:", message)
+    assert "\n" not in message
+    for text in fields:
+        assert text in message, message
+    return message
+
+
+# Found
+
+def test_run_of_another_configuration_is_found(tmp_path):
+    root = project(tmp_path, **{"ihp-sg13g2": "other", "ihp-sg13g2-neighbours": "judged",
+                                "ihp-sg13g2.extract.sg13g2_dfrbp_1": "extracted"})
+    found = signoff_run(root, CORNER)
+    print("found:", found)
+    assert found == root / "build/signoff/ihp-sg13g2-neighbours"
+
+
+@pytest.mark.parametrize("first, second", [("judged", "older"), ("older", "judged")])
+def test_run_of_the_present_library_is_taken_in_either_order(tmp_path, first, second):
+    root = project(tmp_path, **{"a-run": first, "b-run": second})
+    found = signoff_run(root, CORNER)
+    print(f"a-run {first}, b-run {second}: found {found.name}")
+    assert found.name == ("a-run" if first == "judged" else "b-run")
+
+
+# Refused
+
+def test_corner_that_no_run_judged_is_refused(tmp_path):
+    root = project(tmp_path, **{"ihp-sg13g2": "other", "ihp-sg13g2.extract.sg13g2_dfrbp_1": "extracted"})
+    refused(root, "corner ihp-sg13g2/fast_1p32V_m40C", "no signoff run", "build/lib/ihp-sg13g2/fast_1p32V_m40C.lib")
+
+
+def test_corner_without_signoff_output_is_refused(tmp_path):
+    refused(project(tmp_path), "corner ihp-sg13g2/fast_1p32V_m40C", "no signoff run")
+
+
+def test_run_of_an_older_library_only_is_refused(tmp_path):
+    root = project(tmp_path, **{"ihp-sg13g2": "other", "ihp-sg13g2-neighbours": "older"})
+    refused(root, "corner ihp-sg13g2/fast_1p32V_m40C", "build/signoff/ihp-sg13g2-neighbours", "older", "run signoff again")
+
+
+@pytest.mark.parametrize("names", [("a-run", "b-run"), ("b-run", "a-run")])
+def test_two_runs_of_the_present_library_are_refused(tmp_path, names):
+    root = project(tmp_path, **{names[0]: "judged", names[1]: "judged"})
+    refused(root, "corner ihp-sg13g2/fast_1p32V_m40C", "build/signoff/a-run", "build/signoff/b-run", "not decided")
+
+
+def test_unwritten_library_is_refused(tmp_path):
+    root = project(tmp_path, **{"ihp-sg13g2-neighbours": "judged"})
+    (root / "build/lib/ihp-sg13g2/fast_1p32V_m40C.lib").unlink()
+    refused(root, "corner ihp-sg13g2/fast_1p32V_m40C", "is not written")
+
+
+@pytest.mark.parametrize("case, fields", [
+    ("unfinished", ("build/signoff/broken/report.json", "no such signoff report")),
+    ("not_json", ("build/signoff/broken/report.json", "cannot be read as JSON")),
+    ("no_inputs", ("build/signoff/broken/report.json", "inputs is missing")),
+    ("bad_digest", ("build/signoff/broken/report.json", "is not a sha256")),
+])
+def test_garbled_folder_is_refused(tmp_path, case, fields):
+    # the garbled folder sorts after the run that judged the corner, so the search cannot stop before it
+    root = project(tmp_path, **{"a-run": "judged", "broken": case})
+    refused(root, *fields)

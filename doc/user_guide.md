@@ -170,13 +170,13 @@ Every table of a written library comes from the project's own ngspice runs. What
 | supply pins | `pg_pin` names, `pg_type`, `voltage_name` |
 | storage | the `ff` group with its variables, `clocked_on`, `next_state`, `clear`, `preset`, `clear_preset_var1`, `clear_preset_var2` |
 | signal pins | `direction`, `clock`, `function`, `driver_waveform_rise`, `driver_waveform_fall`, `related_power_pin`, `related_ground_pin` |
-| index grids | the slews and loads of the kit's clock-to-output table, which every delay, slew and power table takes, three slews of its setup index, and the `max_transition` and `max_capacitance` that they set |
+| index grids | the slews and loads of the kit's clock-to-output table, which every delay, slew and power table takes, the first, middle and last slews of its setup index, and the `max_transition` and `max_capacitance` that they set |
 
 The operating conditions, `nom_voltage`, `nom_temperature` and the `voltage_map` levels are the corner's own. The provenance table also gives the project's commit, the ngspice version, the model files, netlists and kit Liberty with their sha256, the thresholds, how each bench starts and the simulator options. A version that cannot be read, because the program is missing, exits with an error or prints no version, is written as "not read" with that reason.
 
 ## Comparison with the kit
 
-At a corner that the kit ships, `overt report` writes into the corner report a table of the median and worst error against the kit's tables for every table kind. Delay and slew errors are those of signoff's `reference` check, read from its `report.json` and `models/reference.CORNER.csv`, so that the gate and the report give one figure. Setup, hold, capacitance, energy and leakage are read from the written and the shipped Liberty by the project's own reader (`overt/kit_error.py`), which interpolates the kit's table at the written index points and refuses a point outside it. An error is written minus kit, in ps for setup and hold, in fJ for energy and in percent otherwise. An internal power group of the written library is compared with the kit's group of the same condition, or else with the kit's group whose condition is the closest one that covers it. A group with no partner is named in the report, never dropped.
+At a corner that the kit ships, `overt report` writes into the corner report a table of the median and worst error against the kit's tables for every table kind. Delay and slew errors are those of signoff's `reference` check, read from its `report.json` and `models/reference.CORNER.csv`, so that the gate and the report give one figure. The run is found by what it recorded, not by the name of its folder. signoff writes the sha256 of every library it judged into the `inputs` of its `report.json`, and `overt report` takes the one folder under `build/signoff/` that records the corner's written library (`build/lib/KIT/CORNER.lib`) with the file's present sha256, whichever configuration made it. The corner must bear the same name in that configuration as in the corner list, because the figures and the CSV are named after it. A corner is refused with a one-line error that names it when no run judged its library, when the runs that did judged an earlier version of the file, or when two runs judged the file as it stands, because nothing then decides which of them to report. A folder that holds `models/` but no `report.json` is a run that stopped early, and it is refused as well, since the libraries it judged cannot be read. The folders of `signoff extract` hold no `models/` and are passed over. Setup, hold, capacitance, energy and leakage are read from the written and the shipped Liberty by the project's own reader (`overt/kit_error.py`), which interpolates the kit's table at the written index points and refuses a point outside it. An error is written minus kit, in ps for setup and hold, in fJ for energy and in percent otherwise. An internal power group of the written library is compared with the kit's group of the same condition, or else with the kit's group whose condition is the closest one that covers it. A group with no partner is named in the report, never dropped.
 
 Some of the differences come from how the kit's tables were made. These causes were measured with hand-written ngspice decks against the libraries of commit 551dab9 at the reference corners.
 
