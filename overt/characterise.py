@@ -13,6 +13,9 @@ from .measure import Context, constraints, nldm, pins, reset, unfold
 
 STEPS = ("clock-to-q", "clear", "pins", "leakage", "setup-hold")
 
+# Deck groups whose cost is kept; the clear arcs inside the grid run after the others and count under clear
+GROUPS = ("clock-to-q", "clear", "clear-inner", "pins", "leakage", "setup-hold")
+
 
 @dataclass
 class CellResult:
@@ -30,6 +33,7 @@ class CellResult:
     searches: list = field(default_factory=list)
     cpu: dict = field(default_factory=dict)
     transients: dict = field(default_factory=dict)
+    status: dict = field(default_factory=dict)
     decks: dict = field(default_factory=dict)
     clear_sides: list = field(default_factory=list)
     error: str = ""
@@ -106,18 +110,15 @@ def characterise(corners, cells, root, jobs=1, progress=print, build=None):
     for context, steps in work:
         entry = CellResult(context.cell, context.corner, context.header, context.slews, context.loads, context.constraint_slews)
         entry.decks = {step: [deck.name for deck in decks] for step, decks in steps.items()}
+        outcome = {step: [results[deck.name] for deck in decks] for step, decks in steps.items()}
+        failures = count(entry, steps, outcome)
+        if isinstance(sides.get(context.label), Exception):
+            failures.append(str(sides[context.label]))
+        if failures:
+            entry.error = "; ".join(failures) if len(failures) == 1 else f"{len(failures)} failures: " + "; ".join(failures)
+            found.append(entry)
+            continue
         try:
-            outcome = {step: [results[deck.name] for deck in decks] for step, decks in steps.items()}
-            for step, step_results in outcome.items():
-                failed = [result for result in step_results if isinstance(result, Exception)]
-                if failed:
-                    raise failed[0]
-            if isinstance(sides.get(context.label), Exception):
-                raise sides[context.label]
-            for step in STEPS:
-                step_results = outcome.get(step, []) + (outcome.get("clear-inner", []) if step == "clear" else [])
-                entry.cpu[step] = sum(result.cpu_seconds for result in step_results)
-                entry.transients[step] = sum(result.transients for result in step_results)
             entry.clock_to_q = nldm.parse(context, unfold(outcome["clock-to-q"], steps["clock-to-q"]))
             if context.cell.clear:
                 entry.clear = reset.parse(context, unfold(outcome["clear"], steps["clear"]),
@@ -131,3 +132,22 @@ def characterise(corners, cells, root, jobs=1, progress=print, build=None):
             entry.error = str(error)
         found.append(entry)
     return found
+
+
+def count(entry, steps, outcome):
+    """Record the cost and state of every deck group of a cell, and return the message of each failed deck.
+
+    A group is done, failed (a deck of it failed, and the cost counts the decks that finished), not run (it waits
+    for decks that failed) or none (the cell has no such decks)."""
+    failures = []
+    for group in GROUPS:
+        if group not in steps:
+            entry.status[group] = "not run" if steps["clear"] else "none"
+            continue
+        finished = [result for result in outcome[group] if not isinstance(result, Exception)]
+        failed = [result for result in outcome[group] if isinstance(result, Exception)]
+        entry.cpu[group] = sum(result.cpu_seconds for result in finished)
+        entry.transients[group] = sum(result.transients for result in finished)
+        entry.status[group] = "failed" if failed else "done" if finished else "none"
+        failures += [str(error) for error in failed]
+    return failures

@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 from . import __version__
-from .characterise import STEPS
+from .characterise import GROUPS, STEPS
 from .errors import ConfigError
 from .kits import adapter
 from .measure import OPTIONS
@@ -177,10 +177,50 @@ def cost_table(results):
     """CPU seconds and transients of each step of each cell, as Markdown lines."""
     lines = ["| cell | corner | " + " | ".join(STEPS) + " | total |", "|---|---|" + "---|" * (len(STEPS) + 1)]
     for result in results:
-        cells = [f"{result.cpu.get(step, 0.0):.1f} s, {result.transients.get(step, 0)}" for step in STEPS]
-        lines.append(f"| {result.cell.name} | {result.corner.name} | " + " | ".join(cells)
-                     + f" | {sum(result.cpu.values()):.1f} s, {sum(result.transients.values())} |")
+        cells = [step_cost(result, step) for step in STEPS]
+        lines.append(f"| {result.cell.name} | {result.corner.name} | " + " | ".join(cells) + f" | {total_cost(result)} |")
     return lines
+
+
+def group_state(result, group):
+    """done, failed, not run or none. A result made without states has a group with a cost done, and others not run."""
+    if group in result.status:
+        return result.status[group]
+    if group in result.cpu:
+        return "done"
+    return "none" if group == "clear-inner" else "not run"
+
+
+def step_cost(result, step):
+    """One cell of the cost table: the cost of the decks that finished, and the word for a step without a full figure."""
+    groups = ("clear", "clear-inner") if step == "clear" else (step,)
+    states = [group_state(result, group) for group in groups]
+    ran = [group for group, state in zip(groups, states) if state in ("done", "failed")]
+    seconds = sum(result.cpu.get(group, 0.0) for group in ran)
+    transients = sum(result.transients.get(group, 0) for group in ran)
+    known = [state for state in states if state != "none"]
+    if not known:
+        return "none"
+    if all(state == "not run" for state in known):
+        return "not run"
+    if "failed" in states:
+        text = f"failed ({seconds:.1f} s, {transients} finished)" if seconds or transients else "failed"
+    else:
+        text = f"{seconds:.1f} s, {transients}"
+    if step == "clear" and states[1] == "not run":
+        text += ", inner arcs not run"
+    return text
+
+
+def total_cost(result):
+    """The cost of every deck of a cell that finished, marked when a step failed or did not run."""
+    text = f"{sum(result.cpu.values()):.1f} s, {sum(result.transients.values())}"
+    states = [group_state(result, group) for group in GROUPS]
+    if "failed" in states:
+        return text + " (part failed)"
+    if "not run" in states:
+        return text + " (part not run)"
+    return text
 
 
 def corner_text(corner, results, root=None):
@@ -196,7 +236,10 @@ def corner_text(corner, results, root=None):
     # benchmark
     lines += ["## CPU time", "",
               "CPU seconds and transient analyses of the ngspice runs that made each cell's tables "
-              "(a cached run counts what it took when it ran).", ""]
+              "(a cached run counts what it took when it ran). A step whose deck failed reads failed, with the cost of "
+              "its decks that finished in parentheses, because a failed run reports no cost. Not run marks decks that "
+              "wait for ones that failed (inner arcs are the clear arcs inside the grid), and none a step the cell "
+              "does not have. A total counts only the decks that finished.", ""]
     lines += cost_table(results)
     lines.append("")
 

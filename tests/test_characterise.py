@@ -1,0 +1,131 @@
+# Cost and failures of a cell from made-up pool results
+
+from pathlib import Path
+
+import pytest
+
+from overt import pool, report
+from overt.characterise import characterise
+from overt.corner import Corner
+from overt.errors import SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+IHP = Corner("typ_1p20V_25C", "ihp-sg13g2", "tt", 1.20, 25)
+ASAP7 = Corner("tt_0p70V_25C", "asap7", "tt", 0.70, 25)
+
+
+class FakePool:
+    """pool.run in place: every deck finishes with made-up cost and no values, except the named ones, which fail."""
+
+    def __init__(self, failing):
+        self.failing = failing
+        self.calls = []
+        self.costs = {}
+
+    def __call__(self, decks, build, jobs=1, progress=print, keep_going=False):
+        decks = list(decks)
+        self.calls.append([deck.name for deck in decks])
+        results = []
+        for deck in decks:
+            step = deck.name.rsplit("/", 1)[1]
+            if step in self.failing:
+                results.append(SpiceError(f"{deck.name}: {self.failing[step]} (log build/runs/failed/{step}.log)"))
+                continue
+
+            # Give each deck its own cost, so that a sum over the wrong decks cannot match
+            seconds, transients = 1.5 + 0.25 * len(self.costs), 2 + len(self.costs) % 5
+            self.costs[deck.name] = seconds, transients
+            results.append(pool.Result(deck.name, {}, "", seconds, transients, False))
+        return results
+
+    def spent(self, result, group):
+        """CPU seconds and transients of the finished decks of one group of a cell."""
+        finished = [self.costs[name] for name in result.decks.get(group, []) if name in self.costs]
+        return sum(seconds for seconds, _ in finished), sum(transients for _, transients in finished)
+
+
+def run(monkeypatch, tmp_path, corner, name, failing):
+    fake = FakePool(failing)
+    monkeypatch.setattr(pool, "run", fake)
+    lines = []
+    results = characterise([corner], {corner.kit: [name]}, ROOT, progress=lines.append, build=tmp_path)
+    for line in lines:
+        print(line)
+    assert len(results) == 1
+    print(f"error: {results[0].error}")
+    print("\n".join(report.cost_table(results)))
+    return fake, results[0]
+
+
+def row(result):
+    line = report.cost_table([result])[2]
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    return dict(zip(report.STEPS + ("total",), cells[2:]))
+
+
+def test_failed_decks_in_two_steps_keep_the_cost_of_the_finished_ones(monkeypatch, tmp_path):
+    failing = {"clear-corners-1": 'ngspice printed "timestep too small"', "setup-hold-2": "measure hold_r0 failed"}
+    fake, result = run(monkeypatch, tmp_path, IHP, "sg13g2_dfrbp_1", failing)
+
+    # The inner clear decks wait for both corner decks, so the second pool call has nothing to run
+    assert fake.calls[1] == []
+    assert result.status == {"clock-to-q": "done", "clear": "failed", "clear-inner": "not run", "pins": "done",
+                             "leakage": "done", "setup-hold": "failed"}
+    for group in ("clock-to-q", "clear", "pins", "leakage", "setup-hold"):
+        seconds, transients = fake.spent(result, group)
+        assert seconds > 0 and transients > 0, group
+        assert result.cpu[group] == pytest.approx(seconds, abs=0.001), group
+        assert result.transients[group] == transients, group
+    assert "clear-inner" not in result.cpu
+    assert sum(result.cpu.values()) == pytest.approx(sum(seconds for seconds, _ in fake.costs.values()), abs=0.001)
+
+    # Both failed decks and their reasons are in the one-line error
+    assert "\n" not in result.error
+    assert "sg13g2_dfrbp_1/clear-corners-1: ngspice printed \"timestep too small\"" in result.error
+    assert "sg13g2_dfrbp_1/setup-hold-2: measure hold_r0 failed" in result.error
+    assert result.error.startswith("2 failures: ")
+
+    cells = row(result)
+    clear_seconds, clear_transients = fake.spent(result, "clear")
+    hold_seconds, hold_transients = fake.spent(result, "setup-hold")
+    assert cells["clear"] == f"failed ({clear_seconds:.1f} s, {clear_transients} finished), inner arcs not run"
+    assert cells["setup-hold"] == f"failed ({hold_seconds:.1f} s, {hold_transients} finished)"
+    assert cells["clock-to-q"] == "{:.1f} s, {}".format(*fake.spent(result, "clock-to-q"))
+    assert cells["total"].endswith(" (part failed)")
+    assert cells["total"].startswith(f"{sum(result.cpu.values()):.1f} s, {sum(result.transients.values())}")
+
+
+def test_a_step_whose_every_deck_failed_reads_failed_alone(monkeypatch, tmp_path):
+    failing = {"leakage": "ngspice exited with status 1"}
+    fake, result = run(monkeypatch, tmp_path, IHP, "sg13g2_dfrbp_1", failing)
+    assert result.status["leakage"] == "failed"
+    assert result.cpu["leakage"] == 0 and result.transients["leakage"] == 0
+    assert row(result)["leakage"] == "failed"
+
+    # The made-up clear decks print no values, so the clear levels fail as well, after the failed deck
+    parts = result.error.removeprefix("2 failures: ").split("; ")
+    assert parts[0] == "ihp-sg13g2/typ_1p20V_25C/sg13g2_dfrbp_1/leakage: ngspice exited with status 1 (log build/runs/failed/leakage.log)"
+    assert "clear-corners-0" in parts[1] and "printed no value" in parts[1]
+
+
+def test_clear_levels_that_cannot_be_read_leave_the_inner_arcs_not_run(monkeypatch, tmp_path):
+    # Every deck finishes, but with no values, so the slowest clear levels of the grid corners cannot be chosen
+    fake, result = run(monkeypatch, tmp_path, IHP, "sg13g2_dfrbp_1", {})
+    assert fake.calls[1] == []
+    assert result.status["clear"] == "done" and result.status["clear-inner"] == "not run"
+    assert "clear-corners-0" in result.error and "printed no value" in result.error
+    cells = row(result)
+    assert cells["clear"] == "{:.1f} s, {}, inner arcs not run".format(*fake.spent(result, "clear"))
+    assert cells["total"].endswith(" (part not run)")
+
+
+def test_steps_a_cell_does_not_have_read_none(monkeypatch, tmp_path):
+    # The ASAP7 flip-flop has no clear pin, and the kit has no leakage bench
+    failing = {"setup-hold-0": "measure setup_r0 failed"}
+    fake, result = run(monkeypatch, tmp_path, ASAP7, "DFFHQNx1_ASAP7_75t_R", failing)
+    assert result.status["clear"] == result.status["clear-inner"] == result.status["leakage"] == "none"
+    cells = row(result)
+    assert cells["clear"] == "none" and cells["leakage"] == "none"
+    assert cells["pins"] == "{:.1f} s, {}".format(*fake.spent(result, "pins"))
+    assert cells["setup-hold"].startswith("failed (")
+    assert "setup-hold-0: measure setup_r0 failed" in result.error
