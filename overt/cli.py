@@ -7,7 +7,7 @@ import sys
 import threading
 from pathlib import Path
 
-from .errors import ConfigError, OvertError
+from .errors import WRITE_ERRNOS, ConfigError, OvertError, WriteError, check_writable, reason, remove_file, write_file
 
 
 def cores():
@@ -20,6 +20,7 @@ def run(arguments):
 
     root = Path(arguments.root).resolve()
     corners, cells = config.load(root, arguments.corners, arguments.cells)
+    check_writable(root / "build", ("cache", "runs", "lib", "report"))
     print(f"overt: {len(corners)} corners, {sum(len(names) for names in cells.values())} cells, {arguments.jobs} jobs", flush=True)
     results = characterise(corners, cells, root, jobs=arguments.jobs, progress=lambda text: print(text, flush=True))
 
@@ -30,7 +31,7 @@ def run(arguments):
             liberty.write(path, result.corner, [result])
             print(f"overt: wrote {path.relative_to(root)}", flush=True)
         elif path.exists():
-            path.unlink()
+            remove_file(path)
             print(f"overt: removed {path.relative_to(root)}, written by an earlier run", flush=True)
 
     # Merge one library per corner from every per-cell file in its folder
@@ -41,7 +42,7 @@ def run(arguments):
             liberty.merge(paths, target)
             print(f"overt: merged {target.relative_to(root)}", flush=True)
         elif target.exists():
-            target.unlink()
+            remove_file(target)
             print(f"overt: removed {target.relative_to(root)}, since no cell of {corner.label} was written", flush=True)
 
     written = report.write(root / "build/report", corners, results, root=root)
@@ -63,19 +64,24 @@ def bench(arguments):
     corners, cells = config.load(root, arguments.corners, arguments.cells)
     folder = root / "build/bench"
     shutil.rmtree(folder, ignore_errors=True)
+    check_writable(folder, ("cache", "runs"))
     print(f"overt: benchmark of {sum(len(names) for names in cells.values())} cells from an empty cache in {folder.relative_to(root)}, "
           f"{arguments.jobs} jobs on {cores()} cores", flush=True)
     started = time.monotonic()
     results = characterise(corners, cells, root, jobs=arguments.jobs, progress=lambda text: print(text, flush=True), build=folder)
     wall = time.monotonic() - started
-    lines = ["", "CPU seconds and transients of each step", "", *report.cost_table(results), "",
-             f"wall time {wall:.0f} s with {arguments.jobs} jobs on {cores()} cores, "
-             f"{sum(sum(result.cpu.values()) for result in results):.0f} CPU s in all"]
-    print("\n".join(lines), flush=True)
-    (folder / "bench.md").write_text("\n".join(lines[1:]) + "\n")
     failed = [result for result in results if result.error]
-    for result in failed:
-        print(f"overt: {result.corner.kit}/{result.corner.name}/{result.cell.name} failed: {result.error}", file=sys.stderr)
+    spent = sum(sum(result.cpu.values()) for result in results)
+    lines = ["", "CPU seconds and transients of each step", "", *report.cost_table(results), "",
+             f"wall time {wall:.0f} s with {arguments.jobs} jobs on {cores()} cores, {spent:.0f} CPU s in all"
+             + (f", of the decks that finished ({len(failed)} of {len(results)} cells failed)" if failed else "")]
+    print("\n".join(lines), flush=True)
+
+    # Keep the failures with the table, because a failed cell's figures count only its finished decks
+    messages = [f"{result.corner.kit}/{result.corner.name}/{result.cell.name} failed: {result.error}" for result in failed]
+    write_file(folder / "bench.md", "\n".join(lines[1:] + ([""] + messages if messages else [])) + "\n")
+    for message in messages:
+        print(f"overt: {message}", file=sys.stderr)
     return 1 if failed else 0
 
 
@@ -175,9 +181,18 @@ def main(argv=None):
     previous = signal.signal(signal.SIGTERM, _interrupted) if threading.current_thread() is threading.main_thread() else None
     try:
         return arguments.action(arguments)
+    except WriteError as error:
+        print(f"overt: {error}", file=sys.stderr)
+        return 1
     except OvertError as error:
         print(f"overt: error: {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        # A full or read-only disk can also stop a write inside the pool (cache entries, run folders, kept logs)
+        if error.errno not in WRITE_ERRNOS:
+            raise
+        print(f"overt: {error.filename}: {reason(error)}" if error.filename else f"overt: {reason(error)}", file=sys.stderr)
+        return 1
     except KeyboardInterrupt:
         print("overt: interrupted; every finished deck is in the cache, and the next run resumes from it", file=sys.stderr)
         return 130

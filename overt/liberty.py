@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import __version__
-from .errors import ConfigError
+from .errors import ConfigError, write_file
 
 GENERATED = "Written by overt/liberty.py (OVERT {version}) from the project's own ngspice runs. Do not edit; run make to rebuild."
 DELAY_TEMPLATE = "overt_delay"
@@ -273,10 +273,7 @@ def write(path, corner, results):
     for result in results:
         cell_group(writer, result)
     writer.close()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(writer.text())
-    return path
+    return write_file(path, writer.text())
 
 
 # Merge
@@ -320,6 +317,4 @@ def merge(paths, target):
                 if f"({match[1]})" not in head:
                     head += match[0]
         cells += found
-    text = head + "\n".join(cells) + "\n}\n"
-    Path(target).write_text(text)
-    return Path(target)
+    return write_file(target, head + "\n".join(cells) + "\n}\n")

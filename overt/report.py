@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import __version__
 from .characterise import GROUPS, STEPS
-from .errors import ConfigError
+from .errors import ConfigError, write_file
 from .kits import adapter
 from .measure import OPTIONS
 from . import startup
@@ -23,12 +23,9 @@ SUMMARY = re.compile(r"^Summary: (\d+) cells written, (\d+) left out, ([\d.]+) C
 def write(folder, corners, results, root=None):
     """build/report/KIT/CORNER.md for every corner, and report.md that lists every corner report in the folder."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     for corner in corners:
         own = [result for result in results if result.corner == corner]
-        path = folder / corner.kit / f"{corner.name}.md"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(corner_text(corner, own, root))
+        write_file(folder / corner.kit / f"{corner.name}.md", corner_text(corner, own, root))
     return write_index(folder)
 
 
@@ -41,9 +38,7 @@ def write_index(folder):
             index.append(f"| {path.parent.name} | [{path.stem}]({path.parent.name}/{path.name}) | unread | unread | unread |")
             continue
         index.append(f"| {path.parent.name} | [{path.stem}]({path.parent.name}/{path.name}) | {found[1]} | {found[2]} | {found[3]} |")
-    target = Path(folder) / "report.md"
-    target.write_text("\n".join(index) + "\n")
-    return target
+    return write_file(Path(folder) / "report.md", "\n".join(index) + "\n")
 
 
 @functools.cache
@@ -159,7 +154,7 @@ def write_errors(folder, corners, cells, root):
         path = Path(folder) / corner.kit / f"{corner.name}.md"
         if not path.exists():
             raise ConfigError(f"{path}: no such report; run overt run for corner {corner.label} first")
-        path.write_text(replace_section(path.read_text(), ERRORS_HEADING, errors_section(corner, cells.get(corner.kit, []), root)))
+        write_file(path, replace_section(path.read_text(), ERRORS_HEADING, errors_section(corner, cells.get(corner.kit, []), root)))
 
 
 def errors_placeholder(corner):
@@ -237,9 +232,9 @@ def corner_text(corner, results, root=None):
     lines += ["## CPU time", "",
               "CPU seconds and transient analyses of the ngspice runs that made each cell's tables "
               "(a cached run counts what it took when it ran). A step whose deck failed reads failed, with the cost of "
-              "its decks that finished in parentheses, because a failed run reports no cost. Not run marks decks that "
-              "wait for ones that failed (inner arcs are the clear arcs inside the grid), and none a step the cell "
-              "does not have. A total counts only the decks that finished.", ""]
+              "its decks that finished in parentheses, because the job pool keeps no cost of a failed run. Not run "
+              "marks decks that wait for ones that failed (inner arcs are the clear arcs inside the grid), and none a "
+              "step the cell does not have. A total counts only the decks that finished.", ""]
     lines += cost_table(results)
     lines.append("")
 

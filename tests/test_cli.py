@@ -134,3 +134,37 @@ def test_report_needs_the_corner_report(capsys, tmp_path):
                  "--cells", str(CASES / "cells_ihp.toml")]) == 2
     error = one_line(capsys)
     assert "typ_1p20V_25C.md" in error and "overt run" in error
+
+
+def test_bench_gives_the_cost_of_a_failed_cell_and_every_failed_deck(capsys, tmp_path, monkeypatch):
+    import overt.characterise
+    from overt import config
+    from overt.characterise import CellResult
+    from overt.kits import adapter
+    from overt.kits.liberty_header import read_header
+
+    corners, _ = config.load(ROOT, CASES / "corners_ihp.toml", CASES / "cells_ihp.toml")
+    kit = adapter("ihp-sg13g2")
+    cell = SimpleNamespace(name="sg13g2_dfrbp_1", netlist_path=str(kit.netlist_source()))
+    error = ("2 failures: ihp-sg13g2/typ_1p20V_25C/sg13g2_dfrbp_1/clear-corners-1: ngspice printed \"timestep too small\" "
+             "(log a.log); ihp-sg13g2/typ_1p20V_25C/sg13g2_dfrbp_1/setup-hold-2: measure hold_r0 failed (log b.log)")
+    status = {"clock-to-q": "done", "clear": "failed", "clear-inner": "not run", "pins": "done", "leakage": "done",
+              "setup-hold": "failed"}
+    cpu = {"clock-to-q": 21.5, "clear": 12.3, "pins": 15.0, "leakage": 2.0, "setup-hold": 17.5}
+    transients = {"clock-to-q": 7, "clear": 1, "pins": 7, "leakage": 1, "setup-hold": 60}
+    failed = CellResult(cell, corners[0], read_header(kit.reference_library()), [], [], [], cpu=cpu, transients=transients,
+                        status=status, error=error)
+    monkeypatch.setattr(overt.characterise, "characterise", lambda *arguments, **options: [failed])
+
+    assert main(["--root", str(tmp_path), "bench", "--corners", str(CASES / "corners_ihp.toml"),
+                 "--cells", str(CASES / "cells_ihp.toml"), "--jobs", "1"]) == 1
+    printed = capsys.readouterr()
+    print(printed.out, printed.err)
+    row = ("| sg13g2_dfrbp_1 | typ_1p20V_25C | 21.5 s, 7 | failed (12.3 s, 1 finished), inner arcs not run | 15.0 s, 7 "
+           "| 2.0 s, 1 | failed (17.5 s, 60 finished) | 68.3 s, 76 (part failed) |")
+    text = (tmp_path / "build/bench/bench.md").read_text()
+    assert row in printed.out and row in text
+    assert "68 CPU s in all, of the decks that finished (1 of 1 cells failed)" in text
+    for name in ("clear-corners-1: ngspice printed", "setup-hold-2: measure hold_r0 failed"):
+        assert name in text and name in printed.err
+    assert len(printed.err.strip().splitlines()) == 1
