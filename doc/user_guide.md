@@ -13,6 +13,8 @@ OVERT characterises flip-flops of the open kits with ngspice and writes Liberty 
 | `overt run --corners FILE --cells FILE` | characterises other lists |
 | `overt corners KIT` | lists the kit's shipped corners and marks those of your list |
 
+`overt run` and `make bench` write and remove a small file in `build/` and in each folder they fill before any deck is rendered, so that a read-only `build/` or a file in its place is refused at once. Every Liberty file and report is written under a temporary name and then renamed, so a full disk ends the run with a one-line error and exit status 1 and leaves each earlier file whole.
+
 Set `JOBS` to limit the ngspice runs at once. Each run uses one thread and its own folder under `build/runs/`. Results are cached under `build/cache/`, keyed by the deck text, so a second `make` simulates only what changed. An entry that cannot be read is simulated again and replaced. Ctrl-C ends every ngspice run with the command, and the next run resumes from the decks that had finished. The deck that was running starts again from its beginning.
 
 ## Corners
@@ -31,7 +33,7 @@ A cell list is checked against the corner list as a whole. Every kit of the cell
 
 ## Decks
 
-Every simulation is a deck rendered from a template, and the rendered text is what the cache key covers. A failed deck is kept, with its log, under `build/runs/failed/`. To run any deck by hand, copy it with the kit's start-up file and run ngspice in batch mode:
+Every simulation is a deck rendered from a template, and the rendered text is what the cache key covers. A failed deck is kept, with its log, under `build/runs/failed/`. A cell with a failed deck is left out of the library, and the line that reports it names every failed deck of the cell with its reason. To run any deck by hand, copy it with the kit's start-up file and run ngspice in batch mode:
 
 ```
 cd build/runs/failed
@@ -175,7 +177,7 @@ Some of the differences come from how the kit's tables were made. These causes w
 
 ## Cost
 
-`make bench` measures the cost of every step from an empty cache, in CPU seconds and transient analyses. The layout before is that of commit 37725f0, characterised from an empty cache by `overt run` in the same way.
+`make bench` measures the cost of every step from an empty cache, in CPU seconds and transient analyses. The corner report gives the same table for the run that wrote it. A step of a failed cell reads `failed`, with the cost of its decks that finished in parentheses, because the job pool keeps no cost of a failed run. `not run` marks decks that wait for failed ones, such as the clear arcs inside the grid, and `none` a step that the cell does not have. The total of such a cell counts only its finished decks and says that a part failed. The layout before is that of commit 37725f0, characterised from an empty cache by `overt run` in the same way.
 
 | Cell | Layout | clock-to-Q | clear | pins | leakage | setup and hold | total |
 |---|---|---|---|---|---|---|---|
