@@ -1,4 +1,4 @@
-# The setup search deck, run by ngspice on a made-up cell whose push-out is known in closed form
+# The setup and hold search deck, run by ngspice on a made-up cell whose push-out is known in closed form
 
 import math
 import re
@@ -22,14 +22,18 @@ SPREAD = 0.2       # push-out is SPREAD * ln(1 + WIDTH / (offset - edge))
 WIDTH = 20e-12
 
 
-def made_up(edge, per_clock=0.0, per_data=0.0, start_high=False):
+def made_up(edge, per_clock=0.0, per_data=0.0, start_high=False, hold=False):
     """A cell whose Q rises CLOCK_TO_Q after the clock, pushed out as the data edge nears edge (plus shares of
     the clock and data ramps), and never rises closer than that. Q is a 200 ps ramp, so that with 20 ps
-    steps its threshold crossing falls between time points."""
+    steps its threshold crossing falls between time points.
+
+    The offset is the time from the data edge to the clock edge, or with hold set, from the clock edge to the
+    data edge, so that a hold search passes only where the data changes late enough after the clock."""
     low = VDD if start_high else 0
+    offset = "dt - ev" if hold else "ev - dt"
     text = f"""\
 .subckt made_up CLK D Q VDD VSS
-.param offset = {{dl == dh ? 1 : ev - dt}}
+.param offset = {{dl == dh ? 1 : {offset}}}
 .param edge = {{{edge:.6g} + {per_clock:g} * cr + {per_data:g} * dr}}
 .param crossing = {{offset > edge ? ev + {CLOCK_TO_Q:.6g} * (1 + {SPREAD:g} * ln(1 + {WIDTH:.6g} / (offset - edge))) : 1}}
 bq Q VSS v = {low:g} + ({VDD:g} - {low:g}) * min(1, max(0, (time - {{crossing}}) / 200p + 0.5))
@@ -62,6 +66,11 @@ def setup_rise(own):
     return constraints.groups(own)[0]
 
 
+def hold_fall(own):
+    """The hold group of a falling data edge, whose old high level is captured, so that Q rises."""
+    return next(group for group in constraints.groups(own) if group[0].kind == "hold" and group[0].edge == FALL)
+
+
 @pytest.mark.parametrize("start", ["op", "ic"])
 @pytest.mark.parametrize("shares", [(0.0, 0.0), (0.4, 0.3), (-0.3, 0.5)])
 def test_every_search_lands_in_its_bracket(tmp_path, shares, start):
@@ -76,6 +85,29 @@ def test_every_search_lands_in_its_bracket(tmp_path, shares, start):
               f"{record['steps']} transients")
         assert wanted - 1e-15 <= record["value"] <= wanted + constraints.RESOLUTION + 1e-15
     assert any(record["steps"] > 4 for record in records)
+
+
+@pytest.mark.parametrize("edge, shares", [(40e-12, (0.0, 0.0)), (-300e-12, (0.3, 0.2))],
+                         ids=["data after the clock", "data before the clock"])
+def test_every_hold_search_lands_in_its_bracket(tmp_path, edge, shares):
+    # A hold search that placed the data edge before the clock by its offset, as setup does, would meet no
+    # crossing on its passing side and stop at the edge of its offset range.
+    own = context(made_up(edge, *shares, hold=True))
+    group = hold_fall(own)
+    assert [search.captured for search in group] == [1] * len(group)
+    tables, records = constraints.parse(own, [run(own, tmp_path, group)], [group])
+    for search, record in zip(group, records):
+        wanted = exact(own, search, edge, *shares)
+        print(f"hold search {search.index}: written {record['value'] * 1e12:.3f} ps, exact {wanted * 1e12:.3f} ps, "
+              f"{record['steps']} transients")
+        assert record["kind"] == "hold"
+        assert wanted - 0.001e-12 <= record["value"] <= wanted + constraints.RESOLUTION + 0.001e-12
+
+    # check the table against the last search, at the largest clock and data slews
+    last = exact(own, group[-1], edge, *shares)
+    point = group[-1].clock_slew, group[-1].data_slew
+    print(f"table {tables['D', 'hold', FALL][point] * 1e12:.3f} ps at slews {point}, exact {last * 1e12:.3f} ps")
+    assert last - 0.001e-12 <= tables["D", "hold", FALL][point] <= last + constraints.RESOLUTION + 0.001e-12
 
 
 def reach(own):
