@@ -9,9 +9,14 @@ from liberty.parser import parse_liberty
 
 from afterbuild import ROOT, ramp, table
 from afterbuild import simulate as simulate_on
+from overt.measure.constraints import RESOLUTION
 
 LIBRARY = ROOT / "build/lib/ihp-sg13g2/typ_1p20V_25C.lib"
 VDD = 1.2
+# The written hold is the passing end of a bracket of RESOLUTION. This deck takes 1 ps steps from a simulated
+# capture, where the search takes 20 ps steps from a prepared state, so the 10 % point may lie up to this much
+# outside the bracket.
+HOLD_MARGIN = 1e-12
 
 
 @pytest.fixture(scope="module")
@@ -54,6 +59,38 @@ def test_setup_is_a_ten_percent_push_out(cell, tmp_path):
     # The two decks take different time steps, which moves clock-to-Q by about 1 ps this close to the
     # limit, so the band is 10 % give or take 3; a doubled push-out or a hold value would fall outside it.
     assert 0.07 <= push_out <= 0.13
+
+
+def test_hold_is_a_ten_percent_push_out(cell, tmp_path):
+    # hold of a falling D at the smallest clock and data slews, 18.6 ps, where the old high level is stored
+    timing = next(group for group in pin(cell, "D").get_groups("timing") if group["timing_type"] == "hold_rising")
+    hold = first_row(timing.get_groups("fall_constraint")[0])[0] * 1e-9
+    offsets = {"far": 2e-9, "early": hold - RESOLUTION - HOLD_MARGIN, "at": hold, "late": hold + HOLD_MARGIN}
+
+    # D rises 10 ns before the measured clock edge, about as long as the search's preparation settles,
+    # because nodes inside the cell drift for tens of ns after D moves and that moves hold by a few ps
+    slew, moved, clock = 18.6e-12, 2e-9, 12e-9
+    body = [f"vdd vdd 0 {VDD}", "vr rb 0 1.2"]
+    for name, offset in offsets.items():
+        body += [f"vclk_{name} clk_{name} 0 pwl(0 0 {ramp(0.5e-9, slew, 0, VDD)} {ramp(1.5e-9, slew, VDD, 0)} {ramp(clock, slew, 0, VDD)})",
+                 f"vd_{name} d_{name} 0 pwl(0 0 {ramp(moved, slew, 0, VDD)} {ramp(clock + offset, slew, VDD, 0)})",
+                 f"x_{name} q_{name} qn_{name} clk_{name} d_{name} rb vdd 0 sg13g2_dfrbp_1",
+                 f"cq_{name} q_{name} 0 1f", f"cqn_{name} qn_{name} 0 1f"]
+    control = ["tran 1p 16n"]
+    for name in offsets:
+        control += [f"meas tran stored_{name} find v(q_{name}) at=15.9n",
+                    f"meas tran cq_{name} trig v(clk_{name}) val=0.6 td=11n rise=1 targ v(q_{name}) val=0.6 td=11n rise=1"]
+    found = simulate(tmp_path, body, control)
+
+    # check that every instance stores the old level and that the push-out brackets the 10 % point
+    for name, offset in offsets.items():
+        print(f"D falls {offset * 1e12:.2f} ps after the clock: Q stored at {found[f'stored_{name}']:.3f} V, "
+              f"clock-to-Q {found[f'cq_{name}'] * 1e12:.2f} ps")
+        assert found[f"stored_{name}"] >= 0.9 * VDD, f"{name}: the old level was not stored"
+    push_out = {name: found[f"cq_{name}"] / found["cq_far"] - 1 for name in ("early", "at", "late")}
+    print(f"hold {hold * 1e12:.2f} ps: push-out {100 * push_out['early']:.2f} % at {offsets['early'] * 1e12:.2f} ps, "
+          f"{100 * push_out['at']:.2f} % at the written value, {100 * push_out['late']:.2f} % at {offsets['late'] * 1e12:.2f} ps")
+    assert push_out["early"] >= 0.10 >= push_out["late"]
 
 
 def test_leakage_in_the_cleared_state(cell, tmp_path):
