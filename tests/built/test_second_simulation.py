@@ -101,7 +101,7 @@ def test_leakage_in_the_cleared_state(cell, tmp_path):
     found = simulate(tmp_path, body, ["op", "let watts = -i(vdd) * 1.2", "print watts"])
     watts = found["watts"] * 1e12
     print(f"leakage: Liberty {stated:.2f} pW, operating point {watts:.2f} pW")
-    assert watts == pytest.approx(stated, rel=0.03)
+    assert watts == pytest.approx(stated, abs=0.03 * abs(stated))
 
 
 def test_clock_to_q_energy(cell, tmp_path):
@@ -118,7 +118,7 @@ def test_clock_to_q_energy(cell, tmp_path):
     found = simulate(tmp_path, body, control)
     joules = -VDD * (found["charge"] - found["standing"] * 7e-9) - 2 * 0.5 * load * VDD ** 2
     print(f"capture energy: Liberty {stated * 1e15:.3f} fJ, second simulation {joules * 1e15:.3f} fJ")
-    assert joules == pytest.approx(stated, rel=0.05)
+    assert joules == pytest.approx(stated, abs=0.05 * abs(stated))
 
 
 def test_clock_capacitance(cell, tmp_path):
@@ -130,4 +130,4 @@ def test_clock_capacitance(cell, tmp_path):
     found = simulate(tmp_path, body, control)
     farads = -(found["charge"] - found["standing"] * 4.1e-9) / VDD
     print(f"CLK rise capacitance: Liberty {stated * 1e15:.3f} fF, at a 100 ps slew {farads * 1e15:.3f} fF")
-    assert farads == pytest.approx(stated, rel=0.10)
+    assert farads == pytest.approx(stated, abs=0.10 * abs(stated))
