@@ -92,7 +92,7 @@ Input edges follow the driver waveform that the kit's Liberty names for the cell
 
 ### Clear arcs
 
-The clock and data levels at the time of the clear edge change the clear delay, so the written delay must be that of the slowest level. All four levels are simulated at the four corners of the grid. Inside the grid only the levels that were the slowest at some corner are simulated, and the slowest of those is written. At the corners of the grid of sg13g2_dfrbp_1 at typ_1p20V_25C the clock level decides: with the clock low the delay is longest at the fastest clear slew, with the clock high at the slowest. In the decks of `tests/built/test_clear_sides.py` in the `.ci/run` of commit 0aad144, at the second and fourth clear slews, the data level moved the delay by at most 0.11 ps and the clock level by up to 56 ps. Two of the four levels are therefore simulated inside the grid. On sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80, at the second and fourth clear slews of that test, the data level moved the clear delay by under 0.01 ps and the clock level by up to 3.6 ps. The clock high was the slower level at most points and the clock low at one (second slew, fifth load), and three levels are simulated inside its grid. `tests/built/test_clear_sides.py` simulates all four levels at two inner slews of both cells and requires the written delay to be the slowest of them within 0.5 ps.
+The clock and data levels at the time of the clear edge change the clear delay, so the written delay must be that of the slowest level. All four levels are simulated at the four corners of the grid. Inside the grid only the levels that were the slowest at some corner are simulated, and the slowest of those is written. At the corners of the grid of sg13g2_dfrbp_1 at typ_1p20V_25C the clock level decides: with the clock low the delay is longest at the fastest clear slew, with the clock high at the slowest. In the decks of `tests/built/test_clear_sides.py` in the `.ci/run` of commit 0aad144, at the second and fourth clear slews, the data level moved the delay by at most 0.11 ps and the clock level by up to 56 ps. Two of the four levels are therefore simulated inside the grid. On sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80, at the second and fourth clear slews of that test, the data level moved the clear delay by under 0.01 ps and the clock level by up to 3.6 ps. The clock high was the slower level at most points and the clock low at one (second slew, fifth load), and three levels are simulated inside its grid. `tests/built/test_clear_sides.py` simulates all four levels at two inner slews of both cells. It requires the written delay to be that of the level `reset.parse` recorded, and that level to be the slowest, each within 0.03 ps, because the same arcs in a larger bench moved by up to 0.018 ps. The data level of sky130_fd_sc_hd__dfrtp_4 moves its delay by less than that, so on that cell the test catches a wrong clock level only.
 
 ## Setup and hold
 
