@@ -7,7 +7,7 @@ import sys
 import threading
 from pathlib import Path
 
-from .errors import ConfigError, OvertError
+from .errors import ConfigError, OvertError, SpiceError
 
 
 def cores():
@@ -175,6 +175,9 @@ def main(argv=None):
     previous = signal.signal(signal.SIGTERM, _interrupted) if threading.current_thread() is threading.main_thread() else None
     try:
         return arguments.action(arguments)
+    except SpiceError as error:
+        print(f"overt: error: {error}", file=sys.stderr)
+        return 1
     except OvertError as error:
         print(f"overt: error: {error}", file=sys.stderr)
         return 2

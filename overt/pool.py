@@ -25,6 +25,7 @@ from .errors import SpiceError
 NGSPICE = "ngspice"
 PROGRESS_SECONDS = 30      # report interval of a running deck, not a limit
 MARKER = "running.json"    # left in a worker's run folder while its deck runs
+VERSIONS = {}              # version line of each simulator program, read once per process
 
 # Linux prctl, to have ngspice end with its worker
 PR_SET_PDEATHSIG = 1
@@ -96,6 +97,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
 VALUE = re.compile(rf"^\s*([A-Za-z_][^\s=]*)\s*=\s*({NUMBER})(?:\s*$|\s+\w+\s*=)", re.I)
 TABLE_ROW = re.compile(rf"^\s*\S+\s+(?:{NUMBER})\s*$", re.I)
 NOINIT = re.compile(r"(?im)^[ \t]*[^*\s].*\bnoinit\b")
+VERSION_LINE = re.compile(r"ngspice-\d\S*(?:\s.*)?")
 
 
 def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
@@ -103,7 +105,10 @@ def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
     decks = list(decks)
     build = Path(build).resolve()
     store = build / "cache" / "decks"
-    keys = [_key(deck) for deck in decks]
+
+    # Check the simulator before any deck is served or run
+    version = simulator_version()
+    keys = [_key(deck, version) for deck in decks]
     results = [None] * len(decks)
     problems = {}
     done = 0
@@ -127,7 +132,8 @@ def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
         watch = threading.Thread(target=_watch, args=(build / "runs", token, progress, stop), daemon=True)
         watch.start()
         threads = set(threading.enumerate())
-        tasks = (joblib.delayed(_simulate)(decks[indices[0]], key, build, program, token) for key, indices in waiting.items())
+        tasks = (joblib.delayed(_simulate)(decks[indices[0]], key, build, program, version, token)
+                 for key, indices in waiting.items())
         outputs = _pool(tasks, jobs, scheduler)
         try:
             for key, result, problem in outputs:
@@ -166,6 +172,14 @@ def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
         index = min(problems)
         raise SpiceError(f"{decks[index].name}: {problems[index]}")
     return results
+
+
+def simulator_version(program=None):
+    """The version line that `ngspice -v` prints (ngspice-45 : Circuit level simulation program), read once per process."""
+    program = program or NGSPICE
+    if program not in VERSIONS:
+        VERSIONS[program] = _read_version(program)
+    return VERSIONS[program]
 
 
 def value(result, name):
@@ -212,10 +226,26 @@ def _save(store, key, result):
         raise
 
 
-def _key(deck):
+def _key(deck, version):
     environment = [[str(name), str(setting)] for name, setting in deck.env]
-    content = json.dumps([deck.text, deck.spiceinit, environment, [str(name) for name in deck.needs]])
+    content = json.dumps([deck.text, deck.spiceinit, environment, [str(name) for name in deck.needs], version])
     return hashlib.sha256(content.encode()).hexdigest()
+
+
+def _read_version(program):
+    """The first version line of `program -v`. Raises SpiceError when the program is missing, fails or prints none."""
+    try:
+        done = subprocess.run([program, "-v"], stdin=subprocess.DEVNULL, capture_output=True)
+    except OSError as error:
+        raise SpiceError(f"cannot read the simulator version: {program} -v: {error.strerror}") from None
+    problem = _exit_problem(done.returncode, f"{program} -v")
+    if problem:
+        raise SpiceError(f"cannot read the simulator version: {problem}")
+    for line in done.stdout.decode(errors="replace").splitlines():
+        match = VERSION_LINE.fullmatch(line.strip(" \t*"))
+        if match:
+            return match[0]
+    raise SpiceError(f"cannot read the simulator version: {program} -v printed no version line (ngspice-N)")
 
 
 def _pool(tasks, jobs, scheduler):
@@ -292,8 +322,18 @@ def _watch(runs, token, progress, stop):
             progress(f"{name}  running {seconds:.0f} s, {count} transient{plural} finished")
 
 
-def _simulate(deck, key, build, program, token):
+def _simulate(deck, key, build, program, version, token):
     """Run one deck in this worker's own folder; a worker keeps nothing between decks."""
+
+    # Refuse a worker whose simulator is not the one of the cache key, as on another machine of a cluster
+    try:
+        found = simulator_version(program)
+    except SpiceError as error:
+        return key, Result(deck.name, {}, f"{error}\n", 0.0, 0, False), str(error)
+    if found != version:
+        problem = f"{program} of this worker is {found}, not {version} of the cache key"
+        return key, Result(deck.name, {}, f"{problem}\n", 0.0, 0, False), problem
+
     folder = Path(build) / "runs" / str(os.getpid())
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck.text)

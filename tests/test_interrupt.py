@@ -228,11 +228,11 @@ def test_interrupted_pool_ends_ngspice_and_keeps_finished_decks(tmp_path, monkey
     assert sent == [signal.SIGINT]
     check_none_left(tmp_path)
 
-    # Run again with a missing simulator: the short deck is cached, the interrupted one is not
-    monkeypatch.setattr(pool, "NGSPICE", str(tmp_path / "missing-ngspice"))
+    # Run again with a stub that fails every deck: the short deck is cached, the interrupted one is not
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "pool/exit_3.sh"))
     results = pool.run(short_and_endless(), tmp_path, progress=print, keep_going=True)
     assert results[0].cached
-    assert isinstance(results[1], SpiceError) and "missing-ngspice" in str(results[1])
+    assert isinstance(results[1], SpiceError) and "exit_3.sh exited with status 3" in str(results[1])
 
 
 def test_killed_worker_takes_its_ngspice_along(tmp_path):

@@ -42,11 +42,11 @@ def run(decks, build, **options):
     return results, lines
 
 
-def refused(decks, build, name, text):
+def refused(decks, build, name, text, **options):
     """Run decks that must fail, and check the one-line message and its log copy."""
     lines = []
     with pytest.raises(SpiceError) as caught:
-        pool.run(decks, build, progress=lines.append)
+        pool.run(decks, build, progress=lines.append, **options)
     message = str(caught.value)
     print(message)
     assert "\n" not in message
@@ -89,8 +89,8 @@ def test_spiceinit_and_environment_reach_ngspice(tmp_path):
 def test_second_run_is_served_from_the_cache(tmp_path, monkeypatch):
     (first,), _ = run([step_deck()], tmp_path)
 
-    # Point at a missing program so that any simulation would fail
-    monkeypatch.setattr(pool, "NGSPICE", str(tmp_path / "missing-ngspice"))
+    # Point at a stub of the same version that fails every deck, so that any simulation would fail
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "exit_3.sh"))
     (second,), lines = run([step_deck()], tmp_path)
     assert second.cached
     assert lines == ["[1/1] pool/rc_step  cached"]
@@ -105,7 +105,7 @@ def counted_deck(count):
 
 
 def entry(build, one):
-    return build / "cache" / "decks" / f"{pool._key(one)}.json"
+    return build / "cache" / "decks" / f"{pool._key(one, pool.simulator_version())}.json"
 
 
 def dropped(fields, name):
@@ -196,14 +196,128 @@ def test_interrupted_write_leaves_no_entry(tmp_path, monkeypatch):
 
 def test_cache_key_covers_the_spiceinit(tmp_path, monkeypatch):
     run([step_deck()], tmp_path)
-    monkeypatch.setattr(pool, "NGSPICE", str(tmp_path / "missing-ngspice"))
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "exit_3.sh"))
     changed = pool.Deck("pool/rc_step", (CASES / "rc_step.sp").read_text(), spiceinit="set overt_supply = 3.3\n")
-    refused([changed], tmp_path, "pool/rc_step", "missing-ngspice")
+    refused([changed], tmp_path, "pool/rc_step", "exited with status 3")
 
 
-def test_missing_simulator_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(pool, "NGSPICE", str(tmp_path / "missing-ngspice"))
+def test_simulator_that_vanished_after_its_version_was_read_fails(tmp_path, monkeypatch):
+    missing = str(tmp_path / "missing-ngspice")
+    monkeypatch.setitem(pool.VERSIONS, missing, pool.simulator_version("ngspice"))
+    monkeypatch.setattr(pool, "NGSPICE", missing)
     refused([deck("rc_slow")], tmp_path, "pool/rc_slow", "missing-ngspice")
+
+
+# Simulator version in the cache key
+
+NGSPICE_45 = "ngspice-45 : Circuit level simulation program"
+NGSPICE_46 = "ngspice-46 : Circuit level simulation program"
+
+
+def versioned(monkeypatch, text, status=0):
+    """Point at the version stub, answering -v with text and status, as a new process would read it."""
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "version.sh"))
+    monkeypatch.setattr(pool, "VERSIONS", {})
+    monkeypatch.setenv("OVERT_VERSION_TEXT", text)
+    monkeypatch.setenv("OVERT_VERSION_STATUS", str(status))
+
+
+def test_simulator_version_is_the_banner_line_of_ngspice():
+    line = pool.simulator_version("ngspice")
+    print(f"ngspice -v: {line}")
+    assert re.fullmatch(r"ngspice-\d+\S* : .+", line)
+
+
+def test_same_deck_under_two_versions_has_two_keys(monkeypatch):
+    keys = []
+    for line in (NGSPICE_45, NGSPICE_46):
+        monkeypatch.setattr(pool, "VERSIONS", {})
+        monkeypatch.setattr(pool, "_read_version", lambda program, line=line: line)
+        keys.append(pool._key(step_deck(), pool.simulator_version()))
+    print(f"keys {keys}")
+    assert keys[0] != keys[1]
+    assert pool._key(step_deck(), NGSPICE_45) == keys[0]
+
+
+def test_entry_of_one_version_is_not_served_under_another(tmp_path, monkeypatch):
+    count = tmp_path / "count.txt"
+
+    # Simulate under one version, then serve the same version from the cache
+    versioned(monkeypatch, f"******\n** {NGSPICE_45}\n** Compiled with KLU Direct Linear Solver\n******\n")
+    (first,), _ = run([counted_deck(count)], tmp_path)
+    (again,), _ = run([counted_deck(count)], tmp_path)
+    assert not first.cached and again.cached and count.read_text() == "run\n"
+
+    # Simulate afresh under the next version, and keep both entries
+    versioned(monkeypatch, f"** {NGSPICE_46}\n")
+    (other,), lines = run([counted_deck(count)], tmp_path)
+    print(lines)
+    assert not other.cached and count.read_text() == "run\nrun\n"
+    assert repr(other.values) == repr(first.values)
+    stored = sorted(path.name for path in (tmp_path / "cache/decks").iterdir())
+    assert stored == sorted(f"{pool._key(counted_deck(count), line)}.json" for line in (NGSPICE_45, NGSPICE_46))
+
+    # Serve the first version from its own entry
+    versioned(monkeypatch, f"** {NGSPICE_45}\n")
+    (back,), lines = run([counted_deck(count)], tmp_path)
+    assert back.cached and lines == ["[1/1] pool/rc_step  cached"] and count.read_text() == "run\nrun\n"
+
+
+UNREADABLE = [
+    ("exit_status", f"** {NGSPICE_45}\n", 1, "version.sh -v exited with status 1"),
+    ("no_version_line", "** Circuit level simulation program\n", 0, "printed no version line"),
+    ("no_version_number", "** ngspice- : Circuit level simulation program\n", 0, "printed no version line"),
+    ("empty", "", 0, "printed no version line"),
+]
+
+
+@pytest.mark.parametrize("text, status, problem", [case[1:] for case in UNREADABLE], ids=[case[0] for case in UNREADABLE])
+def test_unreadable_version_fails_before_any_deck(tmp_path, monkeypatch, text, status, problem):
+    count = tmp_path / "count.txt"
+    versioned(monkeypatch, f"** {NGSPICE_45}\n")
+    run([counted_deck(count)], tmp_path)
+
+    # Neither simulate nor serve the cached deck
+    versioned(monkeypatch, text, status)
+    lines = []
+    with pytest.raises(SpiceError) as caught:
+        pool.run([counted_deck(count), step_deck()], tmp_path, progress=lines.append)
+    message = str(caught.value)
+    print(message)
+    assert "\n" not in message and message.startswith("cannot read the simulator version: ")
+    assert problem in message
+    assert lines == [] and count.read_text() == "run\n"
+    assert not (tmp_path / "runs" / "failed").exists()
+
+
+def test_missing_simulator_fails_before_any_deck(tmp_path, monkeypatch):
+    run([step_deck()], tmp_path)
+    monkeypatch.setattr(pool, "NGSPICE", str(tmp_path / "missing-ngspice"))
+    lines = []
+    with pytest.raises(SpiceError) as caught:
+        pool.run([step_deck(), deck("rc_slow")], tmp_path, progress=lines.append)
+    print(caught.value)
+    assert str(caught.value) == f"cannot read the simulator version: {tmp_path}/missing-ngspice -v: No such file or directory"
+    assert lines == []
+
+
+def test_worker_of_another_version_fails_its_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "VERSIONS", {})
+    monkeypatch.setattr(pool, "_read_version", lambda program: NGSPICE_46)
+
+    # The workers read the version of the real ngspice themselves
+    log, lines = refused([deck("rc_slow"), step_deck()], tmp_path, "pool/rc_slow", f"not {NGSPICE_46} of the cache key", jobs=2)
+    print(log.read_text())
+    assert len(lines) == 2 and all(line.endswith("  failed") for line in lines)
+    assert not list(tmp_path.glob("cache/decks/*"))
+
+
+def test_simulate_refuses_a_version_other_than_the_key(tmp_path):
+    real = pool.simulator_version("ngspice")
+    key, result, problem = pool._simulate(step_deck(), "key", tmp_path, "ngspice", NGSPICE_46 + " (made up)", "token")
+    print(problem)
+    assert problem == f"ngspice of this worker is {real}, not {NGSPICE_46} (made up) of the cache key"
+    assert result.values == {} and not (tmp_path / "runs").exists()
 
 
 # Values
@@ -308,7 +422,7 @@ def test_first_failure_in_deck_order_is_raised_after_all_finish(tmp_path, monkey
     assert (log.parent / "pool__subckt_twice.log").is_file()
 
     # The good deck was kept although the call failed
-    monkeypatch.setattr(pool, "NGSPICE", str(tmp_path / "missing-ngspice"))
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "exit_3.sh"))
     (result,), lines = run([step_deck()], tmp_path)
     assert result.cached
 

@@ -1,4 +1,6 @@
 #!/bin/sh
-# Stand-in for ngspice that notes each start, then runs ngspice
-echo run >> "$OVERT_RUN_COUNT"
+# Stand-in for ngspice that notes each start of a deck, then runs ngspice
+if [ "$1" != "-v" ]; then
+    echo run >> "$OVERT_RUN_COUNT"
+fi
 exec ngspice "$@"

@@ -13,7 +13,7 @@ OVERT characterises flip-flops of the open kits with ngspice and writes Liberty 
 | `overt run --corners FILE --cells FILE` | characterises other lists |
 | `overt corners KIT` | lists the kit's shipped corners and marks those of your list |
 
-Set `JOBS` to limit the ngspice runs at once. Each run uses one thread and its own folder under `build/runs/`. Results are cached under `build/cache/`, keyed by the deck text, so a second `make` simulates only what changed. An entry that cannot be read is simulated again and replaced. Ctrl-C ends every ngspice run with the command, and the next run resumes from the decks that had finished. The deck that was running starts again from its beginning.
+Set `JOBS` to limit the ngspice runs at once. Each run uses one thread and its own folder under `build/runs/`. Results are cached under `build/cache/`, keyed by the deck text, its start-up file and environment, and the version line that `ngspice -v` prints (ngspice-45 : Circuit level simulation program). A second `make` simulates only what changed, and another ngspice version simulates every deck again. If `ngspice -v` cannot be run or prints no version line, the command stops with a one-line error and exit status 1 before any deck is served or run. An entry that cannot be read is simulated again and replaced. Ctrl-C ends every ngspice run with the command, and the next run resumes from the decks that had finished. The deck that was running starts again from its beginning.
 
 ## Corners
 
@@ -31,7 +31,7 @@ A cell list is checked against the corner list as a whole. Every kit of the cell
 
 ## Decks
 
-Every simulation is a deck rendered from a template, and the rendered text is what the cache key covers. A failed deck is kept, with its log, under `build/runs/failed/`. To run any deck by hand, copy it with the kit's start-up file and run ngspice in batch mode:
+Every simulation is a deck rendered from a template, and the rendered text, with the ngspice version, is what the cache key covers. A failed deck is kept, with its log, under `build/runs/failed/`. To run any deck by hand, copy it with the kit's start-up file and run ngspice in batch mode:
 
 ```
 cd build/runs/failed
