@@ -71,10 +71,11 @@ def decks_of(context):
     }
 
 
-def characterise(corners, cells, root, jobs=1, progress=print, build=None):
+def characterise(corners, cells, root, jobs=1, progress=print, build=None, scheduler=None):
     """[CellResult] for every cell of every corner's kit. A cell whose run or measure fails keeps its error and no tables.
 
-    build holds the cache and the run folders (default: build/ of root)."""
+    build holds the cache and the run folders (default: build/ of root). scheduler is the address of a dask.distributed
+    scheduler whose workers run the decks in place of this machine's cores."""
     work = []
     for corner in corners:
         for name in cells.get(corner.kit, []):
@@ -85,7 +86,8 @@ def characterise(corners, cells, root, jobs=1, progress=print, build=None):
 
     # Start the long search decks first, so that the short ones fill the cores at the end
     every = [deck for step in ("setup-hold", "clear", "clock-to-q", "pins", "leakage") for _, steps in work for deck in steps[step]]
-    results = dict(zip((deck.name for deck in every), pool.run(every, build, jobs=jobs, progress=progress, keep_going=True)))
+    options = dict(jobs=jobs, progress=progress, scheduler=scheduler, keep_going=True)
+    results = dict(zip((deck.name for deck in every), pool.run(every, build, **options)))
 
     # The clear arcs inside the grid need the side states that were slowest at its corners
     inner, sides = [], {}
@@ -100,7 +102,7 @@ def characterise(corners, cells, root, jobs=1, progress=print, build=None):
             continue
         steps["clear-inner"] = reset.inner_decks(context, sides[context.label])
         inner += steps["clear-inner"]
-    results.update(zip((deck.name for deck in inner), pool.run(inner, build, jobs=jobs, progress=progress, keep_going=True)))
+    results.update(zip((deck.name for deck in inner), pool.run(inner, build, **options)))
 
     found = []
     for context, steps in work:

@@ -20,8 +20,10 @@ def run(arguments):
 
     root = Path(arguments.root).resolve()
     corners, cells = config.load(root, arguments.corners, arguments.cells)
-    print(f"overt: {len(corners)} corners, {sum(len(names) for names in cells.values())} cells, {arguments.jobs} jobs", flush=True)
-    results = characterise(corners, cells, root, jobs=arguments.jobs, progress=lambda text: print(text, flush=True))
+    width = f"the workers of {arguments.scheduler}" if arguments.scheduler else f"{arguments.jobs} jobs"
+    print(f"overt: {len(corners)} corners, {sum(len(names) for names in cells.values())} cells, {width}", flush=True)
+    results = characterise(corners, cells, root, jobs=arguments.jobs, progress=lambda text: print(text, flush=True),
+                           scheduler=arguments.scheduler)
 
     # Write what passed, and remove an earlier file of a cell that failed now
     for result in results:
@@ -149,6 +151,8 @@ def main(argv=None):
     command.add_argument("--corners", help="corner list (default config/corners.toml)")
     command.add_argument("--cells", help="cell list (default config/cells.toml)")
     command.add_argument("--jobs", type=jobs, default=cores(), help="ngspice runs at once (default: the cores this process may use)")
+    command.add_argument("--scheduler", metavar="ADDRESS",
+                         help="run the decks on the workers of this dask.distributed scheduler (tcp://HOST:PORT) in place of --jobs")
     command.set_defaults(action=run)
 
     command = commands.add_parser("bench", help="characterise from an empty cache and print the CPU seconds of each step")

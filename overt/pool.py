@@ -10,6 +10,7 @@ import os
 import re
 import shutil
 import signal
+import socket
 import subprocess
 import sys
 import threading
@@ -106,8 +107,10 @@ def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
     build = Path(build).resolve()
     store = build / "cache" / "decks"
 
-    # Check the simulator before any deck is served or run
+    # Check the simulator and the scheduler before any deck is served or run
     version = simulator_version()
+    if scheduler is not None:
+        _reach(scheduler)
     keys = [_key(deck, version) for deck in decks]
     results = [None] * len(decks)
     problems = {}
@@ -254,14 +257,14 @@ def _pool(tasks, jobs, scheduler):
     if scheduler is None:
         with _interrupts_ignored(), joblib.parallel_config(backend="loky", initializer=_ignore_interrupts):
             return joblib.Parallel(n_jobs=jobs, return_as="generator_unordered")(tasks)
-    try:
-        import dask.distributed
-    except ImportError:
-        raise SpiceError(f"scheduler {scheduler} needs dask.distributed, which is not installed") from None
+    import dask.distributed
 
     # Let the cluster set the width, because n_jobs=1 would run every deck here.
     def spread():
-        client = dask.distributed.Client(scheduler)
+        try:
+            client = dask.distributed.Client(scheduler)
+        except (OSError, ValueError) as error:
+            raise SpiceError(f"scheduler {scheduler}: {_first_line(error)}") from None
         try:
             with joblib.parallel_config(backend="dask"):
                 yield from joblib.Parallel(n_jobs=-1, return_as="generator_unordered")(tasks)
@@ -269,6 +272,35 @@ def _pool(tasks, jobs, scheduler):
             client.close()
 
     return spread()
+
+
+def _reach(scheduler):
+    """Fail at once, with one line, when nothing listens at a scheduler address."""
+    try:
+        from distributed.comm import parse_address
+        from distributed.comm.addressing import parse_host_port
+    except ImportError:
+        raise SpiceError(f"scheduler {scheduler} needs dask.distributed, which is not installed") from None
+    try:
+        scheme, location = parse_address(scheduler)
+        if scheme not in ("tcp", "tls"):
+            raise SpiceError(f"scheduler {scheduler}: the scheme must be tcp or tls, not {scheme}")
+        host, port = parse_host_port(location)
+    except (TypeError, ValueError) as error:
+        raise SpiceError(f"scheduler {scheduler}: not an address of the form tcp://HOST:PORT ({error})") from None
+
+    # Open one plain TCP connection first, so that a refused port fails at once. The dask Client would retry
+    # for distributed.comm.timeouts.connect seconds, and a limit in seconds must not decide whether a run fails.
+    try:
+        with socket.create_connection((host, port)):
+            pass
+    except OSError as error:
+        raise SpiceError(f"scheduler {scheduler}: cannot connect ({error.strerror or error})") from None
+
+
+def _first_line(error):
+    lines = str(error).strip().splitlines()
+    return lines[0] if lines else type(error).__name__
 
 
 @contextlib.contextmanager
@@ -334,7 +366,7 @@ def _simulate(deck, key, build, program, version, token):
         problem = f"{program} of this worker is {found}, not {version} of the cache key"
         return key, Result(deck.name, {}, f"{problem}\n", 0.0, 0, False), problem
 
-    folder = Path(build) / "runs" / str(os.getpid())
+    folder = _run_folder(build)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck.text)
     (folder / ".spiceinit").write_text(deck.spiceinit)
@@ -376,6 +408,17 @@ def _simulate(deck, key, build, program, version, token):
     result = Result(deck.name, values, text, usage.ru_utime + usage.ru_stime, transients, False)
     problem = problem or _exit_problem(child.returncode, program) or _deck_problem(deck) or _missing(values, deck.needs)
     return key, result, problem
+
+
+def _run_folder(build):
+    """This worker's run folder, named by its process id."""
+    name = str(os.getpid())
+
+    # Give each thread of a dask worker a folder of its own, because a worker of several threads runs several decks
+    # at once, and decks that shared a folder would read each other's deck and log
+    if threading.current_thread() is not threading.main_thread():
+        name += f"-{threading.get_native_id()}"
+    return Path(build) / "runs" / name
 
 
 def _end_with_parent(parent):

@@ -15,6 +15,8 @@ OVERT characterises flip-flops of the open kits with ngspice and writes Liberty 
 
 Set `JOBS` to limit the ngspice runs at once. Each run uses one thread and its own folder under `build/runs/`. Results are cached under `build/cache/`, keyed by the deck text, its start-up file and environment, and the version line that `ngspice -v` prints (ngspice-45 : Circuit level simulation program). A second `make` simulates only what changed, and another ngspice version simulates every deck again. If `ngspice -v` cannot be run or prints no version line, the command stops with a one-line error and exit status 1 before any deck is served or run. An entry that cannot be read is simulated again and replaced. Ctrl-C ends every ngspice run with the command, and the next run resumes from the decks that had finished. The deck that was running starts again from its beginning.
 
+To run the decks on more than one machine, start a `dask.distributed` scheduler and its workers, and give its address to `overt run --scheduler tcp://HOST:PORT`. Each thread of a worker runs one deck at a time in a folder of its own, so the workers' threads set the number of runs at once, and `--jobs` is not used. Every worker needs the same `overt` package and the same ngspice as the command, because a worker whose `ngspice -v` prints another version line fails each deck it is given. A worker runs its decks in `build/runs/` under the command's own absolute path, so that path must be writable on every machine, and the progress of a long deck is reported only where that folder is shared with the command. The cache stays with the command. An address where nothing listens ends the command with a one-line error and exit status 1, before any deck runs. Ctrl-C ends the command, but a deck that is running on a worker goes on to its end there and is not kept.
+
 ## Corners
 
 A corner inside the kit's shipped ranges of temperature and supply needs no flag. A corner outside them must set `extrapolated = true`, and the Liberty header carries the flag. Past the limits below a corner is refused, flag or not, before any simulation.
