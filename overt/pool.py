@@ -10,6 +10,7 @@ import os
 import re
 import shutil
 import signal
+import socket
 import subprocess
 import sys
 import threading
@@ -25,6 +26,7 @@ from .errors import SpiceError
 NGSPICE = "ngspice"
 PROGRESS_SECONDS = 30      # report interval of a running deck, not a limit
 MARKER = "running.json"    # left in a worker's run folder while its deck runs
+VERSIONS = {}              # version line of each simulator program, read once per process
 
 # Linux prctl, to have ngspice end with its worker
 PR_SET_PDEATHSIG = 1
@@ -96,6 +98,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
 VALUE = re.compile(rf"^\s*([A-Za-z_][^\s=]*)\s*=\s*({NUMBER})(?:\s*$|\s+\w+\s*=)", re.I)
 TABLE_ROW = re.compile(rf"^\s*\S+\s+(?:{NUMBER})\s*$", re.I)
 NOINIT = re.compile(r"(?im)^[ \t]*[^*\s].*\bnoinit\b")
+VERSION_LINE = re.compile(r"ngspice-\d\S*(?:\s.*)?")
 
 
 def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
@@ -103,7 +106,12 @@ def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
     decks = list(decks)
     build = Path(build).resolve()
     store = build / "cache" / "decks"
-    keys = [_key(deck) for deck in decks]
+
+    # Check the simulator and the scheduler before any deck is served or run
+    version = simulator_version()
+    if scheduler is not None:
+        _reach(scheduler)
+    keys = [_key(deck, version) for deck in decks]
     results = [None] * len(decks)
     problems = {}
     done = 0
@@ -127,7 +135,8 @@ def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
         watch = threading.Thread(target=_watch, args=(build / "runs", token, progress, stop), daemon=True)
         watch.start()
         threads = set(threading.enumerate())
-        tasks = (joblib.delayed(_simulate)(decks[indices[0]], key, build, program, token) for key, indices in waiting.items())
+        tasks = (joblib.delayed(_simulate)(decks[indices[0]], key, build, program, version, token)
+                 for key, indices in waiting.items())
         outputs = _pool(tasks, jobs, scheduler)
         try:
             for key, result, problem in outputs:
@@ -166,6 +175,14 @@ def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
         index = min(problems)
         raise SpiceError(f"{decks[index].name}: {problems[index]}")
     return results
+
+
+def simulator_version(program=None):
+    """The version line that `ngspice -v` prints (ngspice-45 : Circuit level simulation program), read once per process."""
+    program = program or NGSPICE
+    if program not in VERSIONS:
+        VERSIONS[program] = _read_version(program)
+    return VERSIONS[program]
 
 
 def value(result, name):
@@ -212,10 +229,26 @@ def _save(store, key, result):
         raise
 
 
-def _key(deck):
+def _key(deck, version):
     environment = [[str(name), str(setting)] for name, setting in deck.env]
-    content = json.dumps([deck.text, deck.spiceinit, environment, [str(name) for name in deck.needs]])
+    content = json.dumps([deck.text, deck.spiceinit, environment, [str(name) for name in deck.needs], version])
     return hashlib.sha256(content.encode()).hexdigest()
+
+
+def _read_version(program):
+    """The first version line of `program -v`. Raises SpiceError when the program is missing, fails or prints none."""
+    try:
+        done = subprocess.run([program, "-v"], stdin=subprocess.DEVNULL, capture_output=True)
+    except OSError as error:
+        raise SpiceError(f"cannot read the simulator version: {program} -v: {error.strerror}") from None
+    problem = _exit_problem(done.returncode, f"{program} -v")
+    if problem:
+        raise SpiceError(f"cannot read the simulator version: {problem}")
+    for line in done.stdout.decode(errors="replace").splitlines():
+        match = VERSION_LINE.fullmatch(line.strip(" \t*"))
+        if match:
+            return match[0]
+    raise SpiceError(f"cannot read the simulator version: {program} -v printed no version line (ngspice-N)")
 
 
 def _pool(tasks, jobs, scheduler):
@@ -224,14 +257,14 @@ def _pool(tasks, jobs, scheduler):
     if scheduler is None:
         with _interrupts_ignored(), joblib.parallel_config(backend="loky", initializer=_ignore_interrupts):
             return joblib.Parallel(n_jobs=jobs, return_as="generator_unordered")(tasks)
-    try:
-        import dask.distributed
-    except ImportError:
-        raise SpiceError(f"scheduler {scheduler} needs dask.distributed, which is not installed") from None
+    import dask.distributed
 
     # Let the cluster set the width, because n_jobs=1 would run every deck here.
     def spread():
-        client = dask.distributed.Client(scheduler)
+        try:
+            client = dask.distributed.Client(scheduler)
+        except (OSError, ValueError) as error:
+            raise SpiceError(f"scheduler {scheduler}: {_first_line(error)}") from None
         try:
             with joblib.parallel_config(backend="dask"):
                 yield from joblib.Parallel(n_jobs=-1, return_as="generator_unordered")(tasks)
@@ -239,6 +272,35 @@ def _pool(tasks, jobs, scheduler):
             client.close()
 
     return spread()
+
+
+def _reach(scheduler):
+    """Fail at once, with one line, when nothing listens at a scheduler address."""
+    try:
+        from distributed.comm import parse_address
+        from distributed.comm.addressing import parse_host_port
+    except ImportError:
+        raise SpiceError(f"scheduler {scheduler} needs dask.distributed, which is not installed") from None
+    try:
+        scheme, location = parse_address(scheduler)
+        if scheme not in ("tcp", "tls"):
+            raise SpiceError(f"scheduler {scheduler}: the scheme must be tcp or tls, not {scheme}")
+        host, port = parse_host_port(location)
+    except (TypeError, ValueError) as error:
+        raise SpiceError(f"scheduler {scheduler}: not an address of the form tcp://HOST:PORT ({error})") from None
+
+    # Open one plain TCP connection first, so that a refused port fails at once. The dask Client would retry
+    # for distributed.comm.timeouts.connect seconds, and a limit in seconds must not decide whether a run fails.
+    try:
+        with socket.create_connection((host, port)):
+            pass
+    except OSError as error:
+        raise SpiceError(f"scheduler {scheduler}: cannot connect ({error.strerror or error})") from None
+
+
+def _first_line(error):
+    lines = str(error).strip().splitlines()
+    return lines[0] if lines else type(error).__name__
 
 
 @contextlib.contextmanager
@@ -292,9 +354,19 @@ def _watch(runs, token, progress, stop):
             progress(f"{name}  running {seconds:.0f} s, {count} transient{plural} finished")
 
 
-def _simulate(deck, key, build, program, token):
+def _simulate(deck, key, build, program, version, token):
     """Run one deck in this worker's own folder; a worker keeps nothing between decks."""
-    folder = Path(build) / "runs" / str(os.getpid())
+
+    # Refuse a worker whose simulator is not the one of the cache key, as on another machine of a cluster
+    try:
+        found = simulator_version(program)
+    except SpiceError as error:
+        return key, Result(deck.name, {}, f"{error}\n", 0.0, 0, False), str(error)
+    if found != version:
+        problem = f"{program} of this worker is {found}, not {version} of the cache key"
+        return key, Result(deck.name, {}, f"{problem}\n", 0.0, 0, False), problem
+
+    folder = _run_folder(build)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck.text)
     (folder / ".spiceinit").write_text(deck.spiceinit)
@@ -336,6 +408,17 @@ def _simulate(deck, key, build, program, token):
     result = Result(deck.name, values, text, usage.ru_utime + usage.ru_stime, transients, False)
     problem = problem or _exit_problem(child.returncode, program) or _deck_problem(deck) or _missing(values, deck.needs)
     return key, result, problem
+
+
+def _run_folder(build):
+    """This worker's run folder, named by its process id."""
+    name = str(os.getpid())
+
+    # Give each thread of a dask worker a folder of its own, because a worker of several threads runs several decks
+    # at once, and decks that shared a folder would read each other's deck and log
+    if threading.current_thread() is not threading.main_thread():
+        name += f"-{threading.get_native_id()}"
+    return Path(build) / "runs" / name
 
 
 def _end_with_parent(parent):

@@ -15,7 +15,9 @@ OVERT characterises flip-flops of the open kits with ngspice and writes Liberty 
 
 `overt run` and `make bench` write and remove a small file in `build/` and in each folder they fill before any deck is rendered, so that a read-only `build/` or a file in its place is refused at once. Every Liberty file and report is written under a temporary name and then renamed, so a full disk ends the run with a one-line error and exit status 1 and leaves each earlier file whole.
 
-Set `JOBS` to limit the ngspice runs at once. Each run uses one thread and its own folder under `build/runs/`. Results are cached under `build/cache/`, keyed by the deck text, so a second `make` simulates only what changed. An entry that cannot be read is simulated again and replaced. Ctrl-C ends every ngspice run with the command, and the next run resumes from the decks that had finished. The deck that was running starts again from its beginning.
+Set `JOBS` to limit the ngspice runs at once. Each run uses one thread and its own folder under `build/runs/`. Results are cached under `build/cache/`, keyed by the deck text, its start-up file and environment, and the version line that `ngspice -v` prints (ngspice-45 : Circuit level simulation program). A second `make` simulates only what changed, and another ngspice version simulates every deck again. If `ngspice -v` cannot be run or prints no version line, the command stops with a one-line error and exit status 1 before any deck is served or run. An entry that cannot be read is simulated again and replaced. Ctrl-C ends every ngspice run with the command, and the next run resumes from the decks that had finished. The deck that was running starts again from its beginning.
+
+To run the decks on more than one machine, start a `dask.distributed` scheduler and its workers, and give its address to `overt run --scheduler tcp://HOST:PORT`. Each thread of a worker runs one deck at a time in a folder of its own, so the workers' threads set the number of runs at once, and `--jobs` is not used. Every worker needs the same `overt` package and the same ngspice as the command, because a worker whose `ngspice -v` prints another version line fails each deck it is given. A worker runs its decks in `build/runs/` under the command's own absolute path, so that path must be writable on every machine, and the progress of a long deck is reported only where that folder is shared with the command. The cache stays with the command. An address where nothing listens ends the command with a one-line error and exit status 1, before any deck runs. Ctrl-C ends the command, but a deck that is running on a worker goes on to its end there and is not kept.
 
 ## Corners
 
@@ -60,7 +62,7 @@ The other cells of the design are still timed with the kit's tables at the kit's
 
 ## Decks
 
-Every simulation is a deck rendered from a template, and the rendered text is what the cache key covers. A failed deck is kept, with its log, under `build/runs/failed/`. A cell with a failed deck is left out of the library, and the line that reports it names every failed deck of the cell with its reason. To run any deck by hand, copy it with the kit's start-up file and run ngspice in batch mode:
+Every simulation is a deck rendered from a template, and the rendered text, with the ngspice version, is what the cache key covers. A failed deck is kept, with its log, under `build/runs/failed/`. A cell with a failed deck is left out of the library, and the line that reports it names every failed deck of the cell with its reason. To run any deck by hand, copy it with the kit's start-up file and run ngspice in batch mode:
 
 ```
 cd build/runs/failed
