@@ -9,7 +9,8 @@ from pathlib import Path
 
 from . import __version__
 from .characterise import GROUPS, STEPS
-from .errors import ConfigError, write_file
+from . import pool
+from .errors import ConfigError, SpiceError, write_file
 from .kits import adapter
 from .liberty import FROM_KIT
 from .measure import OPTIONS
@@ -50,14 +51,11 @@ def file_hash(path):
 
 @functools.cache
 def ngspice_version():
+    """The version line that the cache keys hold, or why it was not read."""
     try:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    except OSError as error:
+        return pool.simulator_version()
+    except SpiceError as error:
         return f"not read ({error})"
-    if done.returncode:
-        return f"not read (ngspice -v exited with {done.returncode}{first_line(done.stderr)})"
-    found = re.search(r"ngspice-[\w.+-]+", done.stdout + done.stderr)
-    return found[0] if found else "not read (ngspice -v printed no version)"
 
 
 def project_version(root):

@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from overt import __version__, report
+from overt import __version__, pool, report
 from test_liberty import KIT_ATTRIBUTES, made_up_result, named
 
 
@@ -22,6 +22,7 @@ def bare_path(tmp_path, monkeypatch):
     folder = tmp_path / "bin"
     folder.mkdir()
     monkeypatch.setenv("PATH", str(folder))
+    monkeypatch.setattr(pool, "VERSIONS", {})
     report.ngspice_version.cache_clear()
     yield folder
     report.ngspice_version.cache_clear()
@@ -33,7 +34,7 @@ def test_ngspice_version_is_read(bare_path):
     program(bare_path, "ngspice", ["******", "** ngspice-45.2 : Circuit level simulation program"])
     found = report.ngspice_version()
     print("read:", found)
-    assert found == "ngspice-45.2"
+    assert found == "ngspice-45.2 : Circuit level simulation program"
 
 
 def test_missing_ngspice_is_not_read(bare_path):
@@ -46,14 +47,14 @@ def test_failing_ngspice_is_not_read(bare_path):
     program(bare_path, "ngspice", ["** ngspice-45.2 : Circuit level simulation program"], status=3)
     found = report.ngspice_version()
     print("failed:", found)
-    assert found.startswith("not read (ngspice -v exited with 3")
+    assert found.startswith("not read (") and "ngspice -v exited with status 3" in found
 
 
 def test_ngspice_without_a_version_line_is_not_read(bare_path):
     program(bare_path, "ngspice", ["Circuit level simulation program"])
     found = report.ngspice_version()
     print("no version:", found)
-    assert found == "not read (ngspice -v printed no version)"
+    assert found.startswith("not read (") and "printed no version line" in found
 
 
 # Project version
@@ -90,9 +91,11 @@ def test_versions_are_read_without_a_time_limit(tmp_path, monkeypatch):
 
     def recorded(command, **options):
         calls.append((command[0], options))
-        return subprocess.CompletedProcess(command, 0, "ngspice-45.2\n" if command[0] == "ngspice" else "abc1234\n", "")
+        text = "ngspice-45.2\n" if command[0] == "ngspice" else "abc1234\n"
+        return subprocess.CompletedProcess(command, 0, text if options.get("text") else text.encode(), "" if options.get("text") else b"")
 
-    monkeypatch.setattr(report.subprocess, "run", recorded)
+    monkeypatch.setattr(subprocess, "run", recorded)
+    monkeypatch.setattr(pool, "VERSIONS", {})
     report.ngspice_version.cache_clear()
     try:
         report.ngspice_version()
