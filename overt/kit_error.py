@@ -699,15 +699,20 @@ class Gate:
     constraints: float
 
 
+def read_json(path, shown):
+    """The content of a JSON file, or a one-line error that names it as shown."""
+    try:
+        return json.loads(Path(path).read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ComparisonError(f"{shown}: cannot be read as JSON ({error})".replace("\n", " ")) from None
+
+
 def signoff_gate(path, corner):
     """The corner's gated kit median of delay and slew, and the constraints median, from report.json."""
     path = Path(path)
     if not path.is_file():
         raise ComparisonError(f"{path}: no such signoff report (run signoff)")
-    try:
-        report = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ComparisonError(f"{path.name}: cannot be read as JSON ({error})".replace("\n", " ")) from None
+    report = read_json(path, path.name)
     figures = report.get("figures") if isinstance(report, dict) else None
     if not isinstance(figures, dict):
         raise ComparisonError(f"{path.name}: figures is missing")

@@ -2,7 +2,6 @@
 
 import functools
 import hashlib
-import json
 import re
 import subprocess
 from pathlib import Path
@@ -177,7 +176,7 @@ def judged_inputs(folder, root):
     """{resolved path: sha256} of the inputs that a signoff output folder's report.json records.
 
     None for a folder that judges no library, such as one that signoff extract wrote (no models folder)."""
-    from .kit_error import ComparisonError
+    from .kit_error import ComparisonError, read_json
 
     report = folder / "report.json"
     shown_report = report.relative_to(root)
@@ -186,10 +185,7 @@ def judged_inputs(folder, root):
             raise ComparisonError(f"{shown_report}: no such signoff report, so the libraries that the run in "
                                   f"{folder.relative_to(root)} judged cannot be read; run signoff again")
         return None
-    try:
-        content = json.loads(report.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ComparisonError(f"{shown_report}: cannot be read as JSON ({error})".replace("\n", " ")) from None
+    content = read_json(report, shown_report)
     inputs = content.get("inputs") if isinstance(content, dict) else None
     if not isinstance(inputs, dict):
         raise ComparisonError(f"{shown_report}: inputs is missing or not a table of files and their sha256")

@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from overt.corner import Corner
-from overt.kit_error import ComparisonError
 from overt.report import signoff_run
+from test_kit_error import refused as refused_call
 
 CASES = Path(__file__).parent / "cases/signoff_runs"
 CORNER = Corner("fast_1p32V_m40C", "ihp-sg13g2", "ff", 1.32, -40.0)
@@ -29,14 +29,7 @@ def project(root, **folders):
 
 
 def refused(root, *fields):
-    with pytest.raises(ComparisonError) as caught:
-        signoff_run(root, CORNER)
-    message = str(caught.value)
-    print("refused:", message)
-    assert "\n" not in message
-    for text in fields:
-        assert text in message, message
-    return message
+    return refused_call(lambda: signoff_run(root, CORNER), *fields)
 
 
 # Found
