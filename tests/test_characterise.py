@@ -22,7 +22,7 @@ class FakePool:
         self.calls = []
         self.costs = {}
 
-    def __call__(self, decks, build, jobs=1, progress=print, keep_going=False):
+    def __call__(self, decks, build, jobs=1, progress=print, keep_going=False, scheduler=None):
         decks = list(decks)
         self.calls.append([deck.name for deck in decks])
         results = []

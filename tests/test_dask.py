@@ -183,4 +183,4 @@ def test_run_with_an_unreachable_scheduler_exits_with_status_1(capsys, tmp_path)
     assert f"1 cells, the workers of {address}" in printed.out
     assert printed.err.startswith(f"overt: error: scheduler {address}: cannot connect")
     assert printed.err.count("\n") == 1
-    assert not (tmp_path / "build/runs").exists()
+    assert not any((tmp_path / "build/runs").iterdir()), "a deck was run"
