@@ -122,12 +122,12 @@ def test_curved_edge_crosses_its_thresholds_where_signoff_does(header, edge, nam
 
 def test_curved_thresholds_of_the_test_header(header):
     levels = levels_of(header, "curved_dff")
-    assert np.ravel(levels.rise_shape) == pytest.approx(np.ravel([(0, 0), (1 / 6, 0.2), (1 / 3, 0.5), (2 / 3, 0.9), (1, 1)]))
-    assert np.ravel(levels.fall_shape) == pytest.approx(np.ravel([(0, 0), (3 / 8, 0.1), (5 / 8, 0.6), (1, 1)]))
+    assert np.ravel(levels.rise_shape) == pytest.approx(np.ravel([(0, 0), (1 / 6, 0.2), (1 / 3, 0.5), (2 / 3, 0.9), (1, 1)]), abs=1e-9)
+    assert np.ravel(levels.fall_shape) == pytest.approx(np.ravel([(0, 0), (3 / 8, 0.1), (5 / 8, 0.6), (1, 1)]), abs=1e-9)
     assert levels.input_level(RISE) == 0.55 and levels.input_level(FALL) == 0.45
     # 55 % lies at 1/3 + (0.05 / 0.4) / 3 of the rising edge, 55 % travelled at 3/8 + (0.45 / 0.5) / 4 of the falling one
-    assert levels.crossing_share(RISE) == pytest.approx(1 / 3 + 0.05 / 0.4 / 3)
-    assert levels.crossing_share(FALL) == pytest.approx(3 / 8 + 0.45 / 0.5 / 4)
+    assert levels.crossing_share(RISE) == pytest.approx(1 / 3 + 0.05 / 0.4 / 3, abs=1e-9)
+    assert levels.crossing_share(FALL) == pytest.approx(3 / 8 + 0.45 / 0.5 / 4, abs=1e-9)
     # 15 to 95 % of the rise is 1/8 to 5/6 of its time, 20 to 80 % travelled of the fall is 0.425 to 0.8125
     assert levels.ramp(10e-12, RISE) == pytest.approx(10e-12 * 0.6 / (5 / 6 - 1 / 8), rel=1e-12, abs=0)
     assert levels.ramp(10e-12, FALL) == pytest.approx(10e-12 * 0.6 / (0.8125 - 0.425), rel=1e-12, abs=0)
@@ -140,7 +140,7 @@ def test_cell_attributes_name_the_waveform_of_pins_that_name_none(header):
 def test_the_default_waveform_drives_a_cell_that_names_none(header):
     levels = levels_of(header, "plain_dff")
     assert levels.rise_shape == levels.fall_shape
-    assert np.ravel(levels.rise_shape) == pytest.approx(np.ravel([(0, 0), (0.6, 0.3), (1, 1)]))
+    assert np.ravel(levels.rise_shape) == pytest.approx(np.ravel([(0, 0), (0.6, 0.3), (1, 1)]), abs=1e-9)
     assert Thresholds.from_header(header) == levels
 
 
@@ -190,7 +190,7 @@ def test_asap7_flop_is_driven_with_its_predriver_waveform():
 
 
 def test_rows_that_are_one_shape_within_the_tolerance_are_taken(header):
-    assert np.ravel(levels_of(header, "close_rows_dff").rise_shape) == pytest.approx(np.ravel([(0, 0), (0.1, 0.2), (1, 1)]))
+    assert np.ravel(levels_of(header, "close_rows_dff").rise_shape) == pytest.approx(np.ravel([(0, 0), (0.1, 0.2), (1, 1)]), abs=1e-9)
 
 
 def refused_config(call, *fields):

@@ -54,12 +54,12 @@ def made_up(constraint_index):
 def test_grids_take_the_kit_index_in_seconds_and_farads():
     header = SimpleNamespace(time_scale=1e-9, capacitance_scale=1e-12)
     slews, loads, constraint = grids(made_up([0.02, 0.5, 1.3, 2.5]), header)
-    assert slews == pytest.approx([1e-11, 1e-10, 1e-9])
-    assert loads == pytest.approx([1e-15, 1e-14])
+    assert slews == pytest.approx([1e-11, 1e-10, 1e-9], abs=0.001e-12)
+    assert loads == pytest.approx([1e-15, 1e-14], abs=0.001e-15)
     # first, middle and last of a longer index
-    assert constraint == pytest.approx([0.02e-9, 1.3e-9, 2.5e-9])
+    assert constraint == pytest.approx([0.02e-9, 1.3e-9, 2.5e-9], abs=0.001e-12)
     _, _, constraint = grids(made_up([0.01, 0.5, 1.5]), header)
-    assert constraint == pytest.approx([0.01e-9, 0.5e-9, 1.5e-9])
+    assert constraint == pytest.approx([0.01e-9, 0.5e-9, 1.5e-9], abs=0.001e-12)
 
 
 def test_grids_refuse_a_cell_without_tables():

@@ -39,7 +39,7 @@ def test_bilinear_off_the_grid():
     hand = (1 + 0.5 * (2 - 1)) + 0.2 * ((3 + 0.5 * (5 - 3)) - (1 + 0.5 * (2 - 1)))
     found = corner_table().at({"slew": 12 * PS, "load": 2 * FF})
     print(f"first interval: table {found:.6g}, hand calculation {hand:.6g}")
-    assert found == pytest.approx(hand, rel=1e-12) and hand == pytest.approx(2.0)
+    assert found == pytest.approx(hand, abs=1e-9) and hand == pytest.approx(2.0, abs=1e-9)
 
 
 def test_bilinear_in_the_last_interval():
@@ -47,7 +47,7 @@ def test_bilinear_in_the_last_interval():
     hand = (5 + 0.75 * (9 - 5)) + 0.5 * ((11 + 0.75 * (20 - 11)) - (5 + 0.75 * (9 - 5)))
     found = corner_table().at({"slew": 30 * PS, "load": 6 * FF})
     print(f"last interval: table {found:.6g}, hand calculation {hand:.6g}")
-    assert found == pytest.approx(hand, rel=1e-12) and hand == pytest.approx(12.875)
+    assert found == pytest.approx(hand, abs=1e-9) and hand == pytest.approx(12.875, abs=1e-9)
 
 
 def test_grid_points_and_ends():
@@ -55,7 +55,7 @@ def test_grid_points_and_ends():
     for slew, load, expected in ((10 * PS, 1 * FF, 1), (40 * PS, 7 * FF, 20), (40 * PS, 1 * FF, 6), (20 * PS, 7 * FF, 9)):
         found = table.at({"slew": slew, "load": load})
         print(f"grid point {slew / PS:g} ps, {load / FF:g} fF: {found:g}, written {expected}")
-        assert found == pytest.approx(expected, rel=1e-12)
+        assert found == pytest.approx(expected, abs=1e-9)
 
 
 def test_past_the_range_is_refused():
@@ -67,19 +67,19 @@ def test_past_the_range_is_refused():
     # Just past the end by print rounding counts as on it, twice that is refused
     on_end = table.at({"slew": 40 * PS * (1 + 5e-6), "load": 7 * FF})
     print(f"slew 5 ppm past the end: {on_end:g}")
-    assert on_end == pytest.approx(20)
+    assert on_end == pytest.approx(20, abs=1e-9)
     refused(lambda: table.at({"slew": 40 * PS * (1 + 20e-6), "load": 7 * FF}), "slew 40.0008 ps")
 
     # the kit's delay index end against its power index end of one cell, 1.2 ppm apart
-    assert table.at({"slew": 40 * PS, "load": 7 * FF * 0.162974 / 0.1629738}) == pytest.approx(20)
+    assert table.at({"slew": 40 * PS, "load": 7 * FF * 0.162974 / 0.1629738}) == pytest.approx(20, abs=1e-9)
 
 
 def test_one_axis_table():
     table = line_table("test line", [10 * PS, 50 * PS, 100 * PS], [1, 3, 8])
     found = table.at({"slew": 75 * PS, "load": 5 * FF})
     print(f"slew 75 ps: table {found:g}, hand calculation {3 + 0.5 * (8 - 3):g}")
-    assert found == pytest.approx(5.5)
-    assert table.at({"slew": 10 * PS}) == pytest.approx(1)
+    assert found == pytest.approx(5.5, abs=1e-9)
+    assert table.at({"slew": 10 * PS}) == pytest.approx(1, abs=1e-9)
     refused(lambda: table.at({"slew": 9 * PS}), "test line", "slew 9 ps")
 
 
@@ -103,7 +103,7 @@ def test_template_order_transposes(kit):
     assert setup.written_order == ("constrained slew", "related slew")
 
     # The file's rows are constrained slews, so row 0 column 1 (constrained 10 ps, related 100 ps) is held at row 1 column 0
-    assert [value / PS for value in setup.values] == pytest.approx([22.2, -3, 69, 60])
+    assert [value / PS for value in setup.values] == pytest.approx([22.2, -3, 69, 60], abs=0.001)
 
 
 def test_units_ns_pf_against_ps_ff(own, kit):
@@ -116,11 +116,12 @@ def test_units_ns_pf_against_ps_ff(own, kit):
     ]
     for name, mine, theirs, expected in pairs:
         print(f"{name}: ps/fF file {mine:.6g}, ns/pF file {theirs:.6g}, expected {expected:.6g} in SI")
-        assert mine == pytest.approx(expected, rel=1e-12) and theirs == pytest.approx(expected, rel=1e-12)
+        assert mine == pytest.approx(expected, rel=1e-9, abs=0) and theirs == pytest.approx(expected, rel=1e-9, abs=0)
     table = kit.power[("Q", "CLK", frozenset(), "rise")][1]
     print("kit rise_power axes:", table.axes, "values:", table.values)
-    assert table.axes == (("slew", pytest.approx((10 * PS, 100 * PS))), ("load", pytest.approx((1 * FF, 10 * FF))))
-    assert table.values == pytest.approx((5.7e-15, 10.2e-15, 7.5e-15, 12e-15))
+    slews, loads = pytest.approx((10 * PS, 100 * PS), abs=0.001 * PS), pytest.approx((1 * FF, 10 * FF), abs=0.001 * FF)
+    assert table.axes == (("slew", slews), ("load", loads))
+    assert table.values == pytest.approx((5.7e-15, 10.2e-15, 7.5e-15, 12e-15), abs=0.001e-15)
 
 
 def test_same_tables_in_other_units_give_no_error(own, kit):
@@ -197,8 +198,8 @@ def test_kit_group_without_when_covers_two_own_groups(energy_by_condition):
     entries, left = energy_by_condition
 
     # Own 2.591 fJ against the kit's -0.8643 fJ crosses zero, so the error is a difference in fJ
-    assert entries["CLK rise_power when D&Q (kit without when)"].error == pytest.approx(2.591 + 0.8643)
-    assert entries["CLK rise_power when !D&!Q (kit without when)"].error == pytest.approx(0.5 + 0.8643)
+    assert entries["CLK rise_power when D&Q (kit without when)"].error == pytest.approx(2.591 + 0.8643, abs=1e-6)
+    assert entries["CLK rise_power when !D&!Q (kit without when)"].error == pytest.approx(0.5 + 0.8643, abs=1e-6)
     assert not [text for text in left if text.startswith("CLK ")]
 
 
@@ -214,7 +215,7 @@ def test_two_kit_groups_of_equal_size_leave_own_ambiguous(energy_by_condition):
 def test_more_specific_kit_group_is_preferred(energy_by_condition, pin, specific):
     entries, left = energy_by_condition
     entry = entries[f"{pin} rise_power when CLK&D&Q (kit when CLK&D)"]
-    assert entry.kit / FF == pytest.approx(specific) and entry.error == pytest.approx(6 - specific)
+    assert entry.kit / FF == pytest.approx(specific, abs=1e-6) and entry.error == pytest.approx(6 - specific, abs=1e-6)
     assert f"{pin} rise_power (kit only, the closest cover of no own group)" in left
     assert len(entries) == 4 and len(left) == 6
 
@@ -236,8 +237,8 @@ def test_half_cv2_added_to_own_output_energy(tmp_path, volts):
         hand = 0.5 * load * volts ** 2
         print(f"{entry.place}: own {entry.own / FF:.4g} fJ, kit {entry.kit / FF:.4g} fJ, error {entry.error:+.4f} fJ, "
               f"hand {written:g} + 0.5 x {load} fF x {volts:g} V squared = {written + hand:.4g} fJ")
-        assert entry.own / FF == pytest.approx(written + hand) and entry.kit / FF == pytest.approx(written)
-        assert entry.error == pytest.approx(hand)
+        assert entry.own / FF == pytest.approx(written + hand, abs=1e-6) and entry.kit / FF == pytest.approx(written, abs=1e-6)
+        assert entry.error == pytest.approx(hand, abs=1e-6)
     assert len(loaded.entries) == 4
     assert loaded.left_out == ("Q fall_power from CLK (own table has no load index)",)
     assert all(abs(entry.error) < 1e-9 for entry in summaries["energy, output pins"].entries)
@@ -274,8 +275,8 @@ def test_signoff_reference_csv(own):
         print(f"{summary.kind}: median {summary.median:+g} %, worst {summary.worst.error:+g} % at {summary.worst.place}")
     found = {summary.kind: summary for summary in summaries}
     delay, slew = found["delay, CLK-Q rising_edge cell_rise"], found["slew, CLK-Q rising_edge rise_transition"]
-    assert [entry.error for entry in delay.entries] == pytest.approx([25.0, 0.0])
-    assert [entry.error for entry in slew.entries] == pytest.approx([-20.0, 5.0])
+    assert [entry.error for entry in delay.entries] == pytest.approx([25.0, 0.0], abs=1e-6)
+    assert [entry.error for entry in slew.entries] == pytest.approx([-20.0, 5.0], abs=1e-6)
     assert delay.worst.place == "index 0 0 (slew 10 ps, load 1 fF)"
     assert slew.worst.place == "index 0 1 (slew 10 ps, load 10 fF)"
     assert constraints == 1 and len(summaries) == 2

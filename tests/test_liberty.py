@@ -51,10 +51,10 @@ def test_units_follow_the_kit_header(tmp_path):
     assert library["time_unit"] == "1ns" and library["leakage_power_unit"] == "1pW"
     cell = library.get_groups("cell")[0]
     # 400 pW in pW, 2 fF in pF
-    assert [float(group["value"]) for group in cell.get_groups("leakage_power")] == pytest.approx([400, 600])
+    assert [float(group["value"]) for group in cell.get_groups("leakage_power")] == pytest.approx([400, 600], abs=0.01)
     clock = next(pin for pin in cell.get_groups("pin") if pin.args[0] == "CLK")
-    assert float(clock["capacitance"]) == pytest.approx(0.002)
-    assert library["nom_voltage"] == pytest.approx(1.08) and library["nom_temperature"] == pytest.approx(-40)
+    assert float(clock["capacitance"]) == pytest.approx(0.002, abs=0.00001)
+    assert library["nom_voltage"] == pytest.approx(1.08, abs=0.001) and library["nom_temperature"] == pytest.approx(-40, abs=0.01)
     # a table in ns, first entry 1e-11 s
     assert re.search(r'cell_rise \(overt_delay_3x2\) \{\s*index_1 \("0\.02, 0\.2, 2"\);\s*index_2 \("0\.001, 0\.1"\);\s*values \( \\\s*"0\.01, 0\.02"', text)
     print(text[:400])

@@ -45,11 +45,11 @@ def test_sky130_header(sky130_header):
     header = sky130_header
     assert header.library == "sky130_fd_sc_hd__tt_025C_1v80"
     assert header.delay_model == "table_lookup"
-    assert header.time_unit == "1ns" and header.time_scale == pytest.approx(1e-9)
-    assert header.capacitive_load_unit == (1.0, "pf") and header.capacitance_scale == pytest.approx(1e-12)
+    assert header.time_unit == "1ns" and header.time_scale == pytest.approx(1e-9, rel=1e-9, abs=0)
+    assert header.capacitive_load_unit == (1.0, "pf") and header.capacitance_scale == pytest.approx(1e-12, rel=1e-9, abs=0)
     assert header.voltage_unit == "1V" and header.voltage_scale == 1.0
-    assert header.current_unit == "1mA" and header.current_scale == pytest.approx(1e-3)
-    assert header.leakage_power_unit == "1nW" and header.leakage_scale == pytest.approx(1e-9)
+    assert header.current_unit == "1mA" and header.current_scale == pytest.approx(1e-3, rel=1e-9, abs=0)
+    assert header.leakage_power_unit == "1nW" and header.leakage_scale == pytest.approx(1e-9, rel=1e-9, abs=0)
     assert header.pulling_resistance_unit == "1kohm"
     assert header.slew_derate_from_library == 1.0
     assert header.default_operating_conditions == "tt_025C_1v80"
@@ -62,10 +62,10 @@ def test_ihp_header(ihp_header):
     header = ihp_header
     assert header.library == "sg13g2_stdcell_typ_1p20V_25C"
     assert header.delay_model == "table_lookup"
-    assert header.time_unit == "1ns" and header.time_scale == pytest.approx(1e-9)
-    assert header.capacitive_load_unit == (1.0, "pf") and header.capacitance_scale == pytest.approx(1e-12)
-    assert header.leakage_power_unit == "1pW" and header.leakage_scale == pytest.approx(1e-12)
-    assert header.current_unit == "1uA" and header.current_scale == pytest.approx(1e-6)
+    assert header.time_unit == "1ns" and header.time_scale == pytest.approx(1e-9, rel=1e-9, abs=0)
+    assert header.capacitive_load_unit == (1.0, "pf") and header.capacitance_scale == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert header.leakage_power_unit == "1pW" and header.leakage_scale == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert header.current_unit == "1uA" and header.current_scale == pytest.approx(1e-6, rel=1e-9, abs=0)
     assert header.slew_derate_from_library == 1.0
     assert header.default_operating_conditions == "sg13g2_stdcell_typ_1p20V_25C"
     assert (header.nom_voltage, header.nom_temperature) == (1.2, 25.0)

@@ -66,7 +66,7 @@ def test_good_deck_gives_values_and_transients(tmp_path):
     assert not result.cached
     assert result.transients == 2
     assert result.cpu_seconds > 0
-    assert result.values["tcq"] == [pytest.approx(6.93109e-10, rel=1e-5)]
+    assert result.values["tcq"] == [pytest.approx(6.93109e-10, abs=0.01e-12)]
     assert result.values["ratio"] == [1.5e-3]
     assert result.values["plain"] == [2.5]
     assert pool.value(result, "TCQ") == result.values["tcq"][0]
@@ -239,7 +239,7 @@ def test_garbled_value_is_not_a_number(tmp_path):
 def test_netlist_measures_fail_quietly_outside_needs(tmp_path):
     (result,), _ = run([deck("netlist_measures")], tmp_path)
     assert result.transients == 1
-    assert result.values["tcq"] == [pytest.approx(6.93109e-10, rel=1e-5)]
+    assert result.values["tcq"] == [pytest.approx(6.93109e-10, abs=0.01e-12)]
     assert math.isnan(result.values["late"][0])
     assert math.isnan(result.values["double"][0])
 
@@ -296,8 +296,8 @@ def test_two_decks_in_parallel_keep_deck_order(tmp_path):
     decks = [deck("rc_slow"), step_deck()]
     results, lines = run(decks, tmp_path, jobs=2)
     assert [result.name for result in results] == ["pool/rc_slow", "pool/rc_step"]
-    assert results[0].values["tcq"] == [pytest.approx(1.386246e-09, rel=1e-5)]
-    assert results[1].values["tcq"] == [pytest.approx(6.93109e-10, rel=1e-5)]
+    assert results[0].values["tcq"] == [pytest.approx(1.386246e-09, abs=0.01e-12)]
+    assert results[1].values["tcq"] == [pytest.approx(6.93109e-10, abs=0.01e-12)]
     assert sorted(line.split()[0] for line in lines) == ["[1/2]", "[2/2]"]
 
 

@@ -88,5 +88,5 @@ def test_written_library_drives_with_the_kits_waveform():
     assert names == {"PreDriver20.5:rise", "PreDriver20.5:fall"}
     for name in names:
         ours, theirs = written.driver_waveforms[name], shipped.driver_waveforms[name]
-        assert ours.voltages == theirs.voltages and ours.slews == pytest.approx(theirs.slews, rel=1e-9)
+        assert ours.voltages == theirs.voltages and ours.slews == pytest.approx(theirs.slews, rel=1e-9, abs=0)
         assert all(mine == pytest.approx(kits, rel=1e-9, abs=0) for mine, kits in zip(ours.rows, theirs.rows))

@@ -79,4 +79,4 @@ def test_leakage_of_a_held_state(kit, tmp_path):
     print(f"{own.cell.name} {state['when']}: Liberty {stated * 1e12:.3f} pW, second simulation at gmin {GMIN:g} "
           f"{watts * 1e12:.3f} pW")
     # 2 % is twice the drift the product accepts, and a gmin share at 1e-14 S on sky130 would already exceed it
-    assert watts == pytest.approx(stated, rel=0.02)
+    assert watts == pytest.approx(stated, rel=0.02, abs=0)
