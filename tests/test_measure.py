@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from overt.bench import COULOMBS_PER_VOLT as COULOMBS
-from overt.bench import Thresholds
+from overt.bench import RISE, Thresholds
 from overt.cell import Cell
 from overt.errors import MeasureError, SpiceError
 from overt.measure import constraints, nldm, pins, reset
@@ -35,12 +35,16 @@ def result(values, name="made-up"):
 
 # Clock-to-Q
 
-def clock_to_q_values(settled=(1.0, 0.0)):
+def clock_to_q_values(slip=None):
+    """Values of one clock-to-Q run; slip moves the level of (capture, output) at the end of the capture by a share of the supply."""
+    slip = slip or {}
     values = {}
     for capture, stored in ((1, 1), (2, 0)):
-        values |= {f"d{capture}_Q_0": 100e-12 * capture, f"t{capture}_Q_0": 30e-12, f"v{capture}_Q_0": settled[capture - 1] * VDD if stored else settled[1] * VDD,
-                   f"d{capture}_Q_N_0": 90e-12 * capture, f"t{capture}_Q_N_0": 40e-12, f"v{capture}_Q_N_0": (1 - stored) * VDD,
+        levels = {"Q": stored, "Q_N": 1 - stored}
+        values |= {f"d{capture}_Q_0": 100e-12 * capture, f"t{capture}_Q_0": 30e-12,
+                   f"d{capture}_Q_N_0": 90e-12 * capture, f"t{capture}_Q_N_0": 40e-12,
                    f"a{capture}_0": 10e-15 / COULOMBS, f"b{capture}_0": -20e-15 / COULOMBS, f"i{capture}_0": -1e-9}
+        values |= {f"v{capture}_{pin}_0": (level + slip.get((capture, pin), 0.0)) * VDD for pin, level in levels.items()}
     return values
 
 
@@ -51,18 +55,21 @@ def test_clock_to_q_energy_against_a_hand_calculation():
     # supply charge 30 fC less 1 nA over the window, at 1.2 V, less half CV^2 of both outputs' 1 fF, shared by two outputs
     expected = (1.2 * (30e-15 - 1e-9 * half) - 2 * 0.5 * 1e-15 * 1.2 ** 2) / 2
     print(f"energy {tables['Q']['rise_power'][0, 0]:.5g} J, hand calculation {expected:.5g} J")
-    assert tables["Q"]["rise_power"][0, 0] == pytest.approx(expected, rel=1e-9)
-    assert tables["Q"]["cell_rise"][0, 0] == pytest.approx(100e-12)
-    assert tables["Q"]["cell_fall"][0, 0] == pytest.approx(200e-12)
-    assert tables["Q_N"]["cell_fall"][0, 0] == pytest.approx(90e-12)
-    assert tables["Q_N"]["rise_transition"][0, 0] == pytest.approx(40e-12)
+    assert tables["Q"]["rise_power"][0, 0] == pytest.approx(expected, abs=0.01e-15)
+    assert tables["Q"]["cell_rise"][0, 0] == pytest.approx(100e-12, abs=0.01e-12)
+    assert tables["Q"]["cell_fall"][0, 0] == pytest.approx(200e-12, abs=0.01e-12)
+    assert tables["Q_N"]["cell_fall"][0, 0] == pytest.approx(90e-12, abs=0.01e-12)
+    assert tables["Q_N"]["rise_transition"][0, 0] == pytest.approx(40e-12, abs=0.01e-12)
 
 
-def test_clock_to_q_refuses_an_output_that_has_not_settled():
+@pytest.mark.parametrize("capture, pin, direction", [(1, "Q", -1), (1, "Q", 1), (2, "Q", 1), (2, "Q", -1), (1, "Q_N", 1), (2, "Q_N", -1)],
+                         ids=["Q high, below", "Q high, above", "Q low, above", "Q low, below", "Q_N low, above", "Q_N high, below"])
+def test_clock_to_q_refuses_an_output_that_has_not_settled(capture, pin, direction):
     own = context(flip_flop())
-    nldm.parse(own, [result(clock_to_q_values(settled=(0.981, 0.0)))])
-    with pytest.raises(MeasureError, match="not settled"):
-        nldm.parse(own, [result(clock_to_q_values(settled=(0.979, 0.0)))])
+    print(f"{pin} at the end of capture {capture}: 1.99 % of the supply off its level passes, 2.01 % fails")
+    nldm.parse(own, [result(clock_to_q_values({(capture, pin): direction * 0.0199}))])
+    with pytest.raises(MeasureError, match=rf"{pin} is at \S+ of the supply at the end of capture {capture}, load 0; it has not settled"):
+        nldm.parse(own, [result(clock_to_q_values({(capture, pin): direction * 0.0201}))])
 
 
 def test_clock_to_q_refuses_a_missing_value():
@@ -104,10 +111,10 @@ def test_clear_takes_the_slowest_side_state(slowest, inverse):
     print(f"slowest {slowest}: sides {sides} simulated inside, {tables['Q']['side'].tolist()} written")
     for slew in range(3):
         for load in range(3):
-            assert tables["Q"]["cell_fall"][slew, load] == pytest.approx(140e-12 + 10e-12 * load + 5e-12 * slew)
+            assert tables["Q"]["cell_fall"][slew, load] == pytest.approx(140e-12 + 10e-12 * load + 5e-12 * slew, abs=0.01e-12)
             assert tables["Q"]["side"][slew, load] == slowest[slew]
             # the slew and energy come from that same state
-            assert tables["Q"]["fall_transition"][slew, load] == pytest.approx(10e-12 * (slowest[slew] + 1))
+            assert tables["Q"]["fall_transition"][slew, load] == pytest.approx(10e-12 * (slowest[slew] + 1), abs=0.01e-12)
 
 
 def test_clear_inside_the_grid_keeps_only_the_chosen_sides():
@@ -116,7 +123,8 @@ def test_clear_inside_the_grid_keeps_only_the_chosen_sides():
     corners, inner, sides = clear_grid(own, (1, 0, 1))
     assert sides == [1]
     tables = reset.parse(own, corners, inner, sides)
-    assert tables["Q"]["side"][1, 1] == 1 and tables["Q"]["cell_fall"][1, 1] == pytest.approx(100e-12 + 10e-12 + 5e-12 + 1e-12)
+    assert tables["Q"]["side"][1, 1] == 1
+    assert tables["Q"]["cell_fall"][1, 1] == pytest.approx(100e-12 + 10e-12 + 5e-12 + 1e-12, abs=0.01e-12)
 
 
 def test_clear_refuses_an_output_left_high():
@@ -154,8 +162,9 @@ def test_search_writes_the_passing_end():
     tables, records = constraints.parse(own, search_results(own))
     assert len(records) == 4
     setup_rise = next(record for record in records if record["kind"] == "setup" and record["edge"] == "rise")
-    assert tables[("D", "setup", 1)][0, 0] == pytest.approx(setup_rise["value"])
-    assert setup_rise["value"] == pytest.approx(-9.5e-12 + next(s.index for s in constraints.searches(own) if s.kind == "setup" and s.edge == 1) * 1e-12)
+    assert tables[("D", "setup", 1)][0, 0] == pytest.approx(setup_rise["value"], abs=0.01e-12)
+    index = next(search.index for search in constraints.searches(own) if search.kind == "setup" and search.edge == 1)
+    assert setup_rise["value"] == pytest.approx(-9.5e-12 + index * 1e-12, abs=0.01e-12)
     assert setup_rise["steps"] == 5
 
 
@@ -287,11 +296,12 @@ def test_scan_pins_toggle_in_each_side_state_that_selects_them():
 
 # Leakage
 
-def leakage_values(own, drift=0.0, slip=0.0):
+def leakage_values(own, early=1.0, late=1.0, slip=0.0):
+    """Values of one leakage run, with the supply current early and late given in nA."""
     values = {}
     for index, state in enumerate(pins.leakage_states(own.cell)):
-        values[f"a_vvdd_{index}"] = -1e-9 * (1 + drift)
-        values[f"b_vvdd_{index}"] = -1e-9
+        values[f"a_vvdd_{index}"] = -1e-9 * early
+        values[f"b_vvdd_{index}"] = -1e-9 * late
         for pin in own.cell.inputs:
             values[f"a_v{pin.lower()}_{index}"] = values[f"b_v{pin.lower()}_{index}"] = -1e-12
         for pin in own.cell.outputs:
@@ -308,14 +318,18 @@ def test_leakage_adds_every_source():
     print(f"{condition}: {watts:.4g} W")
     assert condition == "CLK&D&RESET_B&Q"
     # 1 nA from the supply and 1 pA into each of the three high inputs
-    assert watts == pytest.approx(1.2 * 1e-9 + 3 * 1.2 * 1e-12)
+    assert watts == pytest.approx(1.2 * 1e-9 + 3 * 1.2 * 1e-12, abs=0.01e-12)
 
 
-def test_leakage_refuses_a_current_still_moving():
+@pytest.mark.parametrize("inside, past", [((1.0099, 1.0), (1.0101, 1.0)), ((1.0, 1.0100), (1.0, 1.0102))],
+                         ids=["early larger", "late larger"])
+def test_leakage_refuses_a_current_still_moving(inside, past):
+    # the limit is 1 % of the late current plus 10 fA, so a late current of 1.0100 nA after 1 nA is still inside it
     own = context(flip_flop())
-    pins.leakage_parse(own, result(leakage_values(own, drift=0.0099)))
-    with pytest.raises(MeasureError, match="still moves"):
-        pins.leakage_parse(own, result(leakage_values(own, drift=0.0101)))
+    print(f"early and late supply current {inside} nA pass, {past} nA fail")
+    pins.leakage_parse(own, result(leakage_values(own, *inside)))
+    with pytest.raises(MeasureError, match="vvdd_0 still moves at the end"):
+        pins.leakage_parse(own, result(leakage_values(own, *past)))
 
 
 def test_leakage_refuses_a_state_not_held():
@@ -357,33 +371,54 @@ def test_leakage_states_respect_the_clear():
 
 # Input pins
 
-def pin_values(own, swing=0.0):
+def pin_values(own, low=0.0, high=0.0):
+    """Values of one input pin run; every output dips by low and peaks at high above its level, in volts."""
     values = {}
     for index, (toggled, levels, first_edge) in enumerate(pins.states(own.cell)):
-        for number in (1, 2):
-            driven = -2e-15 if number == first_edge + 1 else 1.5e-15
-            values |= {f"a{number}_{index}": 1e-15 / COULOMBS, f"b{number}_{index}": -4e-15 / COULOMBS, f"i{number}_{index}": 0.0,
+        for number, edge in ((1, first_edge), (2, 1 - first_edge)):
+            # the driver takes in 1.5 fC on a rising edge and gives 2 fC on a falling one, and the supply gives 5 and 3 fC
+            driven = 1.5e-15 if edge == RISE else -2e-15
+            supplied = -5e-15 if edge == RISE else -3e-15
+            values |= {f"a{number}_{index}": 1e-15 / COULOMBS, f"b{number}_{index}": (1e-15 + supplied) / COULOMBS,
+                       f"i{number}_{index}": 0.0,
                        f"c{number}_{index}": 3e-15 / COULOMBS, f"d{number}_{index}": (3e-15 + driven) / COULOMBS, f"j{number}_{index}": 0.0}
         for pin in own.cell.outputs:
             level = own.cell.output_after(pin, levels.get("stored", 0)) * VDD
-            values[f"min_{pin}_{index}"] = level - swing
-            values[f"max_{pin}_{index}"] = level
+            values[f"min_{pin}_{index}"] = level - low
+            values[f"max_{pin}_{index}"] = level + high
     return values
 
 
 def test_input_capacitance_is_charge_over_swing():
     own = context(flip_flop())
     found = pins.parse(own, [result(pin_values(own))])
-    print({pin: round(entry["capacitance"] * 1e15, 4) for pin, entry in found.items()})
+    print({pin: {key: round(entry[key] * 1e15, 4) for key in ("rise_capacitance", "fall_capacitance", "capacitance")}
+           for pin, entry in found.items()})
+    assert sorted(found) == ["CLK", "D", "RESET_B"]
     for pin, entry in found.items():
-        assert entry["capacitance"] == pytest.approx((entry["rise_capacitance"] + entry["fall_capacitance"]) / 2)
-        # 2 fC delivered on the first edge, 1.5 fC returned on the second, over 1.2 V
-        first, second = (entry["rise_capacitance"], entry["fall_capacitance"]) if pin != "RESET_B" else (entry["fall_capacitance"], entry["rise_capacitance"])
-        assert first == pytest.approx(2e-15 / VDD) and second == pytest.approx(1.5e-15 / VDD)
+        # 1.5 fC on the rising edge and 2 fC on the falling edge, over 1.2 V
+        assert entry["rise_capacitance"] == pytest.approx(1.25e-15, abs=0.01e-15)
+        assert entry["fall_capacitance"] == pytest.approx(1.6667e-15, abs=0.01e-15)
+        assert entry["capacitance"] == pytest.approx(1.4583e-15, abs=0.01e-15)
 
 
-def test_input_energy_refuses_a_moving_output():
+def test_input_energy_is_supply_charge_times_supply():
     own = context(flip_flop())
-    pins.parse(own, [result(pin_values(own, swing=0.19 * VDD))])
-    with pytest.raises(MeasureError, match="moved"):
-        pins.parse(own, [result(pin_values(own, swing=0.21 * VDD))])
+    found = pins.parse(own, [result(pin_values(own))])
+    for pin, entry in found.items():
+        print(pin, [(condition, rises * 1e15, falls * 1e15) for condition, rises, falls in entry["energy"]])
+        assert entry["energy"]
+        for condition, rises, falls in entry["energy"]:
+            # 5 fC and 3 fC from the supply at 1.2 V
+            assert rises == pytest.approx([6e-15], abs=0.01e-15) and falls == pytest.approx([3.6e-15], abs=0.01e-15)
+
+
+@pytest.mark.parametrize("inside, past", [((0.199, 0.0), (0.201, 0.0)), ((0.0, 0.199), (0.0, 0.201)),
+                                          ((0.199, 0.198), (0.201, 0.198)), ((0.198, 0.199), (0.198, 0.201))],
+                         ids=["dip", "peak", "dip larger", "peak larger"])
+def test_input_energy_refuses_a_moving_output(inside, past):
+    own = context(flip_flop())
+    print(f"outputs that dip and peak by {inside} of the supply pass, by {past} fail")
+    pins.parse(own, [result(pin_values(own, *(share * VDD for share in inside)))])
+    with pytest.raises(MeasureError, match="moved by 0.241 V while CLK toggled"):
+        pins.parse(own, [result(pin_values(own, *(share * VDD for share in past)))])
