@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from overt import config, pool, startup
+from overt import bench, config, pool, startup
 from overt.characterise import context_of
 from overt.cell import describe
 from overt.cli import main
@@ -187,4 +187,26 @@ def test_a_bench_started_in_the_wrong_state_fails(own, tmp_path):
     with pytest.raises(SpiceError) as caught:
         pool.run([broken], tmp_path, progress=print)
     print(caught.value)
-    assert "did not start with QN" in str(caught.value) or "exited with status 1" in str(caught.value)
+    assert "did not start with QN at" in str(caught.value) and "so it is not measured" in str(caught.value)
+
+
+def start_deck(own, stored, volts):
+    """A deck that holds QN of bench 0 at volts and runs the start check of a bench that stored stored."""
+    lines = [f"* start check of QN held at {volts:.6g} V", f"v0 {bench.node('QN', 0)} 0 {volts:.6g}", ".control", "tran 1p 1n",
+             *startup.checks(own, 0, stored, nldm.START_CHECK, bench.node), "echo start check passed", ".endc", ".end", ""]
+    return pool.Deck(f"start check {stored} {volts:.6g} V", "\n".join(lines))
+
+
+@pytest.mark.parametrize("stored", [0, 1], ids=["QN high", "QN low"])
+def test_start_check_allows_a_tenth_of_the_supply_either_way(own, tmp_path, stored):
+    level = (1 - stored) * own.vdd
+    shares = {-0.101: False, -0.099: True, 0.099: True, 0.101: False}
+    decks = [start_deck(own, stored, level + share * own.vdd) for share in shares]
+    results = pool.run(decks, tmp_path, progress=print, keep_going=True)
+    for (share, passes), deck, found in zip(shares.items(), decks, results):
+        print(f"QN {share:+.3f} of the supply off {level:g} V: {found if isinstance(found, SpiceError) else 'passed'}")
+        if passes:
+            assert not isinstance(found, SpiceError) and "start check passed" in found.log
+        else:
+            assert isinstance(found, SpiceError)
+            assert f"did not start with QN at {level:g} V, so it is not measured" in str(found)
