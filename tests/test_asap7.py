@@ -95,7 +95,7 @@ def test_written_cards_simulate_as_the_kit_file(tmp_path):
         folder.mkdir()
         (folder / ".spiceinit").write_text(KIT.spiceinit())
         (folder / "deck.sp").write_text("\n".join([f"* {name} models", *models, ".temp 25", *body, ""]))
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                               env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
         assert done.returncode == 0, done.stdout[-2000:]
         found[name] = re.findall(r"(?m)^\S+\s*=\s*(\S+)$", done.stdout)

@@ -7,8 +7,8 @@ import os
 import pickle
 import re
 import shutil
-import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -375,8 +375,10 @@ class OneLook:
         return self.looks > 1
 
 
-def test_monitor_reports_only_decks_past_the_interval(tmp_path):
-    started = time.time()
+def test_monitor_reports_only_decks_past_the_interval(tmp_path, monkeypatch):
+    # Stop the monitor's clock, so that the ages of the markers are exact
+    started = 1.7e9
+    monkeypatch.setattr(pool, "time", SimpleNamespace(time=lambda: started))
     log = "Initial Transient Solution\nNo. of Data Rows : 10\n" * 3 + "Initial Transient Solution\n"
 
     # Mark decks just past and just short of the interval, of another run, garbled and without a log

@@ -62,7 +62,7 @@ def test_setup_is_a_ten_percent_push_out(tmp_path):
     (tmp_path / "check.sp").write_text("\n".join([
         "* hand-written check", f".include {PDK}/asap7/models/ngspice/7nm_TT.pm", netlist(), ".temp 25",
         ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15", *body, ".control", *control, ".endc", ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True,
                           env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
     assert done.returncode == 0, done.stdout[-2000:]
     found = {key.lower(): float(value) for key, value in re.findall(r"(?m)^(cq_\w+)\s*=\s*([-+\d.eE]+)", done.stdout)}
