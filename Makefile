@@ -31,7 +31,7 @@ test: unit all signoff report checks pending
 unit: $(OVERT)
 	$(BIN)/pytest -v tests --ignore=tests/built
 
-# After-build checks: second simulations of written figures, the stored-state start, clear levels and simulator options
+# After-build checks: second simulations of written figures, the stored-state start, clear levels, simulator options and the STA read order
 checks: $(OVERT)
 	$(BIN)/pytest -v tests/built
 

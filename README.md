@@ -66,4 +66,4 @@ On sky130 the models take 5 to 8 s to load, so every slew of a bench runs in one
 
 ## Tests
 
-`make test` runs the unit tests (`pytest`), characterises the default corners and cells, runs `signoff run` on `signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml`, writes the errors against the kit into each corner report (`overt report`), and runs the after-build checks in `tests/built/` (second simulations of written figures, the stored-state start, the clear levels, the simulator options and the comparison with the kit). It ends by printing `signoff/pending`. `.ci/run` installs what the tests use and runs `make test`.
+`make test` runs the unit tests (`pytest`), characterises the default corners and cells, runs `signoff run` on `signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml`, writes the errors against the kit into each corner report (`overt report`), and runs the after-build checks in `tests/built/` (second simulations of written figures, the stored-state start, the clear levels, the simulator options, the comparison with the kit and the clock-to-Q that OpenSTA reads from the written library). It ends by printing `signoff/pending`. `.ci/run` installs what the tests use and runs `make test`.
