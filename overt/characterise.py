@@ -6,7 +6,7 @@ from pathlib import Path
 from . import pool
 from .bench import Thresholds
 from .cell import describe
-from .errors import ConfigError, OvertError
+from .errors import ConfigError, OvertError, SpiceError
 from .kits import adapter
 from .kits.liberty_header import read_header
 from .measure import Context, constraints, nldm, pins, reset, unfold
@@ -139,7 +139,7 @@ def characterise(corners, cells, root, jobs=1, progress=print, build=None, sched
 def count(entry, steps, outcome):
     """Record the cost and state of every deck group of a cell, and return the message of each failed deck.
 
-    A group is done, failed (a deck of it failed, and the cost counts the decks that finished), not run (it waits
+    A group is done, failed (a deck of it failed, and the cost counts every run, the failed ones too), not run (it waits
     for decks that failed) or none (the cell has no such decks)."""
     failures = []
     for group in GROUPS:
@@ -148,8 +148,9 @@ def count(entry, steps, outcome):
             continue
         finished = [result for result in outcome[group] if not isinstance(result, Exception)]
         failed = [result for result in outcome[group] if isinstance(result, Exception)]
-        entry.cpu[group] = sum(result.cpu_seconds for result in finished)
-        entry.transients[group] = sum(result.transients for result in finished)
+        runs = finished + [error for error in failed if isinstance(error, SpiceError)]
+        entry.cpu[group] = sum(run.cpu_seconds for run in runs)
+        entry.transients[group] = sum(run.transients for run in runs)
         entry.status[group] = "failed" if failed else "done" if finished else "none"
         failures += [str(error) for error in failed]
     return failures

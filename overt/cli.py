@@ -76,10 +76,10 @@ def bench(arguments):
     spent = sum(sum(result.cpu.values()) for result in results)
     lines = ["", "CPU seconds and transients of each step", "", *report.cost_table(results), "",
              f"wall time {wall:.0f} s with {arguments.jobs} jobs on {cores()} cores, {spent:.0f} CPU s in all"
-             + (f", of the decks that finished ({len(failed)} of {len(results)} cells failed)" if failed else "")]
+             + (f", failed runs included ({len(failed)} of {len(results)} cells failed)" if failed else "")]
     print("\n".join(lines), flush=True)
 
-    # Keep the failures with the table, because a failed cell's figures count only its finished decks
+    # Keep the failures with the table, because a failed cell's figures are not those of a whole cell
     messages = [f"{result.corner.kit}/{result.corner.name}/{result.cell.name} failed: {result.error}" for result in failed]
     write_file(folder / "bench.md", "\n".join(lines[1:] + ([""] + messages if messages else [])) + "\n")
     for message in messages:

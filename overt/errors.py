@@ -22,7 +22,12 @@ class HeaderError(ConfigError):
 
 
 class SpiceError(OvertError):
-    """An ngspice run that cannot give a result. Never cached."""
+    """An ngspice run that cannot give a result. Never cached. A run that failed keeps what it cost."""
+
+    def __init__(self, message, cpu_seconds=0.0, transients=0):
+        super().__init__(message)
+        self.cpu_seconds = cpu_seconds
+        self.transients = transients
 
 
 class MeasureError(OvertError):

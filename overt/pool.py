@@ -113,7 +113,7 @@ def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
         _reach(scheduler)
     keys = [_key(deck, version) for deck in decks]
     results = [None] * len(decks)
-    problems = {}
+    problems, spent = {}, {}
     done = 0
 
     # Serve what the cache holds
@@ -152,6 +152,7 @@ def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
                         progress(f"[{done}/{len(decks)}] {decks[index].name}  {_summary(result)}")
                     else:
                         problems[index] = problem
+                        spent[index] = result.cpu_seconds, result.transients
                         progress(f"[{done}/{len(decks)}] {decks[index].name}  failed")
 
         # Kill the workers, and with them their ngspice runs, before an interrupt or error leaves. Joblib's
@@ -170,7 +171,7 @@ def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
     # Report the first failure in deck order
     if keep_going:
         for index, problem in problems.items():
-            results[index] = SpiceError(f"{decks[index].name}: {problem}")
+            results[index] = SpiceError(f"{decks[index].name}: {problem}", *spent[index])
     elif problems:
         index = min(problems)
         raise SpiceError(f"{decks[index].name}: {problems[index]}")

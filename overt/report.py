@@ -266,7 +266,7 @@ def group_state(result, group):
 
 
 def step_cost(result, step):
-    """One cell of the cost table: the cost of the decks that finished, and the word for a step without a full figure."""
+    """One cell of the cost table: the cost of the decks that ran, and the word for a step without a full figure."""
     groups = ("clear", "clear-inner") if step == "clear" else (step,)
     states = [group_state(result, group) for group in groups]
     ran = [group for group, state in zip(groups, states) if state in ("done", "failed")]
@@ -278,7 +278,7 @@ def step_cost(result, step):
     if all(state == "not run" for state in known):
         return "not run"
     if "failed" in states:
-        text = f"failed ({seconds:.1f} s, {transients} finished)" if seconds or transients else "failed"
+        text = f"failed ({seconds:.1f} s, {transients})" if seconds or transients else "failed"
     else:
         text = f"{seconds:.1f} s, {transients}"
     if step == "clear" and states[1] == "not run":
@@ -287,7 +287,7 @@ def step_cost(result, step):
 
 
 def total_cost(result):
-    """The cost of every deck of a cell that finished, marked when a step failed or did not run."""
+    """The cost of every deck of a cell that ran, marked when a step failed or did not run."""
     text = f"{sum(result.cpu.values()):.1f} s, {sum(result.transients.values())}"
     states = [group_state(result, group) for group in GROUPS]
     if "failed" in states:

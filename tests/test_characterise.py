@@ -15,7 +15,9 @@ ASAP7 = Corner("tt_0p70V_25C", "asap7", "tt", 0.70, 25)
 
 
 class FakePool:
-    """pool.run in place: every deck finishes with made-up cost and no values, except the named ones, which fail."""
+    """pool.run in place: every deck finishes with made-up cost and no values, except the named ones, which fail.
+
+    A failed deck keeps a cost of its own, unless its reason is given as (reason, 0.0, 0), as for a run that never started."""
 
     def __init__(self, failing):
         self.failing = failing
@@ -28,18 +30,21 @@ class FakePool:
         results = []
         for deck in decks:
             step = deck.name.rsplit("/", 1)[1]
-            if step in self.failing:
-                results.append(SpiceError(f"{deck.name}: {self.failing[step]} (log build/runs/failed/{step}.log)"))
-                continue
-
             # Give each deck its own cost, so that a sum over the wrong decks cannot match
             seconds, transients = 1.5 + 0.25 * len(self.costs), 2 + len(self.costs) % 5
+            if step in self.failing:
+                reason = self.failing[step]
+                if isinstance(reason, tuple):
+                    reason, seconds, transients = reason
+                self.costs[deck.name] = seconds, transients
+                results.append(SpiceError(f"{deck.name}: {reason} (log build/runs/failed/{step}.log)", seconds, transients))
+                continue
             self.costs[deck.name] = seconds, transients
             results.append(pool.Result(deck.name, {}, "", seconds, transients, False))
         return results
 
     def spent(self, result, group):
-        """CPU seconds and transients of the finished decks of one group of a cell."""
+        """CPU seconds and transients of every run of one group of a cell, the failed ones too."""
         finished = [self.costs[name] for name in result.decks.get(group, []) if name in self.costs]
         return sum(seconds for seconds, _ in finished), sum(transients for _, transients in finished)
 
@@ -63,7 +68,7 @@ def row(result):
     return dict(zip(report.STEPS + ("total",), cells[2:]))
 
 
-def test_failed_decks_in_two_steps_keep_the_cost_of_the_finished_ones(monkeypatch, tmp_path):
+def test_failed_decks_in_two_steps_keep_the_cost_of_every_run(monkeypatch, tmp_path):
     failing = {"clear-corners-1": 'ngspice printed "timestep too small"', "setup-hold-2": "measure hold_r0 failed"}
     fake, result = run(monkeypatch, tmp_path, IHP, "sg13g2_dfrbp_1", failing)
 
@@ -88,15 +93,22 @@ def test_failed_decks_in_two_steps_keep_the_cost_of_the_finished_ones(monkeypatc
     cells = row(result)
     clear_seconds, clear_transients = fake.spent(result, "clear")
     hold_seconds, hold_transients = fake.spent(result, "setup-hold")
-    assert cells["clear"] == f"failed ({clear_seconds:.1f} s, {clear_transients} finished), inner arcs not run"
-    assert cells["setup-hold"] == f"failed ({hold_seconds:.1f} s, {hold_transients} finished)"
+    assert cells["clear"] == f"failed ({clear_seconds:.1f} s, {clear_transients}), inner arcs not run"
+    assert cells["setup-hold"] == f"failed ({hold_seconds:.1f} s, {hold_transients})"
+
+    # The failed decks' own runs are in the cost
+    for name in ("clear-corners-1", "setup-hold-2"):
+        seconds, transients = next(cost for deck, cost in fake.costs.items() if deck.endswith(name))
+        assert seconds > 0 and transients > 0, name
+    hold_finished = sum(fake.costs[deck][0] for deck in result.decks["setup-hold"] if not deck.endswith("setup-hold-2"))
+    assert result.cpu["setup-hold"] > hold_finished + 1.0
     assert cells["clock-to-q"] == "{:.1f} s, {}".format(*fake.spent(result, "clock-to-q"))
     assert cells["total"].endswith(" (part failed)")
     assert cells["total"].startswith(f"{sum(result.cpu.values()):.1f} s, {sum(result.transients.values())}")
 
 
 def test_a_step_whose_every_deck_failed_reads_failed_alone(monkeypatch, tmp_path):
-    failing = {"leakage": "ngspice exited with status 1"}
+    failing = {"leakage": ("cannot start ngspice: No such file or directory", 0.0, 0)}
     fake, result = run(monkeypatch, tmp_path, IHP, "sg13g2_dfrbp_1", failing)
     assert result.status["leakage"] == "failed"
     assert result.cpu["leakage"] == 0 and result.transients["leakage"] == 0
@@ -104,7 +116,8 @@ def test_a_step_whose_every_deck_failed_reads_failed_alone(monkeypatch, tmp_path
 
     # The made-up clear decks print no values, so the clear levels fail as well, after the failed deck
     parts = result.error.removeprefix("2 failures: ").split("; ")
-    assert parts[0] == "ihp-sg13g2/typ_1p20V_25C/sg13g2_dfrbp_1/leakage: ngspice exited with status 1 (log build/runs/failed/leakage.log)"
+    assert parts[0] == ("ihp-sg13g2/typ_1p20V_25C/sg13g2_dfrbp_1/leakage: cannot start ngspice: No such file or directory "
+                        "(log build/runs/failed/leakage.log)")
     assert "clear-corners-0" in parts[1] and "printed no value" in parts[1]
 
 

@@ -160,11 +160,11 @@ def test_bench_gives_the_cost_of_a_failed_cell_and_every_failed_deck(capsys, tmp
                  "--cells", str(CASES / "cells_ihp.toml"), "--jobs", "1"]) == 1
     printed = capsys.readouterr()
     print(printed.out, printed.err)
-    row = ("| sg13g2_dfrbp_1 | typ_1p20V_25C | 21.5 s, 7 | failed (12.3 s, 1 finished), inner arcs not run | 15.0 s, 7 "
-           "| 2.0 s, 1 | failed (17.5 s, 60 finished) | 68.3 s, 76 (part failed) |")
+    row = ("| sg13g2_dfrbp_1 | typ_1p20V_25C | 21.5 s, 7 | failed (12.3 s, 1), inner arcs not run | 15.0 s, 7 "
+           "| 2.0 s, 1 | failed (17.5 s, 60) | 68.3 s, 76 (part failed) |")
     text = (tmp_path / "build/bench/bench.md").read_text()
     assert row in printed.out and row in text
-    assert "68 CPU s in all, of the decks that finished (1 of 1 cells failed)" in text
+    assert "68 CPU s in all, failed runs included (1 of 1 cells failed)" in text
     for name in ("clear-corners-1: ngspice printed", "setup-hold-2: measure hold_r0 failed"):
         assert name in text and name in printed.err
     assert len(printed.err.strip().splitlines()) == 1

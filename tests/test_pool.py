@@ -446,6 +446,15 @@ def test_keep_going_leaves_each_failure_in_its_place(tmp_path):
     assert not isinstance(results[1], SpiceError) and results[1].transients == 2
 
 
+def test_failed_run_keeps_its_cost(tmp_path):
+    # The deck runs both transients and then lacks a measure that its tables need
+    decks = [step_deck(needs=("absent_measure",))]
+    (failed,), lines = run(decks, tmp_path, keep_going=True)
+    print(f"failed run: {failed.cpu_seconds:.3f} CPU s, {failed.transients} transients")
+    assert isinstance(failed, SpiceError) and "absent_measure" in str(failed)
+    assert failed.transients == 2 and failed.cpu_seconds > 0
+
+
 # Progress of long decks
 
 PROGRESS = re.compile(r"pool/rc_long  running (\d+) s, (\d+) transients? finished")

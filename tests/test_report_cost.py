@@ -42,7 +42,7 @@ def test_failed_not_run_and_none_are_never_a_zero_figure():
     cpu = {"clock-to-q": 10.0, "clear": 4.5, "pins": 0.0, "leakage": 0.0, "setup-hold": 30.0}
     transients = {"clock-to-q": 7, "clear": 1, "pins": 0, "leakage": 0, "setup-hold": 100}
     cells = row(made(status, cpu, transients, error="two decks failed"))
-    assert cells["clear"] == "failed (4.5 s, 1 finished), inner arcs not run"
+    assert cells["clear"] == "failed (4.5 s, 1), inner arcs not run"
     assert cells["pins"] == "failed"
     assert cells["leakage"] == "none"
     assert cells["total"] == "44.5 s, 108 (part failed)"
@@ -76,4 +76,4 @@ def test_the_corner_report_names_every_failed_deck_and_counts_what_ran(tmp_path)
     summary = report.SUMMARY.search(text)
     assert summary[2] == "1" and float(summary[3]) == pytest.approx(68.3, abs=0.05)
     assert "| ihp-sg13g2 | [typ_1p20V_25C](ihp-sg13g2/typ_1p20V_25C.md) | 0 | 1 | 68.3 |" in written.read_text()
-    assert "| sg13g2_dfrbp_1 | typ_1p20V_25C | 21.5 s, 7 | failed (12.3 s, 1 finished), inner arcs not run |" in text
+    assert "| sg13g2_dfrbp_1 | typ_1p20V_25C | 21.5 s, 7 | failed (12.3 s, 1), inner arcs not run |" in text

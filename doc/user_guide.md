@@ -226,7 +226,7 @@ Some of the differences come from how the kit's tables were made. These causes w
 
 ## Cost
 
-`make bench` measures the cost of every step from an empty cache, in CPU seconds and transient analyses. The corner report gives the same table for the run that wrote it. A step of a failed cell reads `failed`, with the cost of its decks that finished in parentheses, because the job pool keeps no cost of a failed run. `not run` marks decks that wait for failed ones, such as the clear arcs inside the grid, and `none` a step that the cell does not have. The total of such a cell counts only its finished decks and says that a part failed. The layout before is that of commit 37725f0, characterised from an empty cache by `overt run` in the same way.
+`make bench` measures the cost of every step from an empty cache, in CPU seconds and transient analyses. The corner report gives the same table for the run that wrote it. A step of a failed cell reads `failed`, with the CPU seconds and transients of all its runs in parentheses, the failed ones included (a run that never started costs nothing). `not run` marks decks that wait for failed ones, such as the clear arcs inside the grid, and `none` a step that the cell does not have. The total of such a cell counts every run and says that a part failed. The layout before is that of commit 37725f0, characterised from an empty cache by `overt run` in the same way.
 
 | Cell | Layout | clock-to-Q | clear | pins | leakage | setup and hold | total |
 |---|---|---|---|---|---|---|---|
