@@ -21,7 +21,7 @@ from pathlib import Path
 
 import joblib
 
-from .errors import SpiceError
+from .errors import SpiceError, write_file
 
 NGSPICE = "ngspice"
 PROGRESS_SECONDS = 30      # report interval of a running deck, not a limit
@@ -217,17 +217,7 @@ def _load(store, key):
 
 
 def _save(store, key, result):
-    store.mkdir(parents=True, exist_ok=True)
-    text = json.dumps(dataclasses.asdict(result))
-
-    # Write under a name of this process and rename, so that an interrupted write never leaves half an entry
-    temporary = store / f".{key}.{os.getpid()}.tmp"
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, store / f"{key}.json")
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
+    write_file(store / f"{key}.json", json.dumps(dataclasses.asdict(result)))
 
 
 def _key(deck, version):
@@ -330,11 +320,9 @@ def _summary(result):
 
 def _keep_failure(deck, log, problem, build):
     folder = build / "runs" / "failed"
-    folder.mkdir(parents=True, exist_ok=True)
     stem = deck.name.replace("/", "__")
-    (folder / f"{stem}.sp").write_text(deck.text)
-    log_path = folder / f"{stem}.log"
-    log_path.write_text(log)
+    write_file(folder / f"{stem}.sp", deck.text)
+    log_path = write_file(folder / f"{stem}.log", log)
     return f"{problem} (log {log_path})"
 
 
