@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 OVERT := $(BIN)/overt
 JOBS ?= $(shell nproc)
-CONFIGS := signoff/sky130hd.toml signoff/ihp-sg13g2.toml signoff/asap7.toml
+CONFIGS := signoff/sky130hd.toml signoff/sky130hd-ss.toml signoff/ihp-sg13g2.toml signoff/asap7.toml
 
 .PHONY: all characterise merge test unit checks signoff report pending bench clean
 

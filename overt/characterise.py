@@ -6,9 +6,9 @@ from pathlib import Path
 from . import pool
 from .bench import Thresholds
 from .cell import describe
-from .errors import ConfigError, OvertError, SpiceError
+from .errors import ConfigError, HeaderError, OvertError, SpiceError
 from .kits import adapter
-from .kits.liberty_header import read_header
+from .kits.liberty_header import read_cell, read_header
 from .measure import Context, constraints, nldm, pins, reset, unfold
 
 STEPS = ("clock-to-q", "clear", "pins", "leakage", "setup-hold")
@@ -37,19 +37,28 @@ class CellResult:
     decks: dict = field(default_factory=dict)
     clear_sides: list = field(default_factory=list)
     error: str = ""
+    grid: object = None   # the shipped corner whose index grids were taken
+
+    def __post_init__(self):
+        if self.grid is None:
+            self.grid = adapter(self.corner.kit).neighbour(self.corner)
 
 
-def grids(cell, header):
-    """(slews, loads, constraint slews) in seconds and farads, on the kit's own index grid of this cell."""
+def grids(cell, header, view=None):
+    """(slews, loads, constraint slews) in seconds and farads, on the kit's own index grid of this cell.
+
+    view is the cell's group in the Liberty file of header, by default the cell's own view."""
+    view = cell.view if view is None else view
     time, cap = header.time_scale, header.capacitance_scale
-    timed = [arc for arc in cell.view.arcs if arc["related_pin"] == cell.clock and arc["timing_type"] == "rising_edge"
+    file = Path(header.path).name if getattr(header, "path", None) else "the kit's Liberty"
+    timed = [arc for arc in view.arcs if arc["related_pin"] == cell.clock and arc["timing_type"] == "rising_edge"
              and "cell_rise" in arc["tables"]]
     if not timed:
-        raise ConfigError(f"cell {cell.name}: the kit's Liberty has no clock-to-output table to take the index grid from")
+        raise ConfigError(f"cell {cell.name}: {file} has no clock-to-output table to take the index grid from")
     index_1, index_2 = timed[0]["tables"]["cell_rise"]
-    constrained = [arc for arc in cell.view.arcs if arc["timing_type"] == "setup_rising" and arc["related_pin"] == cell.clock]
+    constrained = [arc for arc in view.arcs if arc["timing_type"] == "setup_rising" and arc["related_pin"] == cell.clock]
     if not constrained:
-        raise ConfigError(f"cell {cell.name}: the kit's Liberty has no setup table to take the constraint slews from")
+        raise ConfigError(f"cell {cell.name}: {file} has no setup table to take the constraint slews from")
     kind = next(iter(constrained[0]["tables"]))
     shipped = sorted(set(constrained[0]["tables"][kind][0]))
     # three slews: the first, the middle and the last of the kit's index
@@ -61,7 +70,15 @@ def context_of(corner, name, root):
     kit = adapter(corner.kit)
     header = read_header(kit.reference_library())
     cell = describe(kit, name, root)
-    slews, loads, constraint_slews = grids(cell, header)
+
+    # Take the grids from the shipped corner itself, or from its shipped neighbour, in that file's own units
+    source = kit.neighbour(corner)
+    try:
+        view = read_cell(source.path, name)
+    except HeaderError as error:
+        raise ConfigError(f"cell {name} at {corner.label}: its index grids come from the kit's corner {source.name} in "
+                          f"{source.path}, and {error}") from None
+    slews, loads, constraint_slews = grids(cell, read_header(source.path), view)
     return Context(cell, corner, kit, header, Thresholds.from_header(header, cell.view), slews, loads, constraint_slews, str(root))
 
 
@@ -82,7 +99,7 @@ def characterise(corners, cells, root, jobs=1, progress=print, build=None, sched
     scheduler whose workers run the decks in place of this machine's cores."""
     work = []
     for corner in corners:
-        for name in cells.get(corner.kit, []):
+        for name in corner.cells or cells.get(corner.kit, []):
             progress(f"overt: rendering the decks of {corner.label}/{name}")
             context = context_of(corner, name, root)
             work.append((context, decks_of(context)))

@@ -120,13 +120,13 @@ def corners(arguments):
     kit = adapter(arguments.kit, "KIT")
     kit.require_install("KIT")
     listed = [corner for corner in config.load_corners(Path(arguments.root), arguments.corners) if corner.kit == kit.name]
-    print(f"{'corner':<24} {'process':<8} {'vdd':>6} {'temp':>6}  status")
+    print(f"{'corner':<24} {'process':<8} {'vdd':>6} {'temp':>6}  {'grids of':<24} status")
     for shipped in kit.shipped:
-        print(f"{shipped.name:<24} {shipped.process:<8} {shipped.vdd:>6.3g} {shipped.temp:>6.4g}  shipped")
+        print(f"{shipped.name:<24} {shipped.process:<8} {shipped.vdd:>6.3g} {shipped.temp:>6.4g}  {shipped.name:<24} shipped")
     for corner in listed:
-        match = kit.shipped_match(corner)
+        match, grid = kit.shipped_match(corner), kit.neighbour(corner)
         status = f"listed, shipped as {match.name}" if match else "listed, absent from the kit"
-        print(f"{corner.name:<24} {corner.process:<8} {corner.vdd:>6.3g} {corner.temp:>6.4g}  {status}")
+        print(f"{corner.name:<24} {corner.process:<8} {corner.vdd:>6.3g} {corner.temp:>6.4g}  {grid.name:<24} {status}")
     return 0
 
 

@@ -12,7 +12,7 @@ from .cell import flip_flop
 from .kits.liberty_header import read_cell
 
 NAME = re.compile(r"[A-Za-z0-9_.]+")
-CORNER_FIELDS = ("name", "kit", "process", "vdd", "temp", "extrapolated")
+CORNER_FIELDS = ("name", "kit", "process", "vdd", "temp", "extrapolated", "cells")
 CELL_FIELDS = ("kit", "name")
 TOLERANCE = 1e-9
 
@@ -99,6 +99,22 @@ class Entry:
             self.fail(f"{self.label}.{key} = {shown(value)} is not true or false")
         return value
 
+    def names(self, key):
+        """An optional list of distinct strings, as a tuple; () where the field is not given."""
+        if key not in self.table:
+            return ()
+        value = self.table[key]
+        if not isinstance(value, list):
+            self.fail(f"{self.label}.{key} = {shown(value)} is not a list of cell names")
+        if not value:
+            self.fail(f"{self.label}.{key} is empty; name at least one cell, or leave the field out to take every cell of the kit")
+        for index, name in enumerate(value, 1):
+            if not isinstance(name, str):
+                self.fail(f"{self.label}.{key}[{index}] = {shown(name)} is not a string")
+            if name in value[:index - 1]:
+                self.fail(f"{self.label}.{key}[{index}] = {shown(name)} repeats {self.label}.{key}[{value.index(name) + 1}]")
+        return tuple(value)
+
     def kit(self, key):
         name = self.text(key)
         try:
@@ -119,10 +135,11 @@ class Listed:
 
 
 class CornerList(Listed, list):
-    """Corners in file order; labels holds the first table of each kit."""
+    """Corners in file order; labels holds the first table of each kit, and tables the table of each corner."""
 
     def __init__(self, source="corners.toml"):
         super().__init__(source)
+        self.tables = {}
 
 
 def load_corners(root, path=None):
@@ -139,6 +156,7 @@ def load_corners(root, path=None):
         vdd = entry.number("vdd")
         temp = entry.number("temp")
         extrapolated = entry.flag("extrapolated")
+        chosen = entry.names("cells")
 
         # Check kit and process
         kit = entry.kit("kit")
@@ -173,7 +191,7 @@ def load_corners(root, path=None):
             )
 
         # Refuse a shipped corner's name on other conditions
-        corner = Corner(name=name, kit=kit_name, process=process, vdd=vdd, temp=temp, extrapolated=extrapolated)
+        corner = Corner(name=name, kit=kit_name, process=process, vdd=vdd, temp=temp, extrapolated=extrapolated, cells=chosen)
         same = next((found for found in kit.shipped if found.name == name), None)
         if same is not None and kit.shipped_match(corner) is not same:
             entry.fail(f"{label}.name = {shown(name)} is the shipped corner {same.process}, {same.vdd:g} V, {same.temp:g} C "
@@ -181,6 +199,7 @@ def load_corners(root, path=None):
 
         corners.append(corner)
         corners.labels.setdefault(kit_name, label)
+        corners.tables[corner.label] = label
     return corners
 
 
@@ -250,6 +269,20 @@ def validate(corners, cells):
             label = getattr(corners, "labels", {}).get(corner.kit, f"corner {corner.name}")
             raise ConfigError(f"{corner_source}: {label}.kit = {shown(corner.kit)} has no cell in {source}, so corner "
                               f"{corner.name} would be empty; add a {corner.kit} cell or remove the corner")
+
+    # Find a corner's own cells in the cell list, and every cell at some corner
+    for corner in corners:
+        label = getattr(corners, "tables", {}).get(corner.label, f"corner {corner.label}")
+        for index, name in enumerate(corner.cells, 1):
+            if name not in cells.get(corner.kit, []):
+                raise ConfigError(f"{corner_source}: {label}.cells[{index}] = {shown(name)} is not a {corner.kit} cell of {source}")
+    for kit_name, names in cells.items():
+        chosen = {name for corner in corners if corner.kit == kit_name for name in corner.cells or names}
+        for name in names:
+            if name not in chosen:
+                label = labels.get((kit_name, name), f"cell {kit_name}/{name}")
+                raise ConfigError(f"{source}: {label}.name = {shown(name)} is at no corner, because every {kit_name} corner "
+                                  f"of {corner_source} lists its own cells; add it to the cells of one or remove the cell")
 
 
 def load(root, corners_path=None, cells_path=None):

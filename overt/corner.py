@@ -11,6 +11,7 @@ class Corner:
     vdd: float
     temp: float
     extrapolated: bool = False
+    cells: tuple = ()     # the cells of its kit characterised here; empty for every one of the cell list
 
     @property
     def label(self):

@@ -19,9 +19,10 @@ FROM_KIT = (
     "pg_pin names, pg_type and voltage_name",
     "the ff group (its variables, clocked_on, next_state, clear, preset, clear_preset_var1, clear_preset_var2)",
     "pin direction, clock, function, driver_waveform_rise, driver_waveform_fall, related_power_pin and related_ground_pin",
-    "the index grids (the slews and loads of the clock-to-output table, which every delay, slew and power table "
-    "takes, and the first, middle and last slews of the setup index) and the max_transition and max_capacitance they set",
 )
+GRIDS = ("The index grids come from the kit's Liberty {file}. The slews and loads are the kit's index of corner {corner} "
+         "(those of its clock-to-output table, which every delay, slew and power table takes), and the constraint slews "
+         "the first, middle and last of the setup index of corner {corner}. They set max_transition and max_capacitance.")
 OWN_CONDITIONS = "The operating conditions, nom_voltage, nom_temperature and the voltage_map levels are the corner's."
 DELAY_TEMPLATE = "overt_delay"
 POWER_TEMPLATE = "overt_power"
@@ -80,12 +81,15 @@ def library_name(corner):
     return re.sub(r"\W", "_", f"overt_{corner.kit}_{corner.name}")
 
 
-def header(writer, corner, scale, grids, cell_views):
-    """The library group's opening: the kit's units and thresholds, this corner's conditions."""
+def header(writer, corner, scale, grids, cell_views, grid):
+    """The library group's opening: the kit's units and thresholds, this corner's conditions.
+
+    grid is the shipped corner whose index grids the tables take."""
     writer.line("/* " + GENERATED.format(version=__version__))
     writer.line(f"   Taken from the kit's Liberty {scale.path.name} and not measured:")
     for item in FROM_KIT:
         writer.line(f"     {item}")
+    writer.line("   " + GRIDS.format(file=grid.path.name, corner=grid.name))
     writer.line(f"   {OWN_CONDITIONS} */")
     writer.open(f"library ({library_name(corner)})")
     writer.attribute("delay_model", "table_lookup")
@@ -287,7 +291,7 @@ def write(path, corner, results):
     writer = Writer()
     first = results[0]
     sizes = [(len(result.slews), len(result.loads), len(result.constraint_slews)) for result in results]
-    header(writer, corner, first.header, sizes, [result.cell.view for result in results])
+    header(writer, corner, first.header, sizes, [result.cell.view for result in results], first.grid)
     for result in results:
         cell_group(writer, result)
     writer.close()

@@ -109,6 +109,7 @@ def provenance(corner, results, root):
         lines += [f"| {result.cell.name} netlist | {kit.netlist_kind}, {result.cell.netlist_path} (sha256 {file_hash(result.cell.netlist_path)}) |",
                   f"| {result.cell.name} kit Liberty | {header.path} (sha256 {file_hash(header.path)}), the source of: "
                   + "; ".join(FROM_KIT) + " |",
+                  f"| {result.cell.name} index grids | {grid_source(corner, result.grid)} |",
                   f"| {result.cell.name} slews | {shown(result.slews, time)} (unit {time_unit}) |",
                   f"| {result.cell.name} loads | {shown(result.loads, cap)} (unit {cap_unit}) |",
                   f"| {result.cell.name} constraint slews | {shown(result.constraint_slews, time)} (unit {time_unit}) |"]
@@ -121,6 +122,15 @@ def provenance(corner, results, root):
     lines += [f"| timing bench options | {OPTIONS} |",
               f"| leakage bench options | {leakage} |", ""]
     return lines
+
+
+def grid_source(corner, grid):
+    """Where a cell's index grids at a corner came from, for the provenance table."""
+    kit = adapter(corner.kit)
+    relation = "the corner itself" if kit.shipped_match(corner) == grid else "the shipped neighbour of this absent corner"
+    return (f"the kit's corner {grid.name}, {relation}, in {grid.path} (sha256 {file_hash(grid.path)}): the slews and loads "
+            "of its clock-to-output table, the first, middle and last slews of its setup index, and the max_transition "
+            "and max_capacitance they set")
 
 
 def replace_section(text, heading, lines):
@@ -233,7 +243,7 @@ def write_errors(folder, corners, cells, root):
         path = Path(folder) / corner.kit / f"{corner.name}.md"
         if not path.exists():
             raise ConfigError(f"{path}: no such report; run overt run for corner {corner.label} first")
-        write_file(path, replace_section(path.read_text(), ERRORS_HEADING, errors_section(corner, cells.get(corner.kit, []), root)))
+        write_file(path, replace_section(path.read_text(), ERRORS_HEADING, errors_section(corner, corner.cells or cells.get(corner.kit, []), root)))
 
 
 def errors_placeholder(corner):
@@ -324,7 +334,8 @@ def corner_text(corner, results, root=None):
             lines.append(f"- {result.cell.name}: left out of the library. {result.error}")
         else:
             lines.append(f"- {result.cell.name}: written on a {len(result.slews)} by {len(result.loads)} grid of slew and load, "
-                         f"constraints on {len(result.constraint_slews)} by {len(result.constraint_slews)} slews.")
+                         f"constraints on {len(result.constraint_slews)} by {len(result.constraint_slews)} slews, "
+                         f"from the kit's index of corner {result.grid.name}.")
     lines.append("")
 
     # clear side states

@@ -142,3 +142,32 @@ def test_steps_a_cell_does_not_have_read_none(monkeypatch, tmp_path):
     assert cells["pins"] == "{:.1f} s, {}".format(*fake.spent(result, "pins"))
     assert cells["setup-hold"].startswith("failed (")
     assert "setup-hold-0: measure setup_r0 failed" in result.error
+
+
+# The cells of one corner
+
+def test_a_corner_with_its_own_cells_runs_only_those(monkeypatch, tmp_path):
+    fake = FakePool({})
+    monkeypatch.setattr(pool, "run", fake)
+    own = Corner("typ_1p20V_25C", "ihp-sg13g2", "tt", 1.20, 25, cells=("sg13g2_dfrbp_2",))
+    every = Corner("slow_1p08V_125C", "ihp-sg13g2", "ss", 1.08, 125)
+    cells = {"ihp-sg13g2": ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2"], "sky130": ["sky130_fd_sc_hd__dfxtp_1"]}
+    results = characterise([own, every], cells, ROOT, progress=print, build=tmp_path)
+    pairs = [(result.corner.name, result.cell.name) for result in results]
+    print(pairs)
+    assert pairs == [("typ_1p20V_25C", "sg13g2_dfrbp_2"), ("slow_1p08V_125C", "sg13g2_dfrbp_1"), ("slow_1p08V_125C", "sg13g2_dfrbp_2")]
+    ran = {name.rsplit("/", 1)[0] for call in fake.calls for name in call}
+    assert ran == {"ihp-sg13g2/typ_1p20V_25C/sg13g2_dfrbp_2", "ihp-sg13g2/slow_1p08V_125C/sg13g2_dfrbp_1",
+                   "ihp-sg13g2/slow_1p08V_125C/sg13g2_dfrbp_2"}
+
+
+def test_the_error_section_follows_the_cells_of_a_corner(tmp_path):
+    corner = Corner("typ_1p20V_25C", "ihp-sg13g2", "tt", 1.20, 25, cells=("sg13g2_dfrbp_2",))
+    path = tmp_path / "report/ihp-sg13g2/typ_1p20V_25C.md"
+    path.parent.mkdir(parents=True)
+    path.write_text("# ihp-sg13g2 typ_1p20V_25C\n\n" + "\n".join(report.errors_placeholder(corner)) + "\n## CPU time\n")
+    report.write_errors(tmp_path / "report", [corner], {"ihp-sg13g2": ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2"]}, tmp_path)
+    text = path.read_text()
+    print(text)
+    assert "sg13g2_dfrbp_2 was left out of the library at this corner" in text
+    assert "sg13g2_dfrbp_1" not in text

@@ -120,6 +120,10 @@ CORNER_REFUSALS = [
     ("unknown_table.toml", "corners", ("not a known key",)),
     ("corners_empty.toml", "corner", ("empty",)),
     ("corners_not_toml.toml", "not valid TOML", ("line",)),
+    ("corners_cells_not_list.toml", "corner[2].cells", ('"sky130_fd_sc_hd__dfxtp_1"', "not a list")),
+    ("corners_cells_number.toml", "corner[2].cells", ("cells[2] = 3", "not a string")),
+    ("corners_cells_empty.toml", "corner[2].cells", ("empty",)),
+    ("corners_cells_repeated.toml", "corner[2].cells", ("cells[3]", "repeats corner[2].cells[1]")),
 ]
 
 
@@ -170,3 +174,25 @@ def test_cell_cross_check(file, field, reason):
 def test_empty_lists_in_validate():
     refused(lambda: validate([], load_cells(CASES, CASES / "cells.toml")), "corner", "empty")
     refused(lambda: validate(corners_of("corners.toml"), {}), "cell", "empty")
+
+
+# The cells of one corner
+
+def test_a_corner_may_name_its_cells():
+    corners, cells = load(CASES, CASES / "corners_cells.toml", CASES / "cells.toml")
+    assert [corner.cells for corner in corners] == [(), ("sky130_fd_sc_hd__dfxtp_1",), ()]
+    assert cells["sky130"] == ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_1"]
+
+
+@pytest.mark.parametrize("file, field, reasons", [
+    ("corners_cells_not_listed.toml", "corner[2].cells", ("cells[2]", "sky130_fd_sc_hd__dfrtp_4", "not a sky130 cell of cells.toml")),
+    ("corners_cells_other_kit.toml", "corner[2].cells", ("cells[1]", "sg13g2_dfrbp_1", "not a sky130 cell of cells.toml")),
+])
+def test_a_corner_cell_outside_the_cell_list_is_refused(file, field, reasons):
+    refused(lambda: load(CASES, CASES / file, CASES / "cells.toml"), file, field, *reasons)
+
+
+def test_a_cell_that_no_corner_takes_is_refused():
+    # The one sky130 corner names dfxtp_1 alone, so dfrtp_1 of the cell list would be characterised nowhere
+    refused(lambda: load(CASES, CASES / "corners_cells_leave_one.toml", CASES / "cells.toml"), "cells.toml", "cell[3].name",
+            "sky130_fd_sc_hd__dfrtp_1", "at no corner")

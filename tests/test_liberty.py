@@ -23,8 +23,9 @@ KIT_ATTRIBUTES = ("time_unit", "voltage_unit", "current_unit", "leakage_power_un
                   "slew_upper_threshold_pct_*", "slew_derate_from_library", "voltage_map", "normalized_driver_waveform", "area",
                   "cell_footprint", "pg_pin", "pg_type", "voltage_name", "ff", "clocked_on", "next_state", "clear", "preset",
                   "clear_preset_var1", "clear_preset_var2", "direction", "clock", "function", "driver_waveform_rise",
-                  "driver_waveform_fall", "related_power_pin", "related_ground_pin", "index grids", "max_transition",
-                  "max_capacitance")
+                  "driver_waveform_fall", "related_power_pin", "related_ground_pin")
+# what the kit's file of the corner whose index grids were taken gave
+GRID_ATTRIBUTES = ("index grids", "max_transition", "max_capacitance")
 
 
 def made_up_result(slews=3, loads=2):
@@ -120,7 +121,7 @@ def test_header_comment_names_what_the_kit_gave(tmp_path):
         comment = text[:text.index("*/")]
         print(f"{path.name}:", comment)
         assert "sg13g2_stdcell_typ_1p20V_25C.lib" in comment
-        missing = [attribute for attribute in KIT_ATTRIBUTES if not named(comment, attribute)]
+        missing = [attribute for attribute in KIT_ATTRIBUTES + GRID_ATTRIBUTES if not named(comment, attribute)]
         assert not missing, f"{path.name} does not name {missing}"
         assert "nom_voltage, nom_temperature" in comment and "are the corner's" in comment
 

@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from overt import __version__, pool, report
-from test_liberty import KIT_ATTRIBUTES, made_up_result, named
+from test_liberty import GRID_ATTRIBUTES, KIT_ATTRIBUTES, made_up_result, named
 
 
 def program(folder, name, lines, status=0):
@@ -118,3 +118,11 @@ def test_kit_liberty_row_names_what_the_kit_gave():
     assert "sg13g2_stdcell_typ_1p20V_25C.lib (sha256 " in row
     missing = [attribute for attribute in KIT_ATTRIBUTES if not named(row, attribute)]
     assert not missing, f"the kit Liberty row does not name {missing}"
+
+    # The grids of the absent corner are its shipped neighbour's
+    row = next(line for line in lines if line.startswith("| sg13g2_dfrbp_1 index grids |"))
+    print(row)
+    assert "the kit's corner slow_1p08V_125C, the shipped neighbour of this absent corner" in row
+    assert "sg13g2_stdcell_slow_1p08V_125C.lib (sha256 " in row
+    missing = [attribute for attribute in GRID_ATTRIBUTES[1:] if not named(row, attribute)]
+    assert not missing, f"the index grids row does not name {missing}"

@@ -129,6 +129,27 @@ class Kit:
                 return found
         return None
 
+    def neighbour(self, corner):
+        """The shipped corner whose index grids a corner takes: the corner itself where the kit ships it, else the
+        shipped corner of the same process with the nearest supply, then the nearest temperature, then the first name.
+
+        A process the kit ships no table of takes the typical (tt) corners by the same rule."""
+        match = self.shipped_match(corner)
+        if match is not None:
+            return match
+        if not self.shipped:
+            raise ConfigError(f"kit = {self.name!r} has no shipped Liberty file, so corner {corner.name} has no shipped "
+                              "corner to take its index grids from")
+        candidates = [found for found in self.shipped if found.process == corner.process]
+        candidates = candidates or [found for found in self.shipped if found.process == "tt"]
+        if not candidates:
+            raise ConfigError(f"process = {corner.process!r} of corner {corner.name}: kit {self.name} ships no table of "
+                              "that process nor a typical one to take its index grids from")
+
+        # Round the distances, so that equal steps of supply or temperature tie exactly and fall to the next key
+        return min(candidates, key=lambda found: (round(abs(found.vdd - corner.vdd), 6), round(abs(found.temp - corner.temp), 6),
+                                                  found.name))
+
     def vdd_range(self):
         volts = [found.vdd for found in self.shipped]
         return min(volts), max(volts)

@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "build/report/ihp-sg13g2/typ_1p20V_25C.md"
 STEPS = ("clock-to-q", "clear", "pins", "leakage", "setup-hold")
+BUILT = (("sky130", "tt_025C_1v80"), ("sky130", "ss_100C_1v60"), ("ihp-sg13g2", "typ_1p20V_25C"), ("asap7", "tt_0p70V_25C"))
 
 
 def costs():
@@ -67,7 +68,7 @@ def test_merged_libraries_hold_the_per_cell_groups():
     # overt run merges each corner itself, so after make every merged library holds exactly its per-cell files' cells
     from overt.liberty import groups
 
-    for kit, corner in (("sky130", "tt_025C_1v80"), ("ihp-sg13g2", "typ_1p20V_25C"), ("asap7", "tt_0p70V_25C")):
+    for kit, corner in BUILT:
         folder = ROOT / "build/lib" / kit / corner
         merged = groups(folder.with_suffix(".lib").read_text())[1]
         written = [group for path in sorted(folder.glob("*.lib")) for group in groups(path.read_text())[1]]
@@ -76,11 +77,11 @@ def test_merged_libraries_hold_the_per_cell_groups():
 
 
 def test_report_gives_its_provenance_and_errors():
-    for kit, corner in (("sky130", "tt_025C_1v80"), ("ihp-sg13g2", "typ_1p20V_25C"), ("asap7", "tt_0p70V_25C")):
+    for kit, corner in BUILT:
         text = (ROOT / "build/report" / kit / f"{corner}.md").read_text()
         section = text[text.index("## Provenance"):text.index("## Error against the kit")]
-        for item in ("| project | OVERT", "| simulator | ngspice-", "| model file |", "netlist |", "kit Liberty |", "slews |", "loads |",
-                     "bench start |"):
+        for item in ("| project | OVERT", "| simulator | ngspice-", "| model file |", "netlist |", "kit Liberty |",
+                     f"index grids | the kit's corner {corner}, the corner itself,", "slews |", "loads |", "bench start |"):
             assert item in section, item
         errors = text[text.index("## Error against the kit"):text.index("## CPU time")]
         print(errors.splitlines()[2][:200])

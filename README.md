@@ -2,11 +2,12 @@
 
 OVERT re-characterises flip-flops of the open process kits at corners the kits do not ship. Every table comes from the project's own ngspice runs on the kit's device models, and the result is Liberty in the kit's own units and thresholds, which OpenSTA and Yosys read. A flow reads it after the kit's library, because a cell that is in both is timed from the library read last (user guide, Using the library in a flow).
 
-This release characterises the first-release cells of sky130 and IHP and the first cell of ASAP7, each at its kit's reference corner.
+This release characterises the first-release cells of sky130 and IHP and the first cell of ASAP7, each at its kit's reference corner, and sky130_fd_sc_hd__dfxtp_1 also at the shipped sky130 corner ss_100C_1v60, on the kit's own index grid of that corner.
 
 | Kit | Cells | Netlist characterised | Corner |
 |---|---|---|---|
 | sky130A | sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_1 | Magic extraction of the kit layout, written by `signoff extract` | tt_025C_1v80 |
+| sky130A | sky130_fd_sc_hd__dfxtp_1 | Magic extraction of the kit layout, written by `signoff extract` | ss_100C_1v60 |
 | ihp-sg13g2 | sg13g2_dfrbp_1, sg13g2_dfrbp_2 | kit SPICE netlist, with the kit's `.spiceinit` beside every deck | typ_1p20V_25C |
 | asap7 | DFFHQNx1_ASAP7_75t_R | kit SPICE netlist `asap7sc7p5t_28_R.sp` with its parasitic networks, MOS cards as instances of the kit's compiled BSIM-CMG | tt_0p70V_25C |
 
@@ -41,8 +42,9 @@ The corner list and the cell list are TOML files. `config/corners.toml` and `con
 | `vdd` | supply in volts |
 | `temp` | temperature in degrees Celsius |
 | `extrapolated` | must be `true` for a temperature outside -40 to 125 C or a supply outside the kit's shipped range; the Liberty header carries the flag. The limits of extrapolation are in the user guide (Corners) |
+| `cells` | optional list of cells of the corner's kit, all of them in the cell list; only these are characterised at the corner. Without it, every cell of the kit is |
 
-A cell list holds `[[cell]]` tables with `kit` and `name`. A corner or cell that breaks these rules, a kit OVERT does not know, or a kit header that lacks a unit or threshold is refused with a one-line error that names the field, before any simulation starts. `overt corners KIT` lists the kit's shipped corners and marks those of your list.
+A cell list holds `[[cell]]` tables with `kit` and `name`. A corner or cell that breaks these rules, a kit OVERT does not know, or a kit header that lacks a unit or threshold is refused with a one-line error that names the field, before any simulation starts. `overt corners KIT` lists the kit's shipped corners, marks those of your list, and names the shipped corner whose index grids each one takes.
 
 ## Method
 
@@ -66,4 +68,4 @@ On sky130 the models take 5 to 8 s to load, so every slew of a bench runs in one
 
 ## Tests
 
-`make test` runs the unit tests (`pytest`), characterises the default corners and cells, runs `signoff run` on `signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml`, writes the errors against the kit into each corner report (`overt report`), and runs the after-build checks in `tests/built/` (second simulations of written figures, the stored-state start, the clear levels, the simulator options, the comparison with the kit and the clock-to-Q that OpenSTA reads from the written library). It ends by printing `signoff/pending`. `.ci/run` installs what the tests use and runs `make test`.
+`make test` runs the unit tests (`pytest`), characterises the default corners and cells, runs `signoff run` on `signoff/sky130hd.toml`, `signoff/sky130hd-ss.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml`, writes the errors against the kit into each corner report (`overt report`), and runs the after-build checks in `tests/built/` (second simulations of written figures, the stored-state start, the clear levels, the simulator options, the comparison with the kit and the clock-to-Q that OpenSTA reads from the written library). It ends by printing `signoff/pending`. `.ci/run` installs what the tests use and runs `make test`.

@@ -11,7 +11,7 @@ OVERT characterises flip-flops of the open kits with ngspice and writes Liberty 
 | `overt report` | after `signoff run`, writes the errors against the kit into the report of every shipped corner |
 | `make bench` | characterises the default corners and cells from an empty cache under `build/bench/` and prints the CPU seconds and transient analyses of every step of every cell, with the wall time and the number of cores |
 | `overt run --corners FILE --cells FILE` | characterises other lists |
-| `overt corners KIT` | lists the kit's shipped corners and marks those of your list |
+| `overt corners KIT` | lists the kit's shipped corners, marks those of your list, and names the shipped corner whose index grids each one takes |
 
 `overt run` and `make bench` write and remove a small file in `build/` and in each folder they fill before any deck is rendered, so that a read-only `build/` or a file in its place is refused at once. Every Liberty file and report is written under a temporary name and then renamed, so a full disk ends the run with a one-line error and exit status 1 and leaves each earlier file whole.
 
@@ -32,6 +32,10 @@ A corner from -40 to 125 C, inside the kit's shipped range of supply, needs no f
 Neither kit states a temperature range for the MOS models of its standard cells (the sky130 BSIM4 cards and the IHP PSP cards carry no `tmin` or `tmax`), so the limits are -55 C and 150 C, the widest range that digital parts are qualified over (the military low end and automotive grade 0). The highest supply is one the devices can carry. The SkyWater device documentation (1.8V NMOS FET, operating voltages where the SPICE models are valid) gives 0 to 1.95 V for the 1.8 V devices. For IHP and ASAP7 no rating is on this machine, so the highest supply is that of the kit's own fastest tables (fast_1p65V_m40C and FF 0.77 V). The lowest supply is a tenth below the kit's lowest shipped table. Further down the cells approach their threshold voltages, where delays grow by decades and the benches' fixed windows no longer hold an edge.
 
 A cell list is checked against the corner list as a whole. Every kit of the cell list must have a corner and every corner's kit a cell, and every cell must be a flip-flop in the kit's Liberty. A list that breaks this is refused with a one-line error naming the cell or corner.
+
+A cell is characterised on the index grids of one shipped Liberty file of its kit, in that file's own units. A corner that the kit ships takes the grids of its own file. A corner that the kit does not ship takes those of its shipped neighbour, which is the shipped corner of the same process with the nearest supply, then the nearest temperature, and then the first by name. A process that the kit ships no table of (sf and fs on sky130 and IHP) takes the typical (tt) corners by the same rule. So sky130 ss_125C_1v60 takes the grids of ss_100C_1v60, whose dfxtp_1 tables reach 5 ns and 346 fF against 1.5 ns and 162 fF at tt_025C_1v80. IHP and ASAP7 use one grid at every corner. Units, thresholds and driver waveforms still come from the reference corner's file. The header comment of a written library and the provenance table of the corner report name the corner whose grids were taken.
+
+A corner may set `cells`, a list of cells of its kit from the cell list, and then only those cells are characterised at that corner. Without the field every cell of the kit is. The default list uses it to characterise sky130_fd_sc_hd__dfxtp_1 alone at ss_100C_1v60. An empty list, an entry that is not a string, a repeated name, a name that is not a cell of the kit in the cell list, and a cell that is at no corner are refused with a one-line error that names `corner[N].cells` or the cell.
 
 ## Using the library in a flow
 
@@ -189,7 +193,7 @@ No leakage is written for the ASAP7 cell yet. The bench of the other kits found 
 
 ## Provenance
 
-Every table of a written library comes from the project's own ngspice runs. What is not measured is taken from the Liberty of the kit's reference corner, and the header comment of every written library and per-cell file names it, as does the kit Liberty row of the report's provenance table.
+Every table of a written library comes from the project's own ngspice runs. What is not measured is taken from the Liberty of the kit's reference corner, except the index grids, which come from the file of the corner itself or of its shipped neighbour (Corners). The header comment of every written library and per-cell file names both files, as do the kit Liberty and index grids rows of the report's provenance table.
 
 | Taken from the kit | Liberty names |
 |---|---|
@@ -201,7 +205,7 @@ Every table of a written library comes from the project's own ngspice runs. What
 | supply pins | `pg_pin` names, `pg_type`, `voltage_name` |
 | storage | the `ff` group with its variables, `clocked_on`, `next_state`, `clear`, `preset`, `clear_preset_var1`, `clear_preset_var2` |
 | signal pins | `direction`, `clock`, `function`, `driver_waveform_rise`, `driver_waveform_fall`, `related_power_pin`, `related_ground_pin` |
-| index grids | the slews and loads of the kit's clock-to-output table, which every delay, slew and power table takes, the first, middle and last slews of its setup index, and the `max_transition` and `max_capacitance` that they set |
+| index grids, from the file of the corner or its shipped neighbour | the slews and loads of the kit's clock-to-output table, which every delay, slew and power table takes, the first, middle and last slews of its setup index, and the `max_transition` and `max_capacitance` that they set |
 
 The operating conditions, `nom_voltage`, `nom_temperature` and the `voltage_map` levels are the corner's own. The provenance table also gives the project's commit, the ngspice version, the model files, netlists and kit Liberty with their sha256, the thresholds, how each bench starts and the simulator options. A version that cannot be read, because the program is missing, exits with an error or prints no version, is written as "not read" with that reason.
 
