@@ -121,6 +121,7 @@ def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
     for index, (deck, key) in enumerate(zip(decks, keys)):
         found = _load(store, key)
         if found is not None:
+            _keep_deck(store, key, deck)
             results[index] = dataclasses.replace(found, name=deck.name, cached=True)
             done += 1
             progress(f"[{done}/{len(decks)}] {deck.name}  cached")
@@ -142,7 +143,7 @@ def run(decks, build, jobs=1, progress=print, scheduler=None, keep_going=False):
             for key, result, problem in outputs:
                 indices = waiting[key]
                 if problem is None:
-                    _save(store, key, result)
+                    _save(store, key, decks[indices[0]], result)
                 else:
                     problem = _keep_failure(decks[indices[0]], result.log, problem, build)
                 for index in indices:
@@ -216,8 +217,22 @@ def _load(store, key):
     return Result(**fields)
 
 
-def _save(store, key, result):
+def _save(store, key, deck, result):
+    _keep_deck(store, key, deck)
     write_file(store / f"{key}.json", json.dumps(dataclasses.asdict(result)))
+
+
+def _keep_deck(store, key, deck):
+    """Write the deck and its start-up file beside the entry of key, where either is missing or differs."""
+    for path, text in ((store / f"{key}.sp", deck.text), (store / f"{key}.spiceinit", deck.spiceinit)):
+        # Read without newline translation, so that only the exact text counts as kept
+        try:
+            with open(path, newline="") as file:
+                if file.read() == text:
+                    continue
+        except (OSError, ValueError):
+            pass
+        write_file(path, text)
 
 
 def _key(deck, version):

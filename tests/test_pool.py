@@ -1,21 +1,28 @@
 # Job pool and cache tests
 
 import dataclasses
+import errno
 import json
 import math
 import os
 import pickle
 import re
 import shutil
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
+import overt.characterise
+import overt.errors
 from overt import pool
-from overt.errors import SpiceError
+from overt.cli import main
+from overt.errors import SpiceError, WriteError
 
 CASES = Path(__file__).parent / "cases/pool"
+CONFIG = Path(__file__).parent / "cases/config"
+COMMAND = ["run", "--corners", str(CONFIG / "corners_ihp.toml"), "--cells", str(CONFIG / "cells_ihp.toml"), "--jobs", "1"]
 
 
 @pytest.fixture(autouse=True)
@@ -104,8 +111,21 @@ def counted_deck(count):
                      env=(("OVERT_CORNER_VALUE", "7"), ("OVERT_RUN_COUNT", str(count))))
 
 
-def entry(build, one):
-    return build / "cache" / "decks" / f"{pool._key(one, pool.simulator_version())}.json"
+# Files of an entry, in the order they are written
+KEPT = [".sp", ".spiceinit", ".json"]
+
+
+def entry(build, one, suffix=".json"):
+    return build / "cache" / "decks" / f"{pool._key(one, pool.simulator_version())}{suffix}"
+
+
+def kept_names(key):
+    return sorted(f"{key}{suffix}" for suffix in KEPT)
+
+
+def kept_text(one, name):
+    """The text that the kept deck file name must hold."""
+    return {".sp": one.text, ".spiceinit": one.spiceinit}[Path(name).suffix]
 
 
 def dropped(fields, name):
@@ -159,7 +179,7 @@ def test_broken_entry_is_a_miss_and_is_replaced(tmp_path, monkeypatch, damage):
     assert re.fullmatch(r"\[1/1\] pool/rc_step  ran \d+\.\d s CPU, 2 transients", lines[0])
     assert repr(again.values) == repr(first.values)
     assert repr(json.loads(stored.read_text())) == repr(dataclasses.asdict(again))
-    assert sorted(path.name for path in stored.parent.iterdir()) == [stored.name]
+    assert sorted(path.name for path in stored.parent.iterdir()) == kept_names(stored.stem)
 
     # Serve the next run from the new entry
     (third,), lines = run([counted_deck(count)], tmp_path)
@@ -168,14 +188,15 @@ def test_broken_entry_is_a_miss_and_is_replaced(tmp_path, monkeypatch, damage):
     assert count.read_text() == "run\nrun\n"
 
 
-def test_interrupted_write_leaves_no_entry(tmp_path, monkeypatch):
+@pytest.mark.parametrize("suffix", KEPT)
+def test_interrupted_write_leaves_no_entry(tmp_path, monkeypatch, suffix):
     monkeypatch.setattr(pool, "NGSPICE", str(CASES / "counting.sh"))
     count = tmp_path / "count.txt"
     replace = os.replace
 
-    # Interrupt the move of the finished entry into place
+    # Interrupt the move of one file of the finished entry into place
     def interrupted(source, target):
-        if Path(target).parent.name == "decks":
+        if Path(target).parent.name == "decks" and Path(target).suffix == suffix:
             raise KeyboardInterrupt
         replace(source, target)
 
@@ -183,9 +204,11 @@ def test_interrupted_write_leaves_no_entry(tmp_path, monkeypatch):
     with pytest.raises(KeyboardInterrupt):
         run([counted_deck(count)], tmp_path)
     monkeypatch.setattr(pool.os, "replace", replace)
-    left = sorted(path.name for path in entry(tmp_path, counted_deck(count)).parent.iterdir())
+    stored = entry(tmp_path, counted_deck(count))
+    left = sorted(path.name for path in stored.parent.iterdir())
     print(f"cache folder after the interrupt: {left}")
-    assert left == []
+    assert left == sorted(f"{stored.stem}{before}" for before in KEPT[: KEPT.index(suffix)])
+    assert all((stored.parent / name).read_text() == kept_text(counted_deck(count), name) for name in left)
 
     # Simulate the deck again and keep it
     (result,), lines = run([counted_deck(count)], tmp_path)
@@ -206,6 +229,218 @@ def test_simulator_that_vanished_after_its_version_was_read_fails(tmp_path, monk
     monkeypatch.setitem(pool.VERSIONS, missing, pool.simulator_version("ngspice"))
     monkeypatch.setattr(pool, "NGSPICE", missing)
     refused([deck("rc_slow")], tmp_path, "pool/rc_slow", "missing-ngspice")
+
+
+# Decks kept beside the cache
+
+def listing(build):
+    folder = build / "cache" / "decks"
+    return sorted(path.name for path in folder.iterdir()) if folder.exists() else []
+
+
+def exact(path):
+    with open(path, newline="") as file:
+        return file.read()
+
+
+def test_finished_deck_is_kept_beside_its_entry(tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "counting.sh"))
+    count = tmp_path / "count.txt"
+    stepped, plain = counted_deck(count), deck("rc_slow")
+    run([stepped, plain], tmp_path)
+    print(f"cache folder: {listing(tmp_path)}")
+    assert listing(tmp_path) == sorted(kept_names(entry(tmp_path, stepped).stem) + kept_names(entry(tmp_path, plain).stem))
+
+    # Keep the exact deck and start-up text, an empty start-up file included
+    for one in (stepped, plain):
+        assert exact(entry(tmp_path, one, ".sp")) == one.text
+        assert exact(entry(tmp_path, one, ".spiceinit")) == one.spiceinit
+    assert exact(entry(tmp_path, plain, ".spiceinit")) == ""
+    assert exact(entry(tmp_path, stepped, ".sp")).splitlines()[0] == "RC step response"
+
+
+def gone(path):
+    path.unlink()
+
+
+def replaced(path):
+    path.write_text("* another deck\n.end\n")
+
+
+# Changes to the kept files of a good entry: files missing, as in a cache written before decks were kept, and hand edits
+CHANGES = [
+    ("deck_missing", {".sp": gone}),
+    ("spiceinit_missing", {".spiceinit": gone}),
+    ("both_missing", {".sp": gone, ".spiceinit": gone}),
+    ("deck_edited", {".sp": replaced}),
+    ("spiceinit_edited", {".spiceinit": replaced}),
+    ("deck_crlf", {".sp": lambda path: path.write_bytes(path.read_bytes().replace(b"\n", b"\r\n"))}),
+    ("deck_cut", {".sp": lambda path: path.write_bytes(path.read_bytes()[:-1])}),
+]
+
+
+@pytest.mark.parametrize("change", [change for _, change in CHANGES], ids=[name for name, _ in CHANGES])
+def test_served_entry_gets_its_deck_written_back(tmp_path, monkeypatch, change):
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "counting.sh"))
+    count = tmp_path / "count.txt"
+    one = counted_deck(count)
+    run([one], tmp_path)
+    stored = entry(tmp_path, one).read_bytes()
+    for suffix, damage in change.items():
+        damage(entry(tmp_path, one, suffix))
+
+    # Serve the entry, which must write the deck files back without simulating
+    (again,), lines = run([one], tmp_path)
+    assert again.cached and lines == ["[1/1] pool/rc_step  cached"]
+    assert count.read_text() == "run\n"
+    assert exact(entry(tmp_path, one, ".sp")) == one.text
+    assert exact(entry(tmp_path, one, ".spiceinit")) == one.spiceinit
+    assert entry(tmp_path, one).read_bytes() == stored
+    assert listing(tmp_path) == kept_names(entry(tmp_path, one).stem)
+
+
+def test_whole_kept_deck_is_not_written_again(tmp_path, monkeypatch):
+    run([step_deck()], tmp_path)
+
+    # Serve from a cache that takes no write, as a read-only one would
+    written = []
+    monkeypatch.setattr(pool, "write_file", lambda path, text: written.append(path))
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "exit_3.sh"))
+    (result,), lines = run([step_deck()], tmp_path)
+    assert result.cached and written == []
+
+
+FAILED = [
+    ("ngspice_error", deck("unknown_command")),
+    ("need_missing", step_deck(needs=("absent",))),
+]
+
+
+@pytest.mark.parametrize("failing", [failing for _, failing in FAILED], ids=[name for name, _ in FAILED])
+def test_failed_deck_is_kept_only_under_failed(tmp_path, failing):
+    good = deck("rc_slow")
+    results, _ = run([failing, good], tmp_path, keep_going=True)
+    assert isinstance(results[0], SpiceError) and not isinstance(results[1], SpiceError)
+    print(f"cache folder: {listing(tmp_path)}")
+    assert listing(tmp_path) == kept_names(entry(tmp_path, good).stem)
+    stem = failing.name.replace("/", "__")
+    assert (tmp_path / "runs" / "failed" / f"{stem}.sp").read_text() == failing.text
+
+
+FULL = os.strerror(errno.ENOSPC)
+DENIED = os.strerror(errno.EACCES)
+
+
+def faulty_writes(monkeypatch, named, fault):
+    """Fail every guarded write to a file whose name holds named, by a full disk or a read-only folder."""
+    real = open
+
+    def guarded(path, mode="r", *arguments, **options):
+        if "w" not in mode or named not in Path(path).name:
+            return real(path, mode, *arguments, **options)
+        if fault == "read_only":
+            raise PermissionError(errno.EACCES, DENIED, str(path))
+
+        # Leave a cut temporary file behind, as a write stopped by a full disk does
+        with real(path, mode, *arguments, **options) as file:
+            file.write("* cut")
+        raise OSError(errno.ENOSPC, FULL)
+
+    monkeypatch.setattr(overt.errors, "open", guarded, raising=False)
+
+
+def temporaries(build):
+    return sorted(str(path) for path in build.rglob("*.tmp"))
+
+
+@pytest.mark.parametrize("fault, reason", [("full", FULL), ("read_only", DENIED)])
+@pytest.mark.parametrize("suffix", KEPT)
+def test_failed_write_of_a_new_entry_is_one_line(tmp_path, monkeypatch, suffix, fault, reason):
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "counting.sh"))
+    count = tmp_path / "count.txt"
+    one = counted_deck(count)
+    target = entry(tmp_path, one, suffix)
+    faulty_writes(monkeypatch, target.name, fault)
+    with pytest.raises(WriteError) as caught:
+        run([one], tmp_path)
+    message = str(caught.value)
+    print(message)
+    assert message == f"cannot write {target}: {reason}"
+
+    # Leave no entry and no temporary file, only the deck files written before the fault
+    assert listing(tmp_path) == sorted(f"{target.stem}{before}" for before in KEPT[: KEPT.index(suffix)])
+    assert temporaries(tmp_path) == []
+
+    # Simulate again once the disk takes writes
+    monkeypatch.undo()
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "counting.sh"))
+    (result,), _ = run([one], tmp_path)
+    assert not result.cached and count.read_text() == "run\nrun\n"
+    assert listing(tmp_path) == kept_names(target.stem)
+
+
+@pytest.mark.parametrize("fault, reason", [("full", FULL), ("read_only", DENIED)])
+@pytest.mark.parametrize("suffix", [".sp", ".spiceinit"])
+def test_failed_write_of_a_served_deck_is_one_line(tmp_path, monkeypatch, suffix, fault, reason):
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "counting.sh"))
+    count = tmp_path / "count.txt"
+    one = counted_deck(count)
+    run([one], tmp_path)
+    stored = entry(tmp_path, one).read_bytes()
+    target = entry(tmp_path, one, suffix)
+    target.unlink()
+
+    # Stop before any deck is simulated, and keep the entry
+    faulty_writes(monkeypatch, target.name, fault)
+    lines = []
+    with pytest.raises(WriteError) as caught:
+        pool.run([one], tmp_path, progress=lines.append)
+    message = str(caught.value)
+    print(message)
+    assert message == f"cannot write {target}: {reason}"
+    assert lines == [] and count.read_text() == "run\n"
+    assert entry(tmp_path, one).read_bytes() == stored
+    assert not target.exists() and temporaries(tmp_path) == []
+
+
+def test_full_disk_at_a_kept_deck_ends_the_command_in_one_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(pool, "NGSPICE", str(CASES / "counting.sh"))
+    one = counted_deck(tmp_path / "count.txt")
+    target = entry(tmp_path / "build", one, ".sp")
+
+    # Give the command the one deck in place of a cell's decks
+    monkeypatch.setattr(overt.characterise, "context_of", lambda *arguments: SimpleNamespace(label="ihp"))
+    monkeypatch.setattr(overt.characterise, "decks_of",
+                        lambda context: {step: [one] if step == "leakage" else [] for step in overt.characterise.STEPS})
+    faulty_writes(monkeypatch, target.name, "full")
+    assert main(["--root", str(tmp_path), *COMMAND]) == 1
+    error = capsys.readouterr().err.strip()
+    print(error)
+    assert error == f"overt: cannot write {target}: {FULL}"
+    assert temporaries(tmp_path) == []
+
+
+def test_kept_deck_reruns_by_hand(tmp_path):
+    one = step_deck()
+    (result,), _ = run([one], tmp_path)
+
+    # Copy the kept files into an empty folder, and run ngspice there with the deck's environment
+    folder = tmp_path / "by_hand"
+    folder.mkdir()
+    shutil.copy(entry(tmp_path, one, ".sp"), folder / "deck.sp")
+    shutil.copy(entry(tmp_path, one, ".spiceinit"), folder / ".spiceinit")
+    environment = dict(os.environ, **dict(one.env))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+    print(done.stdout[-2000:])
+    assert done.returncode == 0, done.stderr
+
+    # Require the measure of the pool run, and the supply that only the start-up file sets
+    found = re.search(r"(?m)^\s*tcq\s*=\s*(\S+)", done.stdout)
+    assert found, "ngspice printed no tcq"
+    print(f"tcq by hand {float(found[1]) * 1e12:.4f} ps, by the pool {result.values['tcq'][0] * 1e12:.4f} ps")
+    assert float(found[1]) == pytest.approx(result.values["tcq"][0], abs=0.01e-12)
+    assert re.search(r"(?m)^supply = 1\.8\s*$", done.stdout)
 
 
 # Simulator version in the cache key
@@ -255,7 +490,7 @@ def test_entry_of_one_version_is_not_served_under_another(tmp_path, monkeypatch)
     assert not other.cached and count.read_text() == "run\nrun\n"
     assert repr(other.values) == repr(first.values)
     stored = sorted(path.name for path in (tmp_path / "cache/decks").iterdir())
-    assert stored == sorted(f"{pool._key(counted_deck(count), line)}.json" for line in (NGSPICE_45, NGSPICE_46))
+    assert stored == sorted(kept_names(pool._key(counted_deck(count), NGSPICE_45)) + kept_names(pool._key(counted_deck(count), NGSPICE_46)))
 
     # Serve the first version from its own entry
     versioned(monkeypatch, f"** {NGSPICE_45}\n")
