@@ -46,7 +46,7 @@ A cell list holds `[[cell]]` tables with `kit` and `name`. A corner or cell that
 
 ## Method
 
-Every simulation is a deck rendered from a template in `overt/decks/`. The cell netlist is written into the deck text and a comment line carries a hash of the kit's model files, so the deck text decides the result. `overt/pool.py` runs the decks in parallel, one ngspice thread a run and one run folder a worker, and keeps each result in a cache under `build/cache/` keyed by the deck text and the version line of `ngspice -v`. A run that prints an ngspice error, a redefinition or an ignored line, exits non-zero, or lacks a measure that a table needs fails, and a failure is never cached.
+Every simulation is a deck rendered from a template in `overt/decks/`. The cell netlist is written into the deck text and a comment line carries a hash of the kit's model files, so the deck text decides the result. `overt/pool.py` runs the decks in parallel, one ngspice thread a run and one run folder a worker, and keeps each result in a cache under `build/cache/` keyed by the deck text and the version line of `ngspice -v`. Beside each result it keeps the deck as it ran and its start-up file, so that any result can be run again by hand (user guide, Decks). A run that prints an ngspice error, a redefinition or an ignored line, exits non-zero, or lacks a measure that a table needs fails, and a failure is never cached.
 
 Input edges follow the driver waveform that the kit's Liberty names for the inputs, and are straight ramps from 0 to the supply where it names none or a straight one. A table slew is the time between the kit's slew thresholds, so a 20 to 80 % slew of 100 ps is a ramp of 167 ps. Delays run from the input threshold to the output threshold of the kit's header. On ASAP7 every bench sets the cell's slave latch with `.ic` and stops unless the output holds that value before the first clock edge.
 

@@ -62,13 +62,31 @@ The other cells of the design are still timed with the kit's tables at the kit's
 
 ## Decks
 
-Every simulation is a deck rendered from a template, and the rendered text, with the ngspice version, is what the cache key covers. A failed deck is kept, with its log, under `build/runs/failed/`. A cell with a failed deck is left out of the library, and the line that reports it names every failed deck of the cell with its reason. To run any deck by hand, copy it with the kit's start-up file and run ngspice in batch mode:
+Every simulation is a deck rendered from a template, and the rendered text, with the ngspice version, is what the cache key covers. Each result in `build/cache/decks/` is kept as three files named by its key:
+
+| File | Holds |
+|---|---|
+| `KEY.json` | the values, log, CPU seconds and transient count of the run |
+| `KEY.sp` | the deck exactly as it ran |
+| `KEY.spiceinit` | the start-up file of the deck, empty where the kit needs none |
+
+The deck and its start-up file are written before the JSON file. A result served from the cache gets them written again where they are missing or differ, so after a run every result has its deck. `make bench` keeps its results the same way under `build/bench/cache/decks/`. Waveforms are not kept.
+
+A failed deck gets no cache entry. It is kept with its log under `build/runs/failed/`, named by kit, corner, cell and part. A cell with a failed deck is left out of the library, and the line that reports it names every failed deck of the cell with its reason.
+
+The first line of a deck names the cell, the part and the corner (`* sg13g2_dfrbp_1 pins-0 at typ_1p20V_25C`), and the `name` field of the JSON file gives the kit, corner, cell and part. To rerun the deck of a result, find it by its first line, copy it with its start-up file into an empty folder, and run ngspice in batch mode there. Every kit needs `PDK_ROOT`, and IHP also needs `PDK=ihp-sg13g2`:
 
 ```
-cd build/runs/failed
-cp DECK.sp deck.sp    # and the kit's .spiceinit (sky130: set ngbehavior=hsa)
-PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b deck.sp
+KEPT=$(grep -rlxF --include='*.sp' '* sg13g2_dfrbp_1 pins-0 at typ_1p20V_25C' build/cache/decks)
+mkdir /tmp/rerun
+cp $KEPT /tmp/rerun/deck.sp
+cp ${KEPT%.sp}.spiceinit /tmp/rerun/.spiceinit
+cd /tmp/rerun && PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b deck.sp
 ```
+
+A failed deck runs the same way from `build/runs/failed/`, with the start-up file of any kept deck of the same kit.
+
+Entries are never removed, so more than one file matches where the cache still holds the entry of an earlier deck text or ngspice version. `diff` shows how those decks differ. To keep only the entries of the current decks, remove `build/cache/` and run again, which simulates every deck.
 
 Two templates hold the benches:
 
