@@ -9,12 +9,13 @@ from .cell import describe
 from .errors import ConfigError, OvertError, SpiceError
 from .kits import adapter
 from .kits.liberty_header import read_header
-from .measure import Context, constraints, nldm, pins, reset, unfold
+from .measure import Context, constraints, nldm, options_of, pins, reset, settle, unfold
 
-STEPS = ("clock-to-q", "clear", "pins", "leakage", "setup-hold")
+STEPS = ("settle", "clock-to-q", "clear", "pins", "leakage", "setup-hold")
 
-# Deck groups whose cost is kept; the clear arcs inside the grid run after the others and count under clear
-GROUPS = ("clock-to-q", "clear", "clear-inner", "pins", "leakage", "setup-hold")
+# Deck groups whose cost is kept. The settling run comes first, because the times of every other bench follow it, and
+# the clear arcs inside the grid run after the others and count under clear.
+GROUPS = ("settle", "clock-to-q", "clear", "clear-inner", "pins", "leakage", "setup-hold")
 
 
 @dataclass
@@ -36,6 +37,8 @@ class CellResult:
     status: dict = field(default_factory=dict)
     decks: dict = field(default_factory=dict)
     clear_sides: list = field(default_factory=list)
+    settle: float = float("nan")   # settling time of the outputs at the slowest point of the grid, s
+    pace: float = 1.0              # stretch of the benches' fixed times
     error: str = ""
 
 
@@ -62,7 +65,8 @@ def context_of(corner, name, root):
     header = read_header(kit.reference_library())
     cell = describe(kit, name, root)
     slews, loads, constraint_slews = grids(cell, header)
-    return Context(cell, corner, kit, header, Thresholds.from_header(header, cell.view), slews, loads, constraint_slews, str(root))
+    return Context(cell, corner, kit, header, Thresholds.from_header(header, cell.view), slews, loads, constraint_slews, str(root),
+                   options=options_of(kit))
 
 
 def decks_of(context):
@@ -80,22 +84,36 @@ def characterise(corners, cells, root, jobs=1, progress=print, build=None, sched
 
     build holds the cache and the run folders (default: build/ of root). scheduler is the address of a dask.distributed
     scheduler whose workers run the decks in place of this machine's cores."""
-    work = []
+    contexts = []
     for corner in corners:
         for name in cells.get(corner.kit, []):
-            progress(f"overt: rendering the decks of {corner.label}/{name}")
-            context = context_of(corner, name, root)
-            work.append((context, decks_of(context)))
+            contexts.append(context_of(corner, name, root))
     build = Path(build) if build else Path(root) / "build"
+    options = dict(jobs=jobs, progress=progress, scheduler=scheduler, keep_going=True)
+
+    # Time the corner first, because every other bench's windows follow its settling time
+    probes = [settle.deck(context) for context in contexts]
+    work, found = [], []
+    for context, probe, result in zip(contexts, probes, pool.run(probes, build, **options)):
+        try:
+            if isinstance(result, Exception):
+                raise result
+            context.settle, context.pace = settle.parse(context, result)
+        except OvertError as error:
+            found.append(unsettled(context, probe, result, error))
+            continue
+        progress(f"overt: rendering the decks of {context.corner.label}/{context.cell.name} "
+                 f"(settling time {context.settle * 1e9:.3g} ns, pace {context.pace:g})")
+        work.append((context, {"settle": [probe], **decks_of(context)}, result))
 
     # Start the long search decks first, so that the short ones fill the cores at the end
-    every = [deck for step in ("setup-hold", "clear", "clock-to-q", "pins", "leakage") for _, steps in work for deck in steps[step]]
-    options = dict(jobs=jobs, progress=progress, scheduler=scheduler, keep_going=True)
+    every = [deck for step in ("setup-hold", "clear", "clock-to-q", "pins", "leakage") for _, steps, _ in work for deck in steps[step]]
     results = dict(zip((deck.name for deck in every), pool.run(every, build, **options)))
+    results.update((steps["settle"][0].name, probe) for _, steps, probe in work)
 
     # The clear arcs inside the grid need the side states that were slowest at its corners
     inner, sides = [], {}
-    for context, steps in work:
+    for context, steps, _ in work:
         corner_results = [results[deck.name] for deck in steps["clear"]]
         if not corner_results or any(isinstance(result, Exception) for result in corner_results):
             continue
@@ -108,9 +126,9 @@ def characterise(corners, cells, root, jobs=1, progress=print, build=None, sched
         inner += steps["clear-inner"]
     results.update(zip((deck.name for deck in inner), pool.run(inner, build, **options)))
 
-    found = []
-    for context, steps in work:
-        entry = CellResult(context.cell, context.corner, context.header, context.slews, context.loads, context.constraint_slews)
+    for context, steps, _ in work:
+        entry = CellResult(context.cell, context.corner, context.header, context.slews, context.loads, context.constraint_slews,
+                           settle=context.settle, pace=context.pace)
         entry.decks = {step: [deck.name for deck in decks] for step, decks in steps.items()}
         outcome = {step: [results[deck.name] for deck in decks] for step, decks in steps.items()}
         failures = count(entry, steps, outcome)
@@ -133,7 +151,21 @@ def characterise(corners, cells, root, jobs=1, progress=print, build=None, sched
         except OvertError as error:
             entry.error = str(error)
         found.append(entry)
-    return found
+    order = {context.label: number for number, context in enumerate(contexts)}
+    return sorted(found, key=lambda entry: order[f"{entry.corner.kit}/{entry.corner.name}/{entry.cell.name}"])
+
+
+def unsettled(context, probe, result, error):
+    """The entry of a cell whose settling run failed: its cost, and every other step not run."""
+    entry = CellResult(context.cell, context.corner, context.header, context.slews, context.loads, context.constraint_slews)
+    entry.decks = {"settle": [probe.name]}
+    runs = [result] if not isinstance(result, Exception) or isinstance(result, SpiceError) else []
+    entry.cpu["settle"] = sum(run.cpu_seconds for run in runs)
+    entry.transients["settle"] = sum(run.transients for run in runs)
+    entry.status = {group: "not run" for group in GROUPS}
+    entry.status["settle"] = "failed"
+    entry.error = str(error)
+    return entry
 
 
 def count(entry, steps, outcome):

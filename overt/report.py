@@ -12,7 +12,7 @@ from . import pool
 from .errors import ConfigError, SpiceError, write_file
 from .kits import adapter
 from .liberty import FROM_KIT
-from .measure import OPTIONS
+from .measure import options_of, settle
 from . import startup
 from .measure.constraints import option_error
 from .measure.pins import LEAKAGE_OPTIONS
@@ -118,7 +118,12 @@ def provenance(corner, results, root):
     for result in results:
         lines.append(f"| {result.cell.name} bench start | {start_up(kit, result.cell)} |")
     leakage = LEAKAGE_OPTIONS if kit.leakage_bench else "not built on this kit, so no leakage is written (signoff/pending)"
-    lines += [f"| timing bench options | {OPTIONS} |",
+    for result in results:
+        if result.settle == result.settle:
+            lines.append(f"| {result.cell.name} settling time | {result.settle * 1e9:.3g} ns from the clock's threshold until every "
+                         f"output is within {settle.TOLERANCE:.0%} of its rail, at the last slew into the last load, so the "
+                         f"benches' fixed times are scaled by {result.pace:g} |")
+    lines += [f"| timing bench options | {options_of(kit)} |",
               f"| leakage bench options | {leakage} |", ""]
     return lines
 

@@ -6,6 +6,7 @@ import pytest
 
 from overt import pool, report
 from overt.characterise import characterise
+from overt.measure import settle
 from overt.corner import Corner
 from overt.errors import SpiceError
 
@@ -52,6 +53,9 @@ class FakePool:
 def run(monkeypatch, tmp_path, corner, name, failing):
     fake = FakePool(failing)
     monkeypatch.setattr(pool, "run", fake)
+
+    # The made-up settling run gives no values, so its parse is replaced by a settled figure of 1 ns
+    monkeypatch.setattr(settle, "parse", lambda context, result: (1e-9, 1.0))
     lines = []
     results = characterise([corner], {corner.kit: [name]}, ROOT, progress=lines.append, build=tmp_path)
     for line in lines:
@@ -73,10 +77,10 @@ def test_failed_decks_in_two_steps_keep_the_cost_of_every_run(monkeypatch, tmp_p
     fake, result = run(monkeypatch, tmp_path, IHP, "sg13g2_dfrbp_1", failing)
 
     # The inner clear decks wait for both corner decks, so the second pool call has nothing to run
-    assert fake.calls[1] == []
-    assert result.status == {"clock-to-q": "done", "clear": "failed", "clear-inner": "not run", "pins": "done",
+    assert fake.calls[2] == []
+    assert result.status == {"settle": "done", "clock-to-q": "done", "clear": "failed", "clear-inner": "not run", "pins": "done",
                              "leakage": "done", "setup-hold": "failed"}
-    for group in ("clock-to-q", "clear", "pins", "leakage", "setup-hold"):
+    for group in ("settle", "clock-to-q", "clear", "pins", "leakage", "setup-hold"):
         seconds, transients = fake.spent(result, group)
         assert seconds > 0 and transients > 0, group
         assert result.cpu[group] == pytest.approx(seconds, abs=0.001), group
@@ -124,7 +128,7 @@ def test_a_step_whose_every_deck_failed_reads_failed_alone(monkeypatch, tmp_path
 def test_clear_levels_that_cannot_be_read_leave_the_inner_arcs_not_run(monkeypatch, tmp_path):
     # Every deck finishes, but with no values, so the slowest clear levels of the grid corners cannot be chosen
     fake, result = run(monkeypatch, tmp_path, IHP, "sg13g2_dfrbp_1", {})
-    assert fake.calls[1] == []
+    assert fake.calls[2] == []
     assert result.status["clear"] == "done" and result.status["clear-inner"] == "not run"
     assert "clear-corners-0" in result.error and "printed no value" in result.error
     cells = row(result)
@@ -142,3 +146,30 @@ def test_steps_a_cell_does_not_have_read_none(monkeypatch, tmp_path):
     assert cells["pins"] == "{:.1f} s, {}".format(*fake.spent(result, "pins"))
     assert cells["setup-hold"].startswith("failed (")
     assert "setup-hold-0: measure setup_r0 failed" in result.error
+
+
+def test_a_failed_settling_run_leaves_every_other_step_not_run(monkeypatch, tmp_path):
+    failing = {"settle": 'ngspice printed "timestep too small"'}
+    fake, result = run(monkeypatch, tmp_path, IHP, "sg13g2_dfrbp_1", failing)
+    assert fake.calls[0] == ["ihp-sg13g2/typ_1p20V_25C/sg13g2_dfrbp_1/settle"] and not any(fake.calls[1:])
+    assert result.status["settle"] == "failed"
+    assert all(state == "not run" for group, state in result.status.items() if group != "settle")
+    seconds, transients = fake.spent(result, "settle")
+    assert seconds > 0 and result.cpu["settle"] == pytest.approx(seconds, abs=0.001)
+    assert result.transients["settle"] == transients
+    assert result.error.startswith("ihp-sg13g2/typ_1p20V_25C/sg13g2_dfrbp_1/settle: ngspice printed")
+    cells = row(result)
+    assert cells["settle"] == f"failed ({seconds:.1f} s, {transients})"
+    assert cells["clock-to-q"] == "not run"
+    assert cells["total"].endswith(" (part failed)")
+
+
+def test_an_unsettled_cell_keeps_the_cost_of_its_tries(monkeypatch, tmp_path):
+    fake = FakePool({})
+    monkeypatch.setattr(pool, "run", fake)
+    results = characterise([IHP], {IHP.kit: ["sg13g2_dfrbp_1"]}, ROOT, progress=print, build=tmp_path)
+    result = results[0]
+    print(result.error)
+    assert "try 1 ran no transient" in result.error or "had not settled" in result.error
+    assert result.status["settle"] == "failed"
+    assert result.cpu["settle"] == pytest.approx(fake.spent(result, "settle")[0], abs=0.001)

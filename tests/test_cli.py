@@ -148,10 +148,10 @@ def test_bench_gives_the_cost_of_a_failed_cell_and_every_failed_deck(capsys, tmp
     cell = SimpleNamespace(name="sg13g2_dfrbp_1", netlist_path=str(kit.netlist_source()))
     error = ("2 failures: ihp-sg13g2/typ_1p20V_25C/sg13g2_dfrbp_1/clear-corners-1: ngspice printed \"timestep too small\" "
              "(log a.log); ihp-sg13g2/typ_1p20V_25C/sg13g2_dfrbp_1/setup-hold-2: measure hold_r0 failed (log b.log)")
-    status = {"clock-to-q": "done", "clear": "failed", "clear-inner": "not run", "pins": "done", "leakage": "done",
-              "setup-hold": "failed"}
-    cpu = {"clock-to-q": 21.5, "clear": 12.3, "pins": 15.0, "leakage": 2.0, "setup-hold": 17.5}
-    transients = {"clock-to-q": 7, "clear": 1, "pins": 7, "leakage": 1, "setup-hold": 60}
+    status = {"settle": "done", "clock-to-q": "done", "clear": "failed", "clear-inner": "not run", "pins": "done",
+              "leakage": "done", "setup-hold": "failed"}
+    cpu = {"settle": 1.0, "clock-to-q": 21.5, "clear": 12.3, "pins": 15.0, "leakage": 2.0, "setup-hold": 17.5}
+    transients = {"settle": 1, "clock-to-q": 7, "clear": 1, "pins": 7, "leakage": 1, "setup-hold": 60}
     failed = CellResult(cell, corners[0], read_header(kit.reference_library()), [], [], [], cpu=cpu, transients=transients,
                         status=status, error=error)
     monkeypatch.setattr(overt.characterise, "characterise", lambda *arguments, **options: [failed])
@@ -160,11 +160,11 @@ def test_bench_gives_the_cost_of_a_failed_cell_and_every_failed_deck(capsys, tmp
                  "--cells", str(CASES / "cells_ihp.toml"), "--jobs", "1"]) == 1
     printed = capsys.readouterr()
     print(printed.out, printed.err)
-    row = ("| sg13g2_dfrbp_1 | typ_1p20V_25C | 21.5 s, 7 | failed (12.3 s, 1), inner arcs not run | 15.0 s, 7 "
-           "| 2.0 s, 1 | failed (17.5 s, 60) | 68.3 s, 76 (part failed) |")
+    row = ("| sg13g2_dfrbp_1 | typ_1p20V_25C | 1.0 s, 1 | 21.5 s, 7 | failed (12.3 s, 1), inner arcs not run | 15.0 s, 7 "
+           "| 2.0 s, 1 | failed (17.5 s, 60) | 69.3 s, 77 (part failed) |")
     text = (tmp_path / "build/bench/bench.md").read_text()
     assert row in printed.out and row in text
-    assert "68 CPU s in all, failed runs included (1 of 1 cells failed)" in text
+    assert "69 CPU s in all, failed runs included (1 of 1 cells failed)" in text
     for name in ("clear-corners-1: ngspice printed", "setup-hold-2: measure hold_r0 failed"):
         assert name in text and name in printed.err
     assert len(printed.err.strip().splitlines()) == 1

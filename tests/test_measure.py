@@ -26,7 +26,8 @@ def flip_flop(clear=True, inverse=True):
 def context(cell, slews=(20e-12,), loads=(1e-15,), constraint_slews=(20e-12,)):
     levels = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
     return SimpleNamespace(cell=cell, slews=list(slews), loads=list(loads), constraint_slews=list(constraint_slews),
-                           thresholds=levels, vdd=VDD, corner=SimpleNamespace(vdd=VDD), kit=SimpleNamespace(start="op"))
+                           thresholds=levels, vdd=VDD, corner=SimpleNamespace(vdd=VDD), kit=SimpleNamespace(start="op"),
+                           pace=1.0, stretched=lambda seconds: seconds)
 
 
 def result(values, name="made-up"):

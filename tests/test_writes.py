@@ -199,6 +199,7 @@ def test_a_full_disk_inside_the_pool_is_one_line(capsys, monkeypatch, tmp_path):
 
     monkeypatch.setattr(pool, "run", full)
     monkeypatch.setattr(overt.characterise, "context_of", lambda *arguments: SimpleNamespace(label="ihp"))
+    monkeypatch.setattr(overt.characterise.settle, "deck", lambda context: SimpleNamespace(name="ihp/settle"))
     monkeypatch.setattr(overt.characterise, "decks_of", lambda context: {step: [] for step in overt.characterise.STEPS})
     assert main(["--root", str(tmp_path), *RUN]) == 1
     assert one_line(capsys) == f"overt: {tmp_path / 'build/cache/decks/entry.json'}: {FULL}"
@@ -210,6 +211,7 @@ def test_an_error_other_than_a_full_or_read_only_disk_keeps_its_traceback(monkey
 
     monkeypatch.setattr(pool, "run", missing)
     monkeypatch.setattr(overt.characterise, "context_of", lambda *arguments: SimpleNamespace(label="ihp"))
+    monkeypatch.setattr(overt.characterise.settle, "deck", lambda context: SimpleNamespace(name="ihp/settle"))
     monkeypatch.setattr(overt.characterise, "decks_of", lambda context: {step: [] for step in overt.characterise.STEPS})
     with pytest.raises(FileNotFoundError):
         main(["--root", str(tmp_path), *RUN])

@@ -111,6 +111,9 @@ class Kit:
     start_reason = ""
     leakage_bench = True
 
+    # ngspice options the timing benches add to the project's own on this kit
+    bench_options = ""
+
     # Liberty files of the kit
 
     def shipped_library_paths(self):

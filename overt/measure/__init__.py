@@ -13,6 +13,12 @@ MEASURE = re.compile(r"^(meas tran )(\S+)")
 # ngspice accuracy of the timing benches, the same as the sign-off runs use
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 QUICK_SLEW = 50e-12
+
+
+def options_of(kit):
+    """Options of the timing benches on a kit: the project's own and the kit's additions."""
+    return f"{OPTIONS} {kit.bench_options}".strip()
+
 SETTLE = 6e-9
 
 
@@ -31,6 +37,11 @@ class Context:
     root: str
     options: str = OPTIONS
     search_step: float = 20e-12   # largest time step of a search transient
+    pace: float = 1.0             # stretch of the benches' fixed times, from the settling time at the corner
+
+    def stretched(self, seconds):
+        """A fixed bench time, stretched by the pace of this corner."""
+        return seconds * self.pace
 
     @property
     def vdd(self):
@@ -60,12 +71,14 @@ class Context:
         return Deck(name=f"{self.label}/{part}", text=text, spiceinit=self.kit.spiceinit(),
                     env=tuple(sorted(self.kit.environment().items())), needs=tuple(needs))
 
-    def batch(self, part, runs, options=None):
+    def batch(self, part, runs, options=None, until=None):
         """One deck that runs each of runs in turn, so the models load once.
 
         A run is (label, benches, measures, needs, tstop, tmax). The benches of every run must differ only in
         the times of their PWL sources, which become parameters set by alterparam before each run. Each
-        run's measures and needs get the suffix _rN."""
+        run's measures and needs get the suffix _rN. With until, a function of the run number that gives control
+        lines setting done to 1, the runs after the first are tries that run only while done is 0, and only the
+        first run's needs are required."""
         shape, times = None, []
         for _, benches, *_ in runs:
             text = "\n".join(benches)
@@ -79,16 +92,24 @@ class Context:
             shape = pattern
 
         parameters = ".param " + " ".join(f"t_{number}={time:.6g}" for number, time in enumerate(times[0])) if times[0] else ""
-        blocks, needs = [], []
+        blocks, needs = ["let done = 0"] if until else [], []
         for number, ((label, _, measures, run_needs, tstop, tmax), points) in enumerate(zip(runs, times)):
             blocks.append(f"* run {number}: {label}")
+            if until and number:
+                blocks.append("if done = 0")
             blocks += [f"alterparam t_{index} = {time:.6g}" for index, time in enumerate(points) if number]
             if number:
                 blocks.append("reset")
             blocks.append(f"tran {tmax / 10:.6g} {tstop:.6g} 0 {tmax:.6g}")
             blocks += suffixed(measures, f"_r{number}")
-            blocks += ["destroy all", ""]
-            needs += [f"{name}_r{number}" for name in run_needs]
+            if until:
+                blocks += until(number)
+            blocks.append("destroy all")
+            if until and number:
+                blocks.append("end")
+            blocks.append("")
+            if not until or not number:
+                needs += [f"{name}_r{number}" for name in run_needs]
         deck = self.deck(part, [shape], [], needs, options=options, template="batch", parameters=parameters,
                          runs="\n".join(blocks))
         return replace(deck, runs=len(runs))

@@ -115,7 +115,7 @@ def pin_level(search, stored):
 def reach(context, search):
     clock = context.thresholds.ramp(context.constraint_slews[search.clock_slew], RISE)
     data = context.thresholds.ramp(context.constraint_slews[search.data_slew], search.edge)
-    return clock / 2 + data / 2 + MARGIN
+    return clock / 2 + data / 2 + context.stretched(MARGIN)
 
 
 def deck(context, number, group):
@@ -186,7 +186,7 @@ def deck(context, number, group):
     fields = dict(
         bench="\n".join(bench_lines), searches="\n".join(lines), output=bench.node(output, 0),
         guard=f"{GUARD:.6g}", clock_lead=f"{clock_share:g}", early=f"{GUARD / 2:.6g}", window=f"{WINDOW:g}",
-        reference_window=f"{REFERENCE_WINDOW:.6g}", step=f"{context.search_step:.6g}", threshold=f"{threshold:.6g}",
+        reference_window=f"{context.stretched(REFERENCE_WINDOW):.6g}", step=f"{context.search_step:.6g}", threshold=f"{threshold:.6g}",
         stored=f"{cell.output_after(output, stored) * vdd:.6g}", captured=f"{level:.6g}",
         data_captured=f"{pin_level(first, captured) * vdd:.6g}",
         parameters=parameters, initial=initial, prepare=prepare,
@@ -244,10 +244,11 @@ def preparation(context, nodes, stored):
     """Control lines that store a value with a quick clock pulse, move the searched pin to the level in 'level' and keep
     every node as .ic. stored is the level of the searched pin that stores the value."""
     vdd, ramp = context.vdd, context.thresholds.ramp(QUICK_SLEW, RISE)
-    rise = PREPARE_START + ramp
-    fall = rise + 0.5e-9 + ramp
-    move = fall + 0.3e-9 + ramp
-    stop = move + ramp + PREPARE_SETTLE
+    begin = context.stretched(PREPARE_START)
+    rise = begin + ramp
+    fall = rise + context.stretched(0.5e-9) + ramp
+    move = fall + context.stretched(0.3e-9) + ramp
+    stop = move + ramp + context.stretched(PREPARE_SETTLE)
 
     # Start from the operating point with the inputs at their first levels, so that a node that floats while a
     # pin is static takes the level it settles to, not one left by the last preparation. On a kit whose cells
@@ -261,9 +262,9 @@ def preparation(context, nodes, stored):
         lines = ["* preparation: move the searched pin by an edge to the level that stores the value, where it stands elsewhere",
                  f"if prepared ge 0 and abs(prepared - {stored * vdd:.6g}) gt {0.01 * vdd:.6g}",
                  f"alterparam cr = {ramp:.6g}", "alterparam ev = 1", "alterparam ef = 2",
-                 f"alterparam dr = {ramp:.6g}", "alterparam ld = 0.5", f"alterparam dt = {PREPARE_START / 2:.6g}",
+                 f"alterparam dr = {ramp:.6g}", "alterparam ld = 0.5", f"alterparam dt = {begin / 2:.6g}",
                  "alterparam dl = $&prepared", f"alterparam dh = {stored * vdd:.6g}",
-                 "reset", f"tran {PREPARE_STEP:.6g} {PREPARE_START:.6g} 0 {PREPARE_STEP:.6g}"]
+                 "reset", f"tran {PREPARE_STEP:.6g} {begin:.6g} 0 {PREPARE_STEP:.6g}"]
         lines += kept(nodes) + ["destroy all", "end"]
 
     lines += ["* preparation: store the value with a quick clock pulse, then move the data to its level with the clock low",

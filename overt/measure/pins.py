@@ -49,8 +49,8 @@ def states(cell):
     return found
 
 
-def setting(cell, levels, toggled, first_edge, slew, times):
-    """Waves that store a value, set the other pins and then toggle one pin twice."""
+def setting(cell, levels, toggled, first_edge, slew, times, pace=1.0):
+    """Waves that store a value, set the other pins and then toggle one pin twice; pace stretches the set-up's times."""
     start, rise_at, fall_at = times
     stored = levels.get("stored", 0)
     waves = {pin: Wave(cell.quiet_level(pin)) for pin in cell.inputs}
@@ -58,24 +58,24 @@ def setting(cell, levels, toggled, first_edge, slew, times):
         waves[pin] = Wave(stored if pin == cell.data[0] else 0)
     waves[cell.clock].add(start, QUICK_SLEW, 1)
     if levels.get(cell.clock, 0) == 0 or toggled == cell.clock:
-        waves[cell.clock].add(start + 1.5e-9, QUICK_SLEW, 0)
+        waves[cell.clock].add(start + 1.5e-9 * pace, QUICK_SLEW, 0)
     for pin in cell.data:
         if pin != toggled:
-            waves[pin].add(start + 2.0e-9, QUICK_SLEW, levels.get(pin, 0))
+            waves[pin].add(start + 2.0e-9 * pace, QUICK_SLEW, levels.get(pin, 0))
         else:
-            waves[pin].add(start + 2.0e-9, QUICK_SLEW, 1 - first_edge)
+            waves[pin].add(start + 2.0e-9 * pace, QUICK_SLEW, 1 - first_edge)
     if cell.clear and cell.clear != toggled:
-        waves[cell.clear].add(start + 2.5e-9, QUICK_SLEW, levels.get(cell.clear, 1 - cell.clear_active))
+        waves[cell.clear].add(start + 2.5e-9 * pace, QUICK_SLEW, levels.get(cell.clear, 1 - cell.clear_active))
     waves[toggled].add(rise_at, slew, first_edge).add(fall_at, slew, 1 - first_edge)
     return waves
 
 
 def timeline(context, slew):
     ramp = context.thresholds.longest_ramp(slew)
-    start = 0.3e-9
-    first = start + 3.5e-9 + ramp
-    second = first + ramp + 4e-9
-    end = second + ramp + 4e-9
+    start = context.stretched(0.3e-9)
+    first = start + context.stretched(3.5e-9) + ramp
+    second = first + ramp + context.stretched(4e-9)
+    end = second + ramp + context.stretched(4e-9)
     return ramp, (start, first, second), end
 
 
@@ -86,7 +86,7 @@ def decks(context):
         ramp, times, end = timeline(context, slew)
         benches, measures, needs = [], [], []
         for index, (toggled, levels, first_edge) in enumerate(states(cell)):
-            waves = setting(cell, levels, toggled, first_edge, slew, times)
+            waves = setting(cell, levels, toggled, first_edge, slew, times, context.pace)
             supply, driver = f"vvdd_{index}", f"v{bench.node(toggled, index)}"
             benches += bench.instance(cell, index, waves, {pin: context.loads[0] for pin in cell.outputs}, context.thresholds, vdd,
                                       integrate=[supply, driver])
@@ -165,13 +165,13 @@ def leakage_deck(context):
         waves = {pin: Wave(cell.quiet_level(pin)) for pin in cell.inputs}
         for pin in cell.data:
             waves[pin] = Wave(state["stored"] if pin == cell.data[0] else 0)
-        waves[cell.clock].add(0.3e-9, QUICK_SLEW, 1)
+        waves[cell.clock].add(context.stretched(0.3e-9), QUICK_SLEW, 1)
         if state[cell.clock] == 0:
-            waves[cell.clock].add(1.8e-9, QUICK_SLEW, 0)
+            waves[cell.clock].add(context.stretched(1.8e-9), QUICK_SLEW, 0)
         for pin in cell.data:
-            waves[pin].add(2.3e-9, QUICK_SLEW, state[pin])
+            waves[pin].add(context.stretched(2.3e-9), QUICK_SLEW, state[pin])
         if cell.clear:
-            waves[cell.clear].add(2.8e-9, QUICK_SLEW, state[cell.clear])
+            waves[cell.clear].add(context.stretched(2.8e-9), QUICK_SLEW, state[cell.clear])
         benches += bench.instance(cell, index, waves, {pin: context.loads[0] for pin in cell.outputs}, context.thresholds, vdd)
         benches += startup.initial(context, index, state["stored"])
         measures += startup.checks(context, index, state["stored"], LEAKAGE_START_CHECK, bench.node)

@@ -15,8 +15,8 @@ SIDES = list(itertools.product((0, 1), repeat=2))  # clock and data levels while
 
 def timeline(context, slew):
     ramp = context.thresholds.longest_ramp(slew)
-    edge = 4.5e-9 + ramp / 2
-    end = edge + ramp / 2 + SETTLE
+    edge = context.stretched(4.5e-9) + ramp / 2
+    end = edge + ramp / 2 + context.stretched(SETTLE)
     return ramp, edge, end
 
 
@@ -33,10 +33,10 @@ def run(context, slew_index, points):
         waves = {pin: Wave(cell.quiet_level(pin)) for pin in cell.inputs}
         for pin in cell.data:
             waves[pin] = Wave(1 if pin == cell.data[0] else 0)
-        waves[cell.clock].add(0.3e-9, QUICK_SLEW, 1)
+        waves[cell.clock].add(context.stretched(0.3e-9), QUICK_SLEW, 1)
         if clock_level == 0:
-            waves[cell.clock].add(1.8e-9, QUICK_SLEW, 0)
-        waves[cell.data[0]].add(2.8e-9, QUICK_SLEW, data_level)
+            waves[cell.clock].add(context.stretched(1.8e-9), QUICK_SLEW, 0)
+        waves[cell.data[0]].add(context.stretched(2.8e-9), QUICK_SLEW, data_level)
         waves[cell.clear].add(edge, slew, active)
         benches += bench.instance(cell, index, waves, {pin: load for pin in cell.outputs}, context.thresholds, vdd,
                                   integrate=[f"vvdd_{index}"])

@@ -9,8 +9,9 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from overt import config
+from overt import config, pool
 from overt.characterise import context_of
+from overt.measure import settle
 
 ROOT = Path(__file__).resolve().parents[2]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -68,7 +69,11 @@ def ramp(t50, slew, start, end, span=0.6):
 def context(kit, cell=None):
     """The measurement context of a cell, by default the kit's first, at the kit's default corner."""
     corners, _ = config.load(ROOT, None, None)
-    return context_of(next(corner for corner in corners if corner.kit == kit), cell or ADAPTED[kit], ROOT)
+    own = context_of(next(corner for corner in corners if corner.kit == kit), cell or ADAPTED[kit], ROOT)
+
+    # Take the pace from the settling run that make cached, so the decks are those of the build
+    own.settle, own.pace = settle.parse(own, pool.run([settle.deck(own)], ROOT / "build", progress=print)[0])
+    return own
 
 
 def written_cell(own):

@@ -12,10 +12,16 @@ import pytest
 from afterbuild import ADAPTED, ROOT, context, table, written_cell
 from overt import pool
 from overt.errors import SpiceError
-from overt.measure import OPTIONS, constraints, nldm, pins, reset, unfold
+from overt.measure import constraints, nldm, pins, reset, unfold
 
-TIGHT = OPTIONS.replace("reltol=1e-3", "reltol=1e-5")
 SLEW = 3  # the middle of the kits' seven slews
+
+def tightened(own):
+    """The context with the benches' reltol taken from 1e-3 to 1e-5, and every other option kept."""
+    options = own.options.replace("reltol=1e-3", "reltol=1e-5")
+    assert options != own.options
+    return dataclasses.replace(own, options=options)
+
 
 # largest error each table kind may carry, a fifth of what signoff allows a delay or slew (5 % or 2 ps)
 DELAY_PS, DELAY_SHARE = 0.4, 0.01
@@ -36,9 +42,8 @@ def written_constraints(own):
 
 @pytest.mark.parametrize("kit", list(ADAPTED))
 def test_setup_and_hold_within_the_resolution(kit):
-    assert TIGHT != OPTIONS
     own = context(kit)
-    tight = dataclasses.replace(own, options=TIGHT)
+    tight = tightened(own)
     diagonal = [[search for search in group if search.clock_slew == search.data_slew] for group in constraints.groups(own)]
     decks = [constraints.deck(tight, number, group) for number, group in enumerate(diagonal)]
     tables, _ = constraints.parse(tight, pool.run(decks, ROOT / "build", jobs=len(decks), progress=print), diagonal)
@@ -76,10 +81,9 @@ BENCH_KITS = [kit if kit != "asap7" else pytest.param(kit, marks=pytest.mark.xfa
 
 @pytest.mark.parametrize("kit", BENCH_KITS)
 def test_bench_tables_at_reltol_1e_5(kit):
-    assert TIGHT != OPTIONS
     whole = context(kit)
     own = dataclasses.replace(whole, slews=[whole.slews[SLEW]])
-    tight = dataclasses.replace(own, options=TIGHT)
+    tight = tightened(own)
     steps = {"clock-to-q": nldm.decks, "pins": pins.decks}
     if own.cell.clear:
         steps["clear"] = lambda found: reset.inner_decks(found, list(range(len(reset.SIDES))))

@@ -1,0 +1,166 @@
+# The settling run that sets the pace of a corner's benches
+
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from overt import pool
+from overt.bench import Thresholds
+from overt.cell import Cell
+from overt.errors import MeasureError
+from overt.measure import SETTLE, Context, nldm, settle
+from overt.pool import Result
+
+VDD = 1.2
+LOAD = 1e-12
+
+
+def made_up(resistance):
+    """A master-slave flip-flop of ideal switches whose Q follows the slave through a resistor into the bench's load,
+    so that Q settles as an RC of resistance times LOAD after the clock crosses half the supply. The master's
+    capacitor is 1e5 times the slave's, so that sharing their charge moves the slave by 1e-5 of the supply."""
+    text = f"""\
+.subckt made_up CLK D Q VDD VSS
+.model gate sw vt={VDD / 2:g} vh=0 ron=1 roff=1e15
+smaster master D VDD CLK gate
+sslave slave master CLK VSS gate
+cmaster master VSS 100p
+cslave slave VSS 1f
+eout drive VSS slave VSS 1
+rout drive Q {resistance:g}
+.ends
+"""
+    return Cell("made_up", "nokit", ["CLK", "D", "Q", "VDD", "VSS"], {"VDD"}, {"VSS"}, ["CLK", "D"], ["Q"], "CLK", ["D"],
+                None, 0, {"Q": False}, None, text, "")
+
+
+def context(cell, slews=(10e-12,), loads=(LOAD,)):
+    kit = SimpleNamespace(start="op", runs_per_deck=1, model_lines=lambda corner: [], spiceinit=lambda: "set num_threads=1\n",
+                          version=lambda corner: "made-up cell", environment=lambda: {})
+    corner = SimpleNamespace(kit="nokit", name="test", vdd=VDD, temp=25)
+    levels = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+    return Context(cell, corner, kit, None, levels, list(slews), list(loads), [10e-12], "")
+
+
+def exact(resistance):
+    """Time from the clock's crossing to Q within 2 % of its rail."""
+    return resistance * LOAD * math.log(1 / settle.TOLERANCE)
+
+
+# Pace
+
+def test_pace_is_one_up_to_the_design_settling_time():
+    assert settle.pace(0.5 * settle.DESIGN_SETTLE) == 1.0
+    assert settle.pace(settle.DESIGN_SETTLE) == 1.0
+
+
+def test_pace_rounds_up_to_a_quarter_just_past_the_design_settling_time():
+    assert settle.pace(settle.DESIGN_SETTLE * 1.001) == 1.25
+    assert settle.pace(settle.DESIGN_SETTLE * 1.25) == 1.25
+    assert settle.pace(settle.DESIGN_SETTLE * 1.251) == 1.5
+
+
+@pytest.mark.parametrize("seconds", [0.0, -1e-9, math.nan, math.inf])
+def test_pace_refuses_a_time_that_is_not_one(seconds):
+    with pytest.raises(MeasureError, match="not a positive time"):
+        settle.pace(seconds)
+
+
+# Parsing of tries
+
+def values(tries, settled, times):
+    """Values of tries runs: the first settled one ends within settled of its rail, the others 3 % off."""
+    found = {}
+    for number in range(tries):
+        off = settled if number == tries - 1 else 0.03
+        found |= {f"v1_q_0_r{number}": (1 - off) * VDD, f"v2_q_0_r{number}": off * VDD,
+                  f"s1_q_0_r{number}": times[0], f"s2_q_0_r{number}": times[1]}
+    return Result("made-up/settle", {key: [value] for key, value in found.items()}, "", 0.0, tries, False)
+
+
+def test_parse_takes_the_first_settled_try():
+    own = context(made_up(1e3))
+    found, pace = settle.parse(own, values(2, 0.0199, (5e-9, 4e-9)))
+    assert found * 1e9 == pytest.approx(5.0, abs=1e-6)
+    assert pace == 1.25
+
+
+@pytest.mark.parametrize("times", [(3e-9, 7e-9), (7e-9, 3e-9)])
+def test_parse_takes_the_later_of_both_captures(times):
+    found, pace = settle.parse(context(made_up(1e3)), values(1, 0.0, times))
+    assert found * 1e9 == pytest.approx(7.0, abs=1e-6)
+    assert pace == 1.75
+
+
+def test_parse_refuses_an_output_just_past_the_tolerance_in_every_try():
+    own = context(made_up(1e3))
+    result = values(settle.MOST_TRIES, 0.0201, (5e-9, 4e-9))
+    with pytest.raises(MeasureError, match="had not settled .* 384 ns .* 4 tries"):
+        settle.parse(own, result)
+
+
+def test_parse_refuses_a_missing_try():
+    result = values(2, 0.0, (5e-9, 4e-9))
+    del result.values["v1_q_0_r1"]
+    with pytest.raises(MeasureError, match="try 2 ran no transient"):
+        settle.parse(context(made_up(1e3)), result)
+
+
+def test_parse_refuses_a_settled_try_without_its_crossing():
+    result = values(1, 0.0, (5e-9, 4e-9))
+    result.values["s2_q_0_r0"] = [math.nan]
+    with pytest.raises(MeasureError, match="crossing of that level was not found"):
+        settle.parse(context(made_up(1e3)), result)
+
+
+def test_parse_refuses_a_garbled_level():
+    result = values(1, 0.0, (5e-9, 4e-9))
+    result.values["v2_q_0_r0"] = [math.nan]
+    with pytest.raises(MeasureError, match="had not settled"):
+        settle.parse(context(made_up(1e3)), result)
+
+
+# Pace of the benches
+
+def test_pace_stretches_the_clock_to_q_windows():
+    own = context(made_up(1e3))
+    ramp, half, edges = nldm.timeline(own, 10e-12)
+    own.pace = 2.5
+    _, stretched, later = nldm.timeline(own, 10e-12)
+    assert (stretched - ramp) * 1e9 == pytest.approx(2.5 * (half - ramp) * 1e9, abs=1e-9)
+    assert (later[0] - ramp) * 1e9 == pytest.approx(2.5 * (edges[0] - ramp) * 1e9, abs=1e-9)
+
+
+def test_pace_of_one_leaves_the_decks_as_they_were():
+    own = context(made_up(1e3))
+    before = nldm.decks(own)[0].text
+    own.pace = 1.0
+    assert nldm.decks(own)[0].text == before
+    own.pace = 1.25
+    assert nldm.decks(own)[0].text != before
+
+
+# ngspice runs of the made-up cell
+
+def test_settling_time_against_the_rc_of_a_quick_cell(tmp_path):
+    print("running the settling deck of a cell that settles in the first try")
+    resistance = 400.0
+    own = context(made_up(resistance))
+    result = pool.run([settle.deck(own)], tmp_path, progress=print)[0]
+    found, pace = settle.parse(own, result)
+    assert result.transients == 1
+    assert found * 1e9 == pytest.approx(exact(resistance) * 1e9, abs=0.05)
+    assert pace == 1.0
+
+
+def test_settling_time_against_the_rc_of_a_slow_cell(tmp_path):
+    print("running the settling deck of a cell that settles only in its second try")
+    resistance = 3e3
+    assert SETTLE < exact(resistance) < SETTLE * settle.GROWTH
+    own = context(made_up(resistance))
+    result = pool.run([settle.deck(own)], tmp_path, progress=print)[0]
+    found, pace = settle.parse(own, result)
+    assert result.transients == 2
+    assert found * 1e9 == pytest.approx(exact(resistance) * 1e9, abs=0.1)
+    assert pace == math.ceil(exact(resistance) / settle.DESIGN_SETTLE * 4) / 4
