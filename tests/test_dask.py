@@ -60,7 +60,7 @@ def steady(log):
 def entries(build):
     """Cache entries by file name, without the CPU seconds and resource lines, which differ between runs."""
     found = {}
-    for path in sorted((build / "cache/decks").iterdir()):
+    for path in sorted((build / "cache/decks").glob("*.json")):
         fields = json.loads(path.read_text())
         del fields["cpu_seconds"]
         fields["log"] = steady(fields["log"])

@@ -408,10 +408,9 @@ def test_full_disk_at_a_kept_deck_ends_the_command_in_one_line(tmp_path, monkeyp
     one = counted_deck(tmp_path / "count.txt")
     target = entry(tmp_path / "build", one, ".sp")
 
-    # Give the command the one deck in place of a cell's decks
+    # Give the command the one deck in place of the settling run, which comes first
     monkeypatch.setattr(overt.characterise, "context_of", lambda *arguments: SimpleNamespace(label="ihp"))
-    monkeypatch.setattr(overt.characterise, "decks_of",
-                        lambda context: {step: [one] if step == "leakage" else [] for step in overt.characterise.STEPS})
+    monkeypatch.setattr(overt.characterise.settle, "deck", lambda context: one)
     faulty_writes(monkeypatch, target.name, "full")
     assert main(["--root", str(tmp_path), *COMMAND]) == 1
     error = capsys.readouterr().err.strip()
