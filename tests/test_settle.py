@@ -1,6 +1,7 @@
 # The settling run that sets the pace of a corner's benches
 
 import math
+import re
 from types import SimpleNamespace
 
 import pytest
@@ -9,7 +10,7 @@ from overt import pool
 from overt.bench import Thresholds
 from overt.cell import Cell
 from overt.errors import MeasureError
-from overt.measure import SETTLE, Context, nldm, settle
+from overt.measure import QUICK_SLEW, SETTLE, Context, constraints, nldm, pins, reset, settle
 from overt.pool import Result
 
 VDD = 1.2
@@ -164,3 +165,42 @@ def test_settling_time_against_the_rc_of_a_slow_cell(tmp_path):
     assert result.transients == 2
     assert found * 1e9 == pytest.approx(exact(resistance) * 1e9, abs=0.1)
     assert pace == math.ceil(exact(resistance) / settle.DESIGN_SETTLE * 4) / 4
+
+
+def test_pace_stretches_the_clear_and_pin_benches():
+    own = context(made_up(1e3))
+    ramp, edge, end = reset.timeline(own, 10e-12)
+    pin_ramp, pin_times, pin_end = pins.timeline(own, 10e-12)
+    own.pace = 3.0
+    _, later_edge, later_end = reset.timeline(own, 10e-12)
+    _, later_times, later_pin_end = pins.timeline(own, 10e-12)
+    assert (later_edge - ramp / 2) * 1e9 == pytest.approx(3 * (edge - ramp / 2) * 1e9, abs=1e-9)
+    assert (later_end - later_edge) * 1e9 == pytest.approx(3 * (end - edge - ramp / 2) * 1e9 + ramp / 2 * 1e9, abs=1e-9)
+    assert later_times[0] * 1e9 == pytest.approx(3 * pin_times[0] * 1e9, abs=1e-9)
+    for earlier, later, old_earlier, old_later in ((later_times[0], later_times[1], pin_times[0], pin_times[1]),
+                                                   (later_times[1], later_times[2], pin_times[1], pin_times[2]),
+                                                   (later_times[2], later_pin_end, pin_times[2], pin_end)):
+        assert (later - earlier - pin_ramp) * 1e9 == pytest.approx(3 * (old_later - old_earlier - pin_ramp) * 1e9, abs=1e-9)
+
+
+@pytest.mark.parametrize("start", ["op", "ic"])
+def test_pace_stretches_the_search_preparation(start):
+    own = context(made_up(1e3))
+    own.kit.start = start
+    times = lambda text: [float(word) for word in re.findall(r"alterparam (?:ev|ef|dt) = ([0-9.e+-]+)", text)]
+    before = times(constraints.preparation(own, ["q_0"], 1))
+    own.pace = 2.0
+    after = times(constraints.preparation(own, ["q_0"], 1))
+    ramp = own.thresholds.ramp(QUICK_SLEW, 1)
+    print(before, after)
+    assert len(before) == len(after) and before != after
+    for old, new in zip(before, after):
+        if old in (1.0, 2.0):
+            assert new == old
+        else:
+            assert new > old
+    stop = lambda text: float(re.findall(r"^tran \S+ (\S+)", text, re.M)[-1])
+    own.pace = 1.0
+    first = stop(constraints.preparation(own, ["q_0"], 1))
+    own.pace = 2.0
+    assert stop(constraints.preparation(own, ["q_0"], 1)) * 1e9 == pytest.approx(2 * first * 1e9 - 4 * ramp * 1e9, abs=1e-3)

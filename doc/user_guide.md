@@ -114,6 +114,21 @@ Input edges follow the driver waveform that the kit's Liberty names for the cell
 | `internal_power` | supply energy of each event less leakage and, for outputs, half the load's CV^2; a data input toggles in each side state under which it decides the stored value (SCD with SCE high, SCE with D and SCD apart) |
 | `leakage_power`, `cell_leakage_power` | supply and input currents in every state, after 1 ms, with gmin at 1e-16 S |
 
+### Timing at the corner
+
+The benches' fixed times (capture windows, settling gaps, set-up edges and the searches' preparation) were made for outputs that settle within 4.5 ns of a clock edge, and a slow corner stretches them. Before any other deck of a cell, a settling run simulates clock-to-Q at the last clock slew of the grid into its last load, with the two captures of the clock-to-Q bench. It measures the time from the clock's input threshold until every output lies within 2 % of its rail. It tries capture windows of 6, 24, 96 and 384 ns after each edge, and keeps the first in which every output has settled. The settling time over 4.5 ns, rounded up to a quarter and at least 1, is the pace of the cell at that corner, and every fixed time of its benches is multiplied by it.
+
+| Bench | Times the pace multiplies |
+|---|---|
+| clock-to-Q | the capture window after each edge (6 ns), the first clock edge and the data's lead after the clock (0.5 ns) |
+| clear arcs | the set-up clock and data edges (0.3, 1.8 and 2.8 ns), the clear edge (4.5 ns) and the window after it (6 ns) |
+| pins and leakage | the set-up edges (0.3 to 2.8 ns) and the gaps between the toggles (3.5 and 4 ns) |
+| setup and hold | the reference window (3 ns), the reach of the offsets beyond both ramps (1 ns), and the preparation's start (2 ns), clock pulse (0.5 ns), data move (0.3 ns) and settling gap (10 ns) |
+
+A cell whose outputs have not settled after the fourth try fails in its settling run, and none of its other decks is run. The settling time and the pace of every cell are in the provenance table of the corner report, and the settling run is a step of its own in the cost table.
+
+SETTLING_FIGURES
+
 ### Clear arcs
 
 The clock and data levels at the time of the clear edge change the clear delay, so the written delay must be that of the slowest level. All four levels are simulated at the four corners of the grid. Inside the grid only the levels that were the slowest at some corner are simulated, and the slowest of those is written. At the corners of the grid of sg13g2_dfrbp_1 at typ_1p20V_25C the clock level decides: with the clock low the delay is longest at the fastest clear slew, with the clock high at the slowest. In the decks of `tests/built/test_clear_sides.py` in the `.ci/run` of commit 0aad144, at the second and fourth clear slews, the data level moved the delay by at most 0.11 ps and the clock level by up to 56 ps. Two of the four levels are therefore simulated inside the grid. On sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80, at the second and fourth clear slews of that test, the data level moved the clear delay by under 0.01 ps and the clock level by up to 3.6 ps. The clock high was the slower level at most points and the clock low at one (second slew, fifth load), and three levels are simulated inside its grid. `tests/built/test_clear_sides.py` simulates all four levels at two inner slews of both cells. It requires the written delay to be that of the level `reset.parse` recorded, and that level to be the slowest, each within 0.03 ps, because the same arcs in a larger bench moved by up to 0.018 ps. The data level of sky130_fd_sc_hd__dfrtp_4 moves its delay by less than that, so on that cell the test catches a wrong clock level only.
