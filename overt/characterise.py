@@ -9,7 +9,7 @@ from .cell import describe
 from .errors import ConfigError, HeaderError, OvertError, SpiceError
 from .kits import adapter
 from .kits.liberty_header import read_cell, read_header
-from .measure import Context, constraints, nldm, options_of, pins, reset, settle, unfold
+from .measure import Context, constraints, nldm, pins, reset, settle, unfold
 
 STEPS = ("settle", "clock-to-q", "clear", "pins", "leakage", "setup-hold")
 
@@ -82,8 +82,7 @@ def context_of(corner, name, root):
         raise ConfigError(f"cell {name} at {corner.label}: its index grids come from the kit's corner {source.name} in "
                           f"{source.path}, and {error}") from None
     slews, loads, constraint_slews = grids(cell, read_header(source.path), view)
-    return Context(cell, corner, kit, header, Thresholds.from_header(header, cell.view), slews, loads, constraint_slews, str(root),
-                   options=options_of(kit))
+    return Context(cell, corner, kit, header, Thresholds.from_header(header, cell.view), slews, loads, constraint_slews, str(root))
 
 
 def decks_of(context):

@@ -4,6 +4,7 @@ import functools
 import hashlib
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 from . import __version__
@@ -12,7 +13,7 @@ from . import pool
 from .errors import ConfigError, SpiceError, write_file
 from .kits import adapter
 from .liberty import FROM_KIT
-from .measure import options_of, settle
+from .measure import OPTIONS, options_of, settle
 from . import startup
 from .measure.constraints import option_error
 from .measure.pins import LEAKAGE_OPTIONS
@@ -122,9 +123,9 @@ def provenance(corner, results, root):
     for result in results:
         if result.settle == result.settle:
             lines.append(f"| {result.cell.name} settling time | {result.settle * 1e9:.3g} ns from the clock's threshold until every "
-                         f"output is within {settle.TOLERANCE:.0%} of its rail, at the last slew into the last load, so the "
+                         f"output is within {settle.TOLERANCE * 100:g} % of its rail, at the last slew into the last load, so the "
                          f"benches' fixed times are scaled by {result.pace:g} |")
-    lines += [f"| timing bench options | {options_of(kit)} |",
+    lines += [f"| timing bench options | {options_of(kit)} (settling, clock-to-Q, clear and pin benches); {OPTIONS} (searches) |",
               f"| leakage bench options | {leakage} |", ""]
     return lines
 
@@ -187,6 +188,31 @@ def signoff_run(root, corner):
                           "run signoff on a configuration that lists it")
 
 
+def missing_row(root, corner):
+    """(configuration, reason) of the signoff/pending row that lists the corner as a missing corner of a configuration
+    of its kit (NAME:liberty:CORNER/present), or None."""
+    from .kit_error import ComparisonError
+
+    root = Path(root)
+    pending = root / "signoff/pending"
+    if not pending.is_file():
+        return None
+    pattern = re.compile(rf"^(\S+):liberty:{re.escape(corner.name)}/present\s+(\S.*)$")
+    for line in pending.read_text().splitlines():
+        match = pattern.match(line)
+        if not match:
+            continue
+        configuration = root / "signoff" / f"{match[1]}.toml"
+        try:
+            kit = tomllib.loads(configuration.read_text()).get("kit")
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ComparisonError(f"signoff/pending: the row of {match[1]}:liberty:{corner.name}/present names "
+                                  f"{configuration.relative_to(root)}, which cannot be read ({error})") from None
+        if kit == adapter(corner.kit).signoff_kit:
+            return match[1], match[2]
+    return None
+
+
 def judged_inputs(folder, root):
     """{resolved path: sha256} of the inputs that a signoff output folder's report.json records.
 
@@ -225,6 +251,12 @@ def errors_section(corner, names, root):
     written = [name for name, own in owns.items() if own.exists()]
     lines = [ERRORS_HEADING, ""]
     if written:
+        missing = missing_row(root, corner)
+        if missing is not None:
+            configuration, reason = missing
+            return lines + [f"The kit ships this corner as {match.name}, but its library is left out of the signoff "
+                            f"configuration {configuration}, so signoff judged nothing at it. signoff/pending lists the "
+                            f"corner as missing: {reason}", ""]
         folder = signoff_run(root, corner)
         library = Path("build/lib") / corner.kit / f"{corner.name}.lib"
         lines += [f"The kit ships this corner as {match.name}. Each written cell is set against the kit's tables in "

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from overt.corner import Corner
-from overt.report import signoff_run
+from overt.report import errors_section, missing_row, signoff_run
 from test_kit_error import refused as refused_call
 
 CASES = Path(__file__).parent / "cases/signoff_runs"
@@ -88,3 +88,46 @@ def test_garbled_folder_is_refused(tmp_path, case, fields):
     # the garbled folder sorts after the run that judged the corner, so the search cannot stop before it
     root = project(tmp_path, **{"a-run": "judged", "broken": case})
     refused(root, *fields)
+
+
+# A corner left out of its configuration
+
+def pending_project(root, rows, kit="ihp-sg13g2"):
+    (root / "signoff").mkdir(parents=True)
+    (root / "signoff/ihp-sg13g2-slow.toml").write_text(f'kind = "models"\nkit = "{kit}"\n')
+    (root / "signoff/pending").write_text("".join(row + "\n" for row in rows))
+    return root
+
+
+def test_a_corner_listed_as_missing_gives_its_row(tmp_path):
+    root = pending_project(tmp_path, ["overt:figure:mtbf  not built yet",
+                                      "ihp-sg13g2-slow:liberty:fast_1p32V_m40C/present  not met: 12.5 % at the median"])
+    found = missing_row(root, CORNER)
+    print(found)
+    assert found == ("ihp-sg13g2-slow", "not met: 12.5 % at the median")
+
+
+def test_a_missing_row_of_another_kit_or_corner_is_not_taken(tmp_path):
+    root = pending_project(tmp_path, ["ihp-sg13g2-slow:liberty:fast_1p32V_m40C/present  not met: 12.5 %"], kit="sky130hd")
+    assert missing_row(root, CORNER) is None
+    other = pending_project(tmp_path / "other", ["ihp-sg13g2-slow:liberty:slow_1p08V_125C/present  not met: 12.5 %"])
+    assert missing_row(other, CORNER) is None
+
+
+def test_a_missing_row_whose_configuration_cannot_be_read_is_refused(tmp_path):
+    root = pending_project(tmp_path, ["ihp-sg13g2-slow:liberty:fast_1p32V_m40C/present  not met: 12.5 %"])
+    (root / "signoff/ihp-sg13g2-slow.toml").write_text("kind = \n")
+    refused_call(lambda: missing_row(root, CORNER), "signoff/pending", "ihp-sg13g2-slow.toml", "cannot be read")
+
+
+def test_the_error_section_of_a_missing_corner_names_its_row(tmp_path):
+    root = project(tmp_path)
+    pending_project(root, ["ihp-sg13g2-slow:liberty:fast_1p32V_m40C/present  not met: 12.5 % at the median"])
+    own = root / "build/lib/ihp-sg13g2/fast_1p32V_m40C/sg13g2_dfrbp_1.lib"
+    own.parent.mkdir(parents=True)
+    own.write_text("library (x) {}\n")
+    lines = errors_section(CORNER, ["sg13g2_dfrbp_1"], root)
+    print("\n".join(lines))
+    text = " ".join(lines)
+    assert "left out of the signoff configuration ihp-sg13g2-slow" in text
+    assert "not met: 12.5 % at the median" in text

@@ -81,9 +81,11 @@ class Asap7(Kit):
     # The leakage bench neither settles nor converges here yet; signoff/pending holds the row
     leakage_bench = False
 
-    # Below about 0 C the operating point of a bench started from its latch alone stops with a singular matrix at
-    # nodes of the parasitic network (n_4_25 and n_8_12 of DFFHQNx1_ASAP7_75t_R). A 1e10 ohm shunt from every node to
-    # ground lets it converge from -55 C up; at 0.7 V it draws 70 pA a node against microamperes of drive.
+    # At cold corners the operating point of a batch bench, which starts from the latch alone, stops with a singular
+    # matrix at nodes of the parasitic network (n_4_25 and n_8_12 of DFFHQNx1_ASAP7_75t_R). A 1e10 ohm shunt from every
+    # node to ground lets it converge down to -55 C; at 0.7 V it draws 70 pA a node against microamperes of drive. The
+    # searches start from .ic on every net and leave it out, because with it their transients at reltol 1e-5 stop
+    # with a time step too small.
     bench_options = "rshunt=1e10"
 
     # No supply rating is on this machine, so the highest shipped table is the limit

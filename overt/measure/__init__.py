@@ -15,9 +15,9 @@ OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 QUICK_SLEW = 50e-12
 
 
-def options_of(kit):
-    """Options of the timing benches on a kit: the project's own and the kit's additions."""
-    return f"{OPTIONS} {kit.bench_options}".strip()
+def options_of(kit, options=OPTIONS):
+    """Options of the batch benches on a kit, which start from the latch alone: the timing options and the kit's additions."""
+    return f"{options} {getattr(kit, 'bench_options', '')}".strip()
 
 SETTLE = 6e-9
 
@@ -110,7 +110,8 @@ class Context:
             blocks.append("")
             if not until or not number:
                 needs += [f"{name}_r{number}" for name in run_needs]
-        deck = self.deck(part, [shape], [], needs, options=options, template="batch", parameters=parameters,
+        deck = self.deck(part, [shape], [], needs, options=options or options_of(self.kit, self.options), template="batch",
+                         parameters=parameters,
                          runs="\n".join(blocks))
         return replace(deck, runs=len(runs))
 

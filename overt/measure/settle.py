@@ -78,13 +78,13 @@ def parse(context, result):
         for capture, pin in finals:
             found = result.values.get(f"s{capture}_{pin}_0_r{number}".lower())
             if not found or not math.isfinite(found[-1]):
-                raise MeasureError(f"{result.name}: {pin} ended within {TOLERANCE:.0%} of its rail in capture {capture}, "
+                raise MeasureError(f"{result.name}: {pin} ended within {TOLERANCE * 100:g} % of its rail in capture {capture}, "
                                    "but its crossing of that level was not found")
             times.append(found[-1])
         settle = max(times)
         return settle, pace(settle)
     longest = windows(context)[-1]
-    raise MeasureError(f"{result.name}: the outputs had not settled within {TOLERANCE:.0%} of their rails {longest * 1e9:.6g} ns "
+    raise MeasureError(f"{result.name}: the outputs had not settled within {TOLERANCE * 100:g} % of their rails {longest * 1e9:.6g} ns "
                        f"after the clock edge in {MOST_TRIES} tries, so no bench can time this corner")
 
 

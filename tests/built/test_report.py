@@ -7,8 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "build/report/ihp-sg13g2/typ_1p20V_25C.md"
-STEPS = ("clock-to-q", "clear", "pins", "leakage", "setup-hold")
-BUILT = (("sky130", "tt_025C_1v80"), ("sky130", "ss_100C_1v60"), ("ihp-sg13g2", "typ_1p20V_25C"), ("asap7", "tt_0p70V_25C"))
+STEPS = ("settle", "clock-to-q", "clear", "pins", "leakage", "setup-hold")
+
+# Corners whose merged library a signoff configuration judges; ss_100C_1v60 is left out of its configuration (signoff/pending)
+BUILT = (("sky130", "tt_025C_1v80"), ("ihp-sg13g2", "typ_1p20V_25C"), ("asap7", "tt_0p70V_25C"))
 
 
 def costs():
@@ -45,10 +47,10 @@ def judged_by(kit, corner):
 def test_transients_of_the_ihp_cell():
     found = costs()
     steps = search_steps()
-    # seven slews for clock-to-Q and pins; clear at two corner slews and then at all seven; one leakage run;
+    # one settling run, which settles in its first try at this corner; seven slews for clock-to-Q and pins; clear at two corner slews and then at all seven; one leakage run;
     # four search decks, each with a preparation run and three references, one more preparation in the two
     # setup decks (their data starts at the level opposite to the one captured), and the listed search steps
-    expected = {"clock-to-q": 7, "clear": 2 + 7, "pins": 7, "leakage": 1, "setup-hold": 4 * (1 + 3) + 2 + sum(steps)}
+    expected = {"settle": 1, "clock-to-q": 7, "clear": 2 + 7, "pins": 7, "leakage": 1, "setup-hold": 4 * (1 + 3) + 2 + sum(steps)}
     print(f"report: {found}; hand count {expected} with {len(steps)} searches")
     assert len(steps) == 36
     for step, count in expected.items():
@@ -90,3 +92,11 @@ def test_report_gives_its_provenance_and_errors():
         for kind in ("| delay, CLK-Q", "| slew, CLK-Q", "| setup |", "| hold |", "| capacitance |", "| energy, input pins |",
                      "| energy, output pins |", "| leakage, states |", "| leakage, cell |"):
             assert kind in errors, kind
+
+
+def test_a_corner_left_out_of_signoff_names_its_pending_row():
+    text = (ROOT / "build/report/sky130/ss_100C_1v60.md").read_text()
+    section = text[text.index("## Error against the kit"):]
+    print(section[:600])
+    assert "left out of the signoff configuration sky130hd-ss" in section
+    assert "signoff/pending lists the corner as missing: not met:" in section

@@ -29,7 +29,7 @@ A corner from -40 to 125 C, inside the kit's shipped range of supply, needs no f
 | ihp-sg13g2 | -55 to 150 C | 0.972 to 1.65 V |
 | asap7 | -55 to 150 C | 0.567 to 0.77 V |
 
-Neither kit states a temperature range for the MOS models of its standard cells (the sky130 BSIM4 cards and the IHP PSP cards carry no `tmin` or `tmax`), so the limits are -55 C and 150 C, the widest range that digital parts are qualified over (the military low end and automotive grade 0). The highest supply is one the devices can carry. The SkyWater device documentation (1.8V NMOS FET, operating voltages where the SPICE models are valid) gives 0 to 1.95 V for the 1.8 V devices. For IHP and ASAP7 no rating is on this machine, so the highest supply is that of the kit's own fastest tables (fast_1p65V_m40C and FF 0.77 V). The lowest supply is a tenth below the kit's lowest shipped table. Further down the cells approach their threshold voltages, where delays grow by decades and the benches' fixed windows no longer hold an edge.
+Neither kit states a temperature range for the MOS models of its standard cells (the sky130 BSIM4 cards and the IHP PSP cards carry no `tmin` or `tmax`), so the limits are -55 C and 150 C, the widest range that digital parts are qualified over (the military low end and automotive grade 0). The highest supply is one the devices can carry. The SkyWater device documentation (1.8V NMOS FET, operating voltages where the SPICE models are valid) gives 0 to 1.95 V for the 1.8 V devices. For IHP and ASAP7 no rating is on this machine, so the highest supply is that of the kit's own fastest tables (fast_1p65V_m40C and FF 0.77 V). The lowest supply is a tenth below the kit's lowest shipped table. Further down the cells approach their threshold voltages, where delays grow by decades. At the lowest supply, at -55 C and at 150 C, the first cell of every kit characterises (Timing at the corner).
 
 A cell list is checked against the corner list as a whole. Every kit of the cell list must have a corner and every corner's kit a cell, and every cell must be a flip-flop in the kit's Liberty. A list that breaks this is refused with a one-line error naming the cell or corner.
 
@@ -127,7 +127,20 @@ The benches' fixed times (capture windows, settling gaps, set-up edges and the s
 
 A cell whose outputs have not settled after the fourth try fails in its settling run, and none of its other decks is run. The settling time and the pace of every cell are in the provenance table of the corner report, and the settling run is a step of its own in the cost table.
 
-SETTLING_FIGURES
+At the reference corners every cell's pace is 1, so their decks are those of the fixed times. In the `make test` run of commit 5e274d4 the settling times were 4.37 ns (sky130_fd_sc_hd__dfxtp_1), 3.93 ns (sky130_fd_sc_hd__dfrtp_4), 4.39 ns (sky130_fd_sc_hd__sdfxtp_1), 3.31 ns (sg13g2_dfrbp_1), 3.35 ns (sg13g2_dfrbp_2) and 0.75 ns (DFFHQNx1_ASAP7_75t_R). sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60, on that corner's grid of 5 ns and 346 fF, settled in 12.6 ns in the second try, so its pace was 3. In a run of commit 97c4a14 with only the grids changed to those of ss_100C_1v60, whose benches kept the fixed times, its output was at 0.727 of the supply at the end of the capture window into the largest load, and the cell was left out.
+
+The slowest corner that the input check accepts on each kit is its lowest supply at -55 C and at 150 C. The first cell of every kit characterises at all six, on the grid of the shipped neighbour. These figures are from one `overt run` of commit ebdbc23 with 2 jobs on 2 cores. The kits ship no tables at these corners, so signoff has not judged the libraries.
+
+| Kit | Corner | Grids of | Settling time | Pace | CPU s (transients) |
+|---|---|---|---|---|---|
+| sky130 | ss, 1.152 V, -55 C | ss_n40C_1v28 | 61.6 ns | 13.75 | 140.1 (402) |
+| sky130 | ss, 1.152 V, 150 C | ss_n40C_1v28 | 9.63 ns | 2.25 | 88.2 (319) |
+| ihp-sg13g2 | slow, 0.972 V, -55 C | slow_1p08V_125C | 6.42 ns | 1.5 | 255.6 (325) |
+| ihp-sg13g2 | slow, 0.972 V, 150 C | slow_1p08V_125C | 6.05 ns | 1.5 | 220.6 (287) |
+| asap7 | SS, 0.567 V, -55 C | ss_0p63V_100C | 1.24 ns | 1 | 114.6 (301) |
+| asap7 | SS, 0.567 V, 150 C | ss_0p63V_100C | 1.47 ns | 1 | 96.8 (249) |
+
+The same run characterised DFFHQNx1_ASAP7_75t_R at FF 0.77 V -40 C, an absent corner of the release list (119.4 CPU s).
 
 ### Clear arcs
 
@@ -221,6 +234,8 @@ The ASAP7 adapter simulates the kit's `.sp` netlist, which holds each cell's par
 The kit's library stores the inverse of the data (`ff (IQN, IQNN)` with `next_state : "!D"`), and QN is IQN. QN therefore carries the inverted sense: it falls when a 1 is captured, and the leakage and energy conditions name QN at the level it takes.
 
 A bench on ASAP7 does not rely on the operating point to pick the stored value. The adapter finds the slave latch from the netlist (the node whose inverter drives QN, and the inverter that feeds it back), and every bench sets those two nodes with `.ic` to the value it stores first. The master latch is transparent while the clock is low, so the data level sets it. Each bench then measures QN before its first clock edge and the deck stops with an error if QN is not at that value, so a bench that starts in the wrong state fails and is not measured. Without `.ic` the cell found an operating point at TT 0.70 V 25 C with QN high, a state that no input decides, and at FF 0.77 V -40 C it found none from a zero start.
+
+At cold corners the `.ic` on the slave latch alone still left the operating point unsolved, and ngspice stopped with a singular matrix at nodes of the parasitic network (n_4_25 and n_8_12 of DFFHQNx1_ASAP7_75t_R). The ASAP7 settling, clock-to-Q and pin benches therefore add `rshunt=1e10`, a 1e10 ohm resistor from every node to ground, which draws 70 pA a node at 0.7 V against microamperes of drive. The searches start from `.ic` on every net and need no shunt, and with it their transients at reltol 1e-5 stopped with a time step too small at tt_0p70V_25C. Without the shunt, the settling run of the cell failed at 0.567 V at -55, -40, -25 and 0 C, at 0.63 V and 0.70 V at -40 C and at FF 0.77 V -40 C, and converged at -10 and 10 C. A 1e12 ohm shunt left four of these failing, and a 1e10 ohm shunt none. These runs were made on the code of commit a0667ab with the shunt left out or changed by hand. At tt_0p70V_25C the shunt moved the written tables by at most 0.07 ps in delay, 1.4 ps (0.35 %) in transition and 0.81 ps in setup and hold, which is within the 1 ps resolution (the `make test` run of commit 5e274d4 against the build of commit 97c4a14).
 
 No leakage is written for the ASAP7 cell yet. The bench of the other kits found no operating point at reltol 1e-4. A transient at the timing options settled too slowly, with the supply current of the clock-low states still moving by several percent after 1 ms. `signoff/pending` gives the measurements.
 
