@@ -2,7 +2,7 @@
 
 OVERT re-characterises flip-flops of the open process kits at corners the kits do not ship. Every table comes from the project's own ngspice runs on the kit's device models, and the result is Liberty in the kit's own units and thresholds, which OpenSTA and Yosys read. A flow reads it after the kit's library, because a cell that is in both is timed from the library read last (user guide, Using the library in a flow).
 
-This release characterises the first-release cells of sky130 and IHP and the first cell of ASAP7, each at its kit's reference corner, and sky130_fd_sc_hd__dfxtp_1 also at the shipped sky130 corner ss_100C_1v60, on the kit's own index grid of that corner.
+This release characterises the first-release cells of sky130 and IHP and the first cell of ASAP7, each at its kit's reference corner, and sky130_fd_sc_hd__dfxtp_1 also at the shipped sky130 corner ss_100C_1v60, on the kit's own index grid of that corner. There it misses the kit median bound (11.99 % against 10 %), because the kit's ss tables follow the kit's older model set and not the combined models, so it is left out of its signoff configuration and `signoff/pending` lists it (user guide, Comparison with the kit).
 
 | Kit | Cells | Netlist characterised | Corner |
 |---|---|---|---|
@@ -28,7 +28,7 @@ From a fresh clone of commit f984a17 on 2 cores, `make` took 551 s of wall time 
 
 The project needs these tools on `PATH`: ngspice (45), `signoff`, Magic (for the extraction that `signoff extract` runs), OpenSTA (`sta`) and Yosys. `PDK_ROOT` defaults to `/opt/pdk`, and `FLOW_HOME`, which holds the ASAP7 Liberty files under `platforms/asap7/lib/NLDM`, to `/opt/orfs/flow`.
 
-`signoff` is the project's sign-off. `make test` runs `signoff run` on each configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+`signoff` is the project's sign-off. `make test` runs `signoff run` on each configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. `signoff/sky130hd-ss.toml` ends so while ss_100C_1v60 stands there, and is therefore not signed off.
 
 ## Inputs
 

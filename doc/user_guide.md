@@ -129,7 +129,7 @@ A cell whose outputs have not settled after the fourth try fails in its settling
 
 At the reference corners every cell's pace is 1, so their decks are those of the fixed times. In the `make test` run of commit 5e274d4 the settling times were 4.37 ns (sky130_fd_sc_hd__dfxtp_1), 3.93 ns (sky130_fd_sc_hd__dfrtp_4), 4.39 ns (sky130_fd_sc_hd__sdfxtp_1), 3.31 ns (sg13g2_dfrbp_1), 3.35 ns (sg13g2_dfrbp_2) and 0.75 ns (DFFHQNx1_ASAP7_75t_R). sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60, on that corner's grid of 5 ns and 346 fF, settled in 12.6 ns in the second try, so its pace was 3. In a run of commit 97c4a14 with only the grids changed to those of ss_100C_1v60, whose benches kept the fixed times, its output was at 0.727 of the supply at the end of the capture window into the largest load, and the cell was left out.
 
-The slowest corner that the input check accepts on each kit is its lowest supply at -55 C and at 150 C. The first cell of every kit characterises at all six, on the grid of the shipped neighbour. These figures are from one `overt run` of commit ebdbc23 with 2 jobs on 2 cores. The kits ship no tables at these corners, so signoff has not judged the libraries.
+The slowest corner that the input check accepts on each kit is its lowest supply at -55 C and at 150 C. The first cell of every kit characterises at all six, on the grid of the shipped neighbour. The sky130 and IHP rows are from an `overt run` of commit ebdbc23, and the ASAP7 rows from one of commit 81dd100, which takes the shunt of the ASAP7 benches out of the searches (ASAP7). Both ran 2 jobs on 2 cores. The kits ship no tables at these corners, so signoff has not judged the libraries.
 
 | Kit | Corner | Grids of | Settling time | Pace | CPU s (transients) |
 |---|---|---|---|---|---|
@@ -137,10 +137,10 @@ The slowest corner that the input check accepts on each kit is its lowest supply
 | sky130 | ss, 1.152 V, 150 C | ss_n40C_1v28 | 9.63 ns | 2.25 | 88.2 (319) |
 | ihp-sg13g2 | slow, 0.972 V, -55 C | slow_1p08V_125C | 6.42 ns | 1.5 | 255.6 (325) |
 | ihp-sg13g2 | slow, 0.972 V, 150 C | slow_1p08V_125C | 6.05 ns | 1.5 | 220.6 (287) |
-| asap7 | SS, 0.567 V, -55 C | ss_0p63V_100C | 1.24 ns | 1 | 114.6 (301) |
-| asap7 | SS, 0.567 V, 150 C | ss_0p63V_100C | 1.47 ns | 1 | 96.8 (249) |
+| asap7 | SS, 0.567 V, -55 C | ss_0p63V_100C | 1.24 ns | 1 | 114.9 (300) |
+| asap7 | SS, 0.567 V, 150 C | ss_0p63V_100C | 1.47 ns | 1 | 100.6 (250) |
 
-The same run characterised DFFHQNx1_ASAP7_75t_R at FF 0.77 V -40 C, an absent corner of the release list (119.4 CPU s).
+The ASAP7 run also characterised DFFHQNx1_ASAP7_75t_R at FF 0.77 V -40 C, an absent corner of the release list (124.5 CPU s).
 
 ### Clear arcs
 
@@ -235,7 +235,7 @@ The kit's library stores the inverse of the data (`ff (IQN, IQNN)` with `next_st
 
 A bench on ASAP7 does not rely on the operating point to pick the stored value. The adapter finds the slave latch from the netlist (the node whose inverter drives QN, and the inverter that feeds it back), and every bench sets those two nodes with `.ic` to the value it stores first. The master latch is transparent while the clock is low, so the data level sets it. Each bench then measures QN before its first clock edge and the deck stops with an error if QN is not at that value, so a bench that starts in the wrong state fails and is not measured. Without `.ic` the cell found an operating point at TT 0.70 V 25 C with QN high, a state that no input decides, and at FF 0.77 V -40 C it found none from a zero start.
 
-At cold corners the `.ic` on the slave latch alone still left the operating point unsolved, and ngspice stopped with a singular matrix at nodes of the parasitic network (n_4_25 and n_8_12 of DFFHQNx1_ASAP7_75t_R). The ASAP7 settling, clock-to-Q and pin benches therefore add `rshunt=1e10`, a 1e10 ohm resistor from every node to ground, which draws 70 pA a node at 0.7 V against microamperes of drive. The searches start from `.ic` on every net and need no shunt, and with it their transients at reltol 1e-5 stopped with a time step too small at tt_0p70V_25C. Without the shunt, the settling run of the cell failed at 0.567 V at -55, -40, -25 and 0 C, at 0.63 V and 0.70 V at -40 C and at FF 0.77 V -40 C, and converged at -10 and 10 C. A 1e12 ohm shunt left four of these failing, and a 1e10 ohm shunt none. These runs were made on the code of commit a0667ab with the shunt left out or changed by hand. At tt_0p70V_25C the shunt moved the written tables by at most 0.07 ps in delay, 1.4 ps (0.35 %) in transition and 0.81 ps in setup and hold, which is within the 1 ps resolution (the `make test` run of commit 5e274d4 against the build of commit 97c4a14).
+At cold corners the `.ic` on the slave latch alone still left the operating point unsolved, and ngspice stopped with a singular matrix at nodes of the parasitic network (n_4_25 and n_8_12 of DFFHQNx1_ASAP7_75t_R). The ASAP7 settling, clock-to-Q and pin benches therefore add `rshunt=1e10`, a 1e10 ohm resistor from every node to ground, which draws 70 pA a node at 0.7 V against microamperes of drive. The searches start from `.ic` on every net and need no shunt, and with it their transients at reltol 1e-5 stopped with a time step too small at tt_0p70V_25C. Without the shunt, the settling run of the cell failed at 0.567 V at -55, -40, -25 and 0 C, at 0.63 V and 0.70 V at -40 C and at FF 0.77 V -40 C, and converged at -10 and 10 C. A 1e12 ohm shunt left four of these failing, and a 1e10 ohm shunt none. These runs were made on the code of commit a0667ab with the shunt left out or changed by hand. At tt_0p70V_25C the shunt moved the written delays by at most 0.07 ps, the transitions by at most 1.4 ps (0.35 %) and the energies by at most 0.0034 fJ, and left setup and hold as they were (the build of commit 81dd100 against that of commit 97c4a14).
 
 No leakage is written for the ASAP7 cell yet. The bench of the other kits found no operating point at reltol 1e-4. A transient at the timing options settled too slowly, with the supply current of the clock-low states still moving by several percent after 1 ms. `signoff/pending` gives the measurements.
 
@@ -274,6 +274,7 @@ Some of the differences come from how the kit's tables were made. These causes w
 | sky130_fd_sc_hd__sdfxtp_1 SCE setup and hold | up to 118.7 ps over the kit (setup of a rising SCE at 1.5 ns clock and SCE slews, 308.7 against 190.0 ps) | In part the pairing of D and SCD. The written table is the later of both pairings, which differ by up to 127 ps. The kit's setup of a falling SCE follows the pairing with D low and SCD high (median +1.4 ps from it), so it lies up to 114.5 ps under the written value where the other pairing is later. The kit's setup of a rising SCE and its hold tables follow neither pairing, and their cause is not settled. Read from the report of the build of commit 2d6d685, whose search table gives both pairings. |
 | sky130 setup of a falling D | up to 72 ps over the kit (475.9 against 403.6 ps at 1.5 ns clock and data slews) | Not settled. At the kit's offset the cell does not capture at all, so no push-out criterion explains it (the kit's header states the same 10 % as this project). The older model set moves the point by 12 ps. |
 | ASAP7 output `rise_power` | up to 11.81 fJ over the kit (12.37 against 0.56 fJ at the 320 ps clock slew and 46.08 fF) | What the figure counts. Half the load's CV^2 at 0.7 V and 46.08 fF is 11.29 fJ, which the pull-up dissipates while QN rises. The written figure keeps it and the kit's leaves it out, so the written figure less 11.29 fJ is 1.08 fJ against the kit's 0.56 fJ. |
+| sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60, `cell_rise`, `cell_fall`, `fall_transition` | 16.3, 11.8 and 20.6 % under the kit at the median, and 11.99 % over every delay and slew entry against the bound of 10 % (signoff's `reference` check in the `make test` run of commit 5e274d4), so the corner is left out of its configuration | The device models, as at ff. Hand-written decks on the same extraction and the kit's tt_025C_1v80 index give the written tables within 1.04 ps with the combined models (a median of 10.92 %), and 4.06 % with the older model set (`libs.tech/ngspice`, section ss): `cell_rise` -3.1 %, `cell_fall` +1.2 %, `rise_transition` +5.7 %. From tt to ss the combined models' medians move by 13 to 19 points in every kind and the older set's by 0.6 to 4.5, so the kit's ss tables follow the older set. `fall_transition` stays 12.9 % under the kit with the older set, as at tt (13.5 %), and that part is not explained. No temperature from -40 to 150 C, no supply of 1.40 or 1.50 V and no other section of either file (ss_mm, sf) fits all four kinds. The kit's inv_1 (plain netlist) has rise and fall unbalanced against both model sets at ss, so it does not tell them apart. Measured against the written library of a run of commit 97c4a14 on the tt index. |
 | ASAP7 `CLK`-`QN` delay | up to 11.7 % over the kit at the 320 ps clock slew and the smallest load (98.56 against 88.24 ps for `cell_fall`), 5.1 to 6.7 % at the median | Not settled. |
 
 ## Cost
