@@ -82,10 +82,10 @@ The first line of a deck names the cell, the part and the corner (`* sg13g2_dfrb
 
 ```
 KEPT=$(grep -rlxF --include='*.sp' '* sg13g2_dfrbp_1 pins-0 at typ_1p20V_25C' build/cache/decks)
-mkdir /tmp/rerun
-cp $KEPT /tmp/rerun/deck.sp
-cp ${KEPT%.sp}.spiceinit /tmp/rerun/.spiceinit
-cd /tmp/rerun && PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b deck.sp
+mkdir rerun
+cp $KEPT rerun/deck.sp
+cp ${KEPT%.sp}.spiceinit rerun/.spiceinit
+cd rerun && PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b deck.sp
 ```
 
 A failed deck runs the same way from `build/runs/failed/`, with the start-up file of any kept deck of the same kit.
@@ -177,9 +177,9 @@ Each transient starts with the cell already holding the value that the measured 
 
 `.ic` is used rather than `.nodeset` because some nodes lie between two transistors that are both off and keep the charge of the last capture. On the sky130 extraction of dfxtp_1 the node between the clocked pull-ups of the master latch holds 1.08 V after a capture with D high, from 1 ns to 30 ns after it, while an operating point pulls it to 1.80 V. Started from that operating point, setup and hold of a falling D moved by up to 9.3 ps against the layout that simulated the first capture.
 
-On IHP such nodes drift over tens of nanoseconds (net12 of sg13g2_dfrbp_1 is at 0.80, 0.86 and 0.89 V at 1, 10 and 30 ns after the capture), and hold at the fastest clock slew follows by up to 3 ps. The preparation run therefore leaves 10 ns between its last edge and the state it keeps, close to the gap between the first capture and the measured edge in the layout before. This is a property of the cell, so a library that states hold at the fastest clock to better than 3 ps must also state the idle time before the edge.
+On IHP such nodes drift over tens of nanoseconds (net12 of sg13g2_dfrbp_1 is at 0.80, 0.86 and 0.89 V at 1, 10 and 30 ns after the capture), and hold at the fastest clock slew follows by up to 3 ps. The preparation run therefore leaves 10 ns, times the pace, between its last edge and the state it keeps, close to the gap between the first capture and the measured edge in the layout before. This is a property of the cell, so a library that states hold at the fastest clock to better than 3 ps must also state the idle time before the edge.
 
-On sky130 and IHP each preparation starts from the operating point, with the searched pin at the level that stores the value and the clock low, and its clock pulse comes 2 ns later. A node that floats while a pin is static therefore holds the level it settles to, as in a cell whose inputs have stood still, and not the level that the preparation before left. The preparation's capture then sets the nodes that the clock reaches, such as the master's pull-up stack above, so the search transients still start in the state after a capture. This matters on the scan path of sky130_fd_sc_hd__sdfxtp_1, whose multiplexer has two such nodes between transistors gated by SCE and SCD (`a_657_47` and `a_640_369` of the extraction). At commit dbc2ec7, where each preparation started from the state of the one before with SCE stepped at its start, the SCE setup of a rising edge came out 8.8 ps and 9.6 ps earlier at the two points of `tests/built/test_scan_setup.py`, and the hand-written bench found push-outs of 19.8 % and 13.1 % at the written values. From the operating point (commit 2d6d685) the written values, 275.4 and 420.9 ps, give 9.9 % and 10.0 % there. The same change moved no setup or hold value of a D pin by more than 0.6 ps, and in the build of commit 2d6d685, against the libraries of commit 33e5a02 the cells built before moved by at most 0.47 ps (sky130_fd_sc_hd__dfxtp_1), 0.44 ps (sg13g2_dfrbp_1) and 0.05 ps (DFFHQNx1_ASAP7_75t_R), within the resolution. ASAP7 cells find no operating point alone, so there each preparation after the first starts from the state the one before left and moves the searched pin to its new level by an edge with the clock low. The first preparation of every deck on ASAP7 starts with every node at 0 V, which is why the clock pulse waits 2 ns (clocked 50 ps after such a start, the scan path of sky130_fd_sc_hd__sdfxtp_1 stored a 1 with SCD low).
+On sky130 and IHP each preparation starts from the operating point, with the searched pin at the level that stores the value and the clock low, and its clock pulse comes 2 ns later, times the pace of the corner (Timing at the corner). A node that floats while a pin is static therefore holds the level it settles to, as in a cell whose inputs have stood still, and not the level that the preparation before left. The preparation's capture then sets the nodes that the clock reaches, such as the master's pull-up stack above, so the search transients still start in the state after a capture. This matters on the scan path of sky130_fd_sc_hd__sdfxtp_1, whose multiplexer has two such nodes between transistors gated by SCE and SCD (`a_657_47` and `a_640_369` of the extraction). At commit dbc2ec7, where each preparation started from the state of the one before with SCE stepped at its start, the SCE setup of a rising edge came out 8.8 ps and 9.6 ps earlier at the two points of `tests/built/test_scan_setup.py`, and the hand-written bench found push-outs of 19.8 % and 13.1 % at the written values. From the operating point (commit 2d6d685) the written values, 275.4 and 420.9 ps, give 9.9 % and 10.0 % there. The same change moved no setup or hold value of a D pin by more than 0.6 ps, and in the build of commit 2d6d685, against the libraries of commit 33e5a02 the cells built before moved by at most 0.47 ps (sky130_fd_sc_hd__dfxtp_1), 0.44 ps (sg13g2_dfrbp_1) and 0.05 ps (DFFHQNx1_ASAP7_75t_R), within the resolution. ASAP7 cells find no operating point alone, so there each preparation after the first starts from the state the one before left and moves the searched pin to its new level by an edge with the clock low. The first preparation of every deck on ASAP7 starts with every node at 0 V, which is why the clock pulse waits 2 ns (clocked 50 ps after such a start, the scan path of sky130_fd_sc_hd__sdfxtp_1 stored a 1 with SCD low).
 
 `tests/built/test_stored_start.py` compares the reference clock-to-Q of every search deck with a hand-written bench that simulates the first capture, and requires them to agree within 1 ps. In the `.ci/run` of commit 05a4dc4 they agreed within 0.16 ps on both kits. A transient whose output does not start at the stored value ends the deck with an error.
 
@@ -188,7 +188,7 @@ On sky130 and IHP each preparation starts from the operating point, with the sea
 A search steps the offset and judges each transient on the time of Q's last crossing of its output threshold, interpolated between time points, so the verdict does not depend on where the time points fall. A step passes when Q has settled at the captured value and its push-out is at most 10 %. It is scored 1 - 0.1 / push-out, which is close to linear in the offset on the passing side, and 1 when Q never reaches the captured value.
 
 1. The search starts from the result of the search before it in the deck, the neighbouring slew point. Along a row of data slews it also adds the step that the row before took between the same two slews. The first search of each kind starts at zero offset.
-2. It steps away from the start, doubling the step, until one end passes and the other fails. The first step is 16 ps, or a tenth of the change of both ramps from the search before where no row before guides the start, and 64 ps for the first search of each kind. The hunt stops at the edge of the search's offset range (half of its two ramps plus 1 ns), and fails if the edge itself gives no bracket.
+2. It steps away from the start, doubling the step, until one end passes and the other fails. The first step is 16 ps, or a tenth of the change of both ramps from the search before where no row before guides the start, and 64 ps for the first search of each kind. The hunt stops at the edge of the search's offset range (half of its two ramps plus 1 ns times the pace), and fails if the edge itself gives no bracket.
 3. It then steps by regula falsi on the score with the Illinois rule, and by bisection while the failing end is scored past 0.9 (a push-out of ten times the limit). A step is kept at least 0.5 ps inside the bracket.
 4. It ends when the bracket is at most 1 ps wide and writes the passing end. A search that takes more than 40 transients fails.
 
