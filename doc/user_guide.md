@@ -290,15 +290,16 @@ Some of the differences come from how the kit's tables were made. These causes w
 
 The layout before was run with two jobs on two cores of its own, on a machine of 8 cores where other runs used other cores, and took 936 s of wall time. The present layout is the `make bench` run of commit 7f020a3 with one job on one core of its own and nothing else running, 325 s of wall time. On this machine the CPU seconds of one deck vary by up to a third between runs: the same measurement at commit 534a1c5 gave 88.4 s and 321.5 s, and three runs on 2 cores and one on 4 gave 72 to 89 s and 242 to 307 s.
 
-The whole CI sample, six cells at their reference corners, was measured by the `make bench` run of commit 2d6d685 with two jobs on two cores of their own (cores 2 and 3 of 8, while a `.ci/run` used cores 0 and 1). It took 1044 CPU s and 529 s of wall time. The `make bench` run of commit dbc2ec7, whose preparations did not yet start from the operating point, took 971 CPU s and 492 s in the same way, within this machine's spread.
+The whole CI sample, six cells at their reference corners and sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60, was measured by the `make bench` run of commit 81dd100 with two jobs on two cores of their own (cores 0 and 1 of 8, while after-build checks used four others). It took 1128 CPU s and 572 s of wall time. The six cells at their reference corners took 1039 CPU s, against 1044 CPU s in the `make bench` run of commit 2d6d685 before the settling run. The settling runs took 24 CPU s of it, 4.6 to 6.1 s a cell on sky130, where the models load in every deck, and under 1 s on IHP and ASAP7.
 
-| Cell | clock-to-Q | clear | pins | leakage | setup and hold | total |
-|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | 23.9 s, 7 | none | 10.5 s, 7 | 4.9 s, 1 | 33.6 s, 260 | 72.9 s, 275 |
-| sky130_fd_sc_hd__dfrtp_4 | 35.8 s, 7 | 65.9 s, 9 | 15.6 s, 7 | 5.5 s, 1 | 42.4 s, 265 | 165.3 s, 289 |
-| sky130_fd_sc_hd__sdfxtp_1 | 34.2 s, 7 | none | 40.6 s, 7 | 7.8 s, 1 | 169.7 s, 1112 | 252.3 s, 1127 |
-| sg13g2_dfrbp_1 | 59.5 s, 7 | 74.9 s, 9 | 29.2 s, 7 | 2.0 s, 1 | 75.7 s, 266 | 241.4 s, 290 |
-| sg13g2_dfrbp_2 | 49.9 s, 7 | 64.1 s, 9 | 23.2 s, 7 | 1.9 s, 1 | 73.6 s, 263 | 212.8 s, 287 |
-| DFFHQNx1_ASAP7_75t_R | 41.2 s, 7 | none | 15.7 s, 7 | none | 42.4 s, 264 | 99.3 s, 278 |
+| Cell | Corner | settle | clock-to-Q | clear | pins | leakage | setup and hold | total |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 6.1 s, 1 | 24.6 s, 7 | none | 12.3 s, 7 | 5.1 s, 1 | 32.6 s, 260 | 80.7 s, 276 |
+| sky130_fd_sc_hd__dfrtp_4 | tt_025C_1v80 | 5.7 s, 1 | 33.9 s, 7 | 61.6 s, 9 | 17.1 s, 7 | 5.8 s, 1 | 43.7 s, 265 | 167.9 s, 290 |
+| sky130_fd_sc_hd__sdfxtp_1 | tt_025C_1v80 | 5.2 s, 1 | 30.7 s, 7 | none | 39.5 s, 7 | 8.7 s, 1 | 159.6 s, 1112 | 243.9 s, 1128 |
+| sky130_fd_sc_hd__dfxtp_1 | ss_100C_1v60 | 4.6 s, 2 | 22.4 s, 7 | none | 10.9 s, 7 | 4.8 s, 1 | 46.0 s, 338 | 88.8 s, 355 |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | 0.9 s, 1 | 57.9 s, 7 | 73.0 s, 9 | 24.7 s, 7 | 3.6 s, 1 | 70.8 s, 266 | 230.9 s, 291 |
+| sg13g2_dfrbp_2 | typ_1p20V_25C | 0.8 s, 1 | 52.1 s, 7 | 60.6 s, 9 | 21.4 s, 7 | 1.9 s, 1 | 73.7 s, 263 | 210.5 s, 288 |
+| DFFHQNx1_ASAP7_75t_R | tt_0p70V_25C | 0.6 s, 1 | 45.0 s, 7 | none | 14.4 s, 7 | none | 44.9 s, 264 | 104.9 s, 279 |
 
 The longest deck was the inner clear batch of sky130_fd_sc_hd__dfrtp_4 (56.8 CPU s, seven slews of 21 instances), which runs after the others because it waits for the clear levels of the grid corners, and the longest search deck one of the eight of sky130_fd_sc_hd__sdfxtp_1 (24.2 CPU s). Neither is an eighth of the wall time, so no deck sets the length of `make` on 2 cores.
