@@ -43,6 +43,7 @@ class CellResult:
     grid: object = None   # the shipped corner whose index grids were taken
 
     def __post_init__(self):
+        # A result made without a context, as in the reports of a failed run, finds its grid corner by the same rule
         if self.grid is None:
             self.grid = adapter(self.corner.kit).neighbour(self.corner)
 
@@ -82,7 +83,8 @@ def context_of(corner, name, root):
         raise ConfigError(f"cell {name} at {corner.label}: its index grids come from the kit's corner {source.name} in "
                           f"{source.path}, and {error}") from None
     slews, loads, constraint_slews = grids(cell, read_header(source.path), view)
-    return Context(cell, corner, kit, header, Thresholds.from_header(header, cell.view), slews, loads, constraint_slews, str(root))
+    return Context(cell, corner, kit, header, Thresholds.from_header(header, cell.view), slews, loads, constraint_slews, str(root),
+                   grid=source)
 
 
 def decks_of(context):
@@ -144,7 +146,7 @@ def characterise(corners, cells, root, jobs=1, progress=print, build=None, sched
 
     for context, steps, _ in work:
         entry = CellResult(context.cell, context.corner, context.header, context.slews, context.loads, context.constraint_slews,
-                           settle=context.settle, pace=context.pace)
+                           settle=context.settle, pace=context.pace, grid=context.grid)
         entry.decks = {step: [deck.name for deck in decks] for step, decks in steps.items()}
         outcome = {step: [results[deck.name] for deck in decks] for step, decks in steps.items()}
         failures = count(entry, steps, outcome)
@@ -173,7 +175,8 @@ def characterise(corners, cells, root, jobs=1, progress=print, build=None, sched
 
 def unsettled(context, probe, result, error):
     """The entry of a cell whose settling run failed: its cost, and every other step not run."""
-    entry = CellResult(context.cell, context.corner, context.header, context.slews, context.loads, context.constraint_slews)
+    entry = CellResult(context.cell, context.corner, context.header, context.slews, context.loads, context.constraint_slews,
+                       grid=context.grid)
     entry.decks = {"settle": [probe.name]}
     runs = [result] if not isinstance(result, Exception) or isinstance(result, SpiceError) else []
     entry.cpu["settle"] = sum(run.cpu_seconds for run in runs)

@@ -149,6 +149,7 @@ def test_an_absent_corner_takes_the_grids_of_its_neighbour():
     shipped = context_of(Corner("ss_100C_1v60", "sky130", "ss", 1.60, 100.0), DFXTP, ROOT)
     assert in_units(absent) == in_units(shipped)
     assert absent.header.path == shipped.header.path == adapter("sky130").reference_library()
+    assert absent.grid.name == shipped.grid.name == "ss_100C_1v60"
 
 
 def neighbour_file(monkeypatch, path):

@@ -38,6 +38,7 @@ class Context:
     options: str = OPTIONS
     search_step: float = 20e-12   # largest time step of a search transient
     pace: float = 1.0             # stretch of the benches' fixed times, from the settling time at the corner
+    grid: object = None           # the shipped corner whose index grids were taken
 
     def stretched(self, seconds):
         """A fixed bench time, stretched by the pace of this corner."""
