@@ -159,27 +159,28 @@ def evaluate(function, levels):
 
 
 def _either(tokens, levels):
-    value, tokens = _xor(tokens, levels)
+    value, tokens = _both(tokens, levels)
     while tokens and tokens[0] in ("|", "+"):
-        other, tokens = _xor(tokens[1:], levels)
+        other, tokens = _both(tokens[1:], levels)
         value |= other
     return value, tokens
 
 
-def _xor(tokens, levels):
-    value, tokens = _both(tokens, levels)
-    while tokens and tokens[0] == "^":
-        other, tokens = _both(tokens[1:], levels)
-        value ^= other
+def _both(tokens, levels):
+    value, tokens = _xor(tokens, levels)
+    # a space between two terms is an and as well
+    while tokens and (tokens[0] in ("&", "*", "(", "!", "0", "1") or NAME.fullmatch(tokens[0])):
+        other, tokens = _xor(tokens[1:] if tokens[0] in ("&", "*") else tokens, levels)
+        value &= other
     return value, tokens
 
 
-def _both(tokens, levels):
+def _xor(tokens, levels):
+    # Liberty binds xor tighter than and, and and tighter than or
     value, tokens = _term(tokens, levels)
-    # a space between two terms is an and as well
-    while tokens and (tokens[0] in ("&", "*", "(", "!", "0", "1") or NAME.fullmatch(tokens[0])):
-        other, tokens = _term(tokens[1:] if tokens[0] in ("&", "*") else tokens, levels)
-        value &= other
+    while tokens and tokens[0] == "^":
+        other, tokens = _term(tokens[1:], levels)
+        value ^= other
     return value, tokens
 
 

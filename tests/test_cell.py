@@ -98,6 +98,35 @@ def scan_cell(next_state=SCAN, data=("D", "SCE", "SCD")):
 def test_liberty_functions_evaluate(function, levels, expected):
     assert evaluate(function, levels) == expected
 
+# Each pair of operators in both orders, with levels under which the wrong binding gives the other value. Liberty
+# inverts first, then takes xor, then and, then or. An inversion and an xor give one value in either binding.
+@pytest.mark.parametrize("function, levels, expected", [
+    ("A^B&C", {"A": 1, "B": 1, "C": 0}, 0),
+    ("A&B^C", {"A": 0, "B": 1, "C": 1}, 0),
+    ("A^B C", {"A": 1, "B": 1, "C": 0}, 0),
+    ("A B^C", {"A": 0, "B": 1, "C": 1}, 0),
+    ("A^B*C", {"A": 1, "B": 1, "C": 0}, 0),
+    ("A^B|C", {"A": 1, "B": 0, "C": 1}, 1),
+    ("A|B^C", {"A": 1, "B": 0, "C": 1}, 1),
+    ("A^B+C", {"A": 1, "B": 0, "C": 1}, 1),
+    ("A&B|C", {"A": 0, "B": 0, "C": 1}, 1),
+    ("A|B&C", {"A": 1, "B": 0, "C": 0}, 1),
+    ("!A&B", {"A": 1, "B": 0}, 0),
+    ("A&!B", {"A": 0, "B": 1}, 0),
+    ("A&B'", {"A": 0, "B": 0}, 0),
+    ("A'&B", {"A": 0, "B": 0}, 0),
+    ("!A|B", {"A": 0, "B": 1}, 1),
+    ("A|!B", {"A": 1, "B": 0}, 1),
+    ("A|B'", {"A": 1, "B": 1}, 1),
+    ("A'|B", {"A": 0, "B": 1}, 1),
+    ("!A^B", {"A": 0, "B": 1}, 0),
+    ("A^B'", {"A": 1, "B": 1}, 1),
+    ("A^B^C", {"A": 1, "B": 1, "C": 1}, 1),
+])
+def test_operators_bind_in_liberty_order(function, levels, expected):
+    assert evaluate(function, levels) == expected
+
+
 
 def test_the_scan_multiplexer_evaluates_in_every_state():
     for d, scd, sce in itertools.product((0, 1), repeat=3):
