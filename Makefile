@@ -22,9 +22,9 @@ $(OVERT): pyproject.toml
 characterise: $(OVERT)
 	$(OVERT) run --jobs $(JOBS)
 
-# Merge one library per corner from the per-cell files again (overt run merges them itself)
+# Merge one library per corner from the per-cell files again and rewrite its report (overt run does both itself)
 merge: $(OVERT)
-	@for folder in build/lib/*/*/; do $(OVERT) merge $${folder%/} || exit 1; done
+	$(OVERT) merge
 
 test: unit all signoff report checks pending
 

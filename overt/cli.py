@@ -5,9 +5,10 @@ import os
 import signal
 import sys
 import threading
+import time
 from pathlib import Path
 
-from .errors import WRITE_ERRNOS, ConfigError, OvertError, SpiceError, WriteError, check_writable, reason, remove_file, write_file
+from .errors import WRITE_ERRNOS, OvertError, SpiceError, WriteError, check_writable, reason, write_file
 
 
 def cores():
@@ -15,39 +16,25 @@ def cores():
 
 
 def run(arguments):
-    from . import config, liberty, report
+    from . import config, library, pool, report
     from .characterise import characterise
 
     root = Path(arguments.root).resolve()
     corners, cells = config.load(root, arguments.corners, arguments.cells)
-    check_writable(root / "build", ("cache", "runs", "lib", "report"))
-    width = f"the workers of {arguments.scheduler}" if arguments.scheduler else f"{arguments.jobs} jobs"
-    print(f"overt: {len(corners)} corners, {sum(len(names) for names in cells.values())} cells, {width}", flush=True)
-    results = characterise(corners, cells, root, jobs=arguments.jobs, progress=lambda text: print(text, flush=True),
-                           scheduler=arguments.scheduler)
-
-    # Write what passed, and remove an earlier file of a cell that failed now
-    for result in results:
-        path = root / "build/lib" / result.corner.kit / result.corner.name / f"{result.cell.name}.lib"
-        if not result.error:
-            liberty.write(path, result.corner, [result])
-            print(f"overt: wrote {path.relative_to(root)}", flush=True)
-        elif path.exists():
-            remove_file(path)
-            print(f"overt: removed {path.relative_to(root)}, written by an earlier run", flush=True)
-
-    # Merge one library per corner from every per-cell file in its folder
     for corner in corners:
-        folder = root / "build/lib" / corner.kit / corner.name
-        target, paths = folder.with_suffix(".lib"), sorted(folder.glob("*.lib"))
-        if paths:
-            liberty.merge(paths, target)
-            print(f"overt: merged {target.relative_to(root)}", flush=True)
-        elif target.exists():
-            remove_file(target)
-            print(f"overt: removed {target.relative_to(root)}, since no cell of {corner.label} was written", flush=True)
+        library.check_earlier(root, corner, corner.cells or cells.get(corner.kit, []))
+    check_writable(root / "build", ("cache", "runs", "report", *library.writable(root, corners)))
+    say = lambda text: print(text, flush=True)
+    with pool.hold(root / "build", "run", say):
+        stamp = f"{time.strftime('%Y-%m-%d %H:%M:%S UTC', time.gmtime())}, {report.project_version(root)}"
+        width = f"the workers of {arguments.scheduler}" if arguments.scheduler else f"{arguments.jobs} jobs"
+        print(f"overt: {len(corners)} corners, {sum(len(names) for names in cells.values())} cells, {width}", flush=True)
+        results = characterise(corners, cells, root, jobs=arguments.jobs, progress=say, scheduler=arguments.scheduler)
 
-    written = report.write(root / "build/report", corners, results, root=root)
+        # Write what passed where the pending list puts it, and merge each corner
+        placed = {corner.label: library.place(root, corner, [result for result in results if result.corner == corner],
+                                              stamp, say) for corner in corners}
+        written = report.write(root / "build/report", corners, results, root=root, placed=placed, run=stamp)
     print(f"overt: report {written.relative_to(root)}", flush=True)
     failed = [result for result in results if result.error]
     for result in failed:
@@ -57,48 +44,50 @@ def run(arguments):
 
 def bench(arguments):
     import shutil
-    import time
 
-    from . import config, report
+    from . import config, pool, report
     from .characterise import characterise
 
     root = Path(arguments.root).resolve()
     corners, cells = config.load(root, arguments.corners, arguments.cells)
     folder = root / "build/bench"
-    shutil.rmtree(folder, ignore_errors=True)
-    check_writable(folder, ("cache", "runs"))
-    print(f"overt: benchmark of {sum(len(names) for names in cells.values())} cells from an empty cache in {folder.relative_to(root)}, "
-          f"{arguments.jobs} jobs on {cores()} cores", flush=True)
-    started = time.monotonic()
-    results = characterise(corners, cells, root, jobs=arguments.jobs, progress=lambda text: print(text, flush=True), build=folder)
-    wall = time.monotonic() - started
-    failed = [result for result in results if result.error]
-    spent = sum(sum(result.cpu.values()) for result in results)
-    lines = ["", "CPU seconds and transients of each step", "", *report.cost_table(results), "",
-             f"wall time {wall:.0f} s with {arguments.jobs} jobs on {cores()} cores, {spent:.0f} CPU s in all"
-             + (f", failed runs included ({len(failed)} of {len(results)} cells failed)" if failed else "")]
-    print("\n".join(lines), flush=True)
+    check_writable(root / "build")
+    say = lambda text: print(text, flush=True)
+    with pool.hold(root / "build", "bench", say):
+        shutil.rmtree(folder, ignore_errors=True)
+        check_writable(folder, ("cache", "runs"))
+        print(f"overt: benchmark of {sum(len(names) for names in cells.values())} cells from an empty cache in "
+              f"{folder.relative_to(root)}, {arguments.jobs} jobs on {cores()} cores", flush=True)
+        started = time.monotonic()
+        results = characterise(corners, cells, root, jobs=arguments.jobs, progress=say, build=folder)
+        wall = time.monotonic() - started
+        failed = [result for result in results if result.error]
+        spent = sum(sum(result.cpu.values()) for result in results)
+        lines = ["", "CPU seconds and transients of each step", "", *report.cost_table(results), "",
+                 f"wall time {wall:.0f} s with {arguments.jobs} jobs on {cores()} cores, {spent:.0f} CPU s in all"
+                 + (f", failed runs included ({len(failed)} of {len(results)} cells failed)" if failed else "")]
+        print("\n".join(lines), flush=True)
 
-    # Keep the failures with the table, because a failed cell's figures are not those of a whole cell
-    messages = [f"{result.corner.kit}/{result.corner.name}/{result.cell.name} failed: {result.error}" for result in failed]
-    write_file(folder / "bench.md", "\n".join(lines[1:] + ([""] + messages if messages else [])) + "\n")
+        # Keep the failures with the table, because a failed cell's figures are not those of a whole cell
+        messages = [f"{result.corner.kit}/{result.corner.name}/{result.cell.name} failed: {result.error}" for result in failed]
+        write_file(folder / "bench.md", "\n".join(lines[1:] + ([""] + messages if messages else [])) + "\n")
     for message in messages:
         print(f"overt: {message}", file=sys.stderr)
     return 1 if failed else 0
 
 
 def merge(arguments):
-    from . import liberty
+    from . import config, library, pool, report
 
-    folder = Path(arguments.folder)
-    if not folder.is_dir():
-        raise ConfigError(f"FOLDER = {folder}: no such folder; give build/lib/KIT/CORNER")
-    paths = sorted(folder.glob("*.lib"))
-    if not paths:
-        raise ConfigError(f"FOLDER = {folder}: holds no per-cell Liberty file (*.lib); run overt run first")
-    target = folder.with_suffix(".lib")
-    liberty.merge(paths, target)
-    print(f"overt: merged {target}")
+    root = Path(arguments.root).resolve()
+    corners, _ = config.load(root, arguments.corners, arguments.cells)
+    for corner in corners:
+        library.check_earlier(root, corner, ())
+    check_writable(root / "build", ("report", *library.writable(root, corners)))
+    say = lambda text: print(text, flush=True)
+    with pool.hold(root / "build", "merge", say):
+        placed = {corner.label: library.place(root, corner, [], None, say) for corner in corners}
+        report.write(root / "build/report", corners, [], root=root, placed=placed)
     return 0
 
 
@@ -148,6 +137,17 @@ def jobs(text):
     return count
 
 
+def scheduler(text):
+    """A --scheduler value whose form is that of a dask.distributed address; whether it listens is found later."""
+    from . import pool
+
+    try:
+        pool.address(text)
+    except OvertError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    return text
+
+
 def main(argv=None):
     parser = Parser(prog="overt", description="Re-characterise flip-flops of the open kits with ngspice.")
     parser.add_argument("--root", default=".", help="project folder (default: the current one)")
@@ -157,7 +157,7 @@ def main(argv=None):
     command.add_argument("--corners", help="corner list (default config/corners.toml)")
     command.add_argument("--cells", help="cell list (default config/cells.toml)")
     command.add_argument("--jobs", type=jobs, default=cores(), help="ngspice runs at once (default: the cores this process may use)")
-    command.add_argument("--scheduler", metavar="ADDRESS",
+    command.add_argument("--scheduler", metavar="ADDRESS", type=scheduler,
                          help="run the decks on the workers of this dask.distributed scheduler (tcp://HOST:PORT) in place of --jobs")
     command.set_defaults(action=run)
 
@@ -167,8 +167,10 @@ def main(argv=None):
     command.add_argument("--jobs", type=jobs, default=cores(), help="ngspice runs at once (default: the cores this process may use)")
     command.set_defaults(action=bench)
 
-    command = commands.add_parser("merge", help="merge the per-cell files of build/lib/KIT/CORNER into build/lib/KIT/CORNER.lib")
-    command.add_argument("folder")
+    command = commands.add_parser("merge", help="merge the per-cell files of every listed corner again, in build/lib or, "
+                                  "where signoff/pending lists them as missing, in build/missed, and rewrite its report")
+    command.add_argument("--corners", help="corner list (default config/corners.toml)")
+    command.add_argument("--cells", help="cell list (default config/cells.toml)")
     command.set_defaults(action=merge)
 
     command = commands.add_parser("report", help="add the errors against the kit to the corner reports, after signoff run")

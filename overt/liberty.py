@@ -29,6 +29,9 @@ POWER_TEMPLATE = "overt_power"
 WAVEFORM_TEMPLATE = "overt_driver_waveform"
 INPUT_POWER_TEMPLATE = "overt_input_power"
 CONSTRAINT_TEMPLATE = "overt_constraint"
+RUN_LINE = "   Run: "
+CELL_RUN_LINE = "   Cell: "
+NOTE_LINE = "   Left out of build/lib: "
 
 
 def number(value):
@@ -81,16 +84,29 @@ def library_name(corner):
     return re.sub(r"\W", "_", f"overt_{corner.kit}_{corner.name}")
 
 
-def header(writer, corner, scale, grids, cell_views, grid):
+def corner_attributes(corner, scale, grid):
+    """{attribute: value as written} of the library group that tell which corner a file was written for."""
+    return {"nom_voltage": number(corner.vdd / scale.voltage_scale), "nom_temperature": number(corner.temp),
+            "default_operating_conditions": corner.name, "overt_process": corner.process,
+            "overt_extrapolated": "true" if corner.extrapolated else "false", "overt_grid_corner": grid.name}
+
+
+def header(writer, corner, scale, grids, cell_views, grid, run=None, note=None):
     """The library group's opening: the kit's units and thresholds, this corner's conditions.
 
-    grid is the shipped corner whose index grids the tables take."""
+    grid is the shipped corner whose index grids the tables take, run names the run that wrote the file, and note
+    says why a library stands outside build/lib."""
     writer.line("/* " + GENERATED.format(version=__version__))
+    if run:
+        writer.line(f"{RUN_LINE}{run}")
+    if note:
+        writer.line(f"{NOTE_LINE}{note}")
     writer.line(f"   Taken from the kit's Liberty {scale.path.name} and not measured:")
     for item in FROM_KIT:
         writer.line(f"     {item}")
     writer.line("   " + GRIDS.format(file=grid.path.name, corner=grid.name))
     writer.line(f"   {OWN_CONDITIONS} */")
+    attributes = corner_attributes(corner, scale, grid)
     writer.open(f"library ({library_name(corner)})")
     writer.attribute("delay_model", "table_lookup")
     for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
@@ -101,16 +117,17 @@ def header(writer, corner, scale, grids, cell_views, grid):
         writer.attribute(key, number(percent))
     writer.attribute("slew_derate_from_library", number(scale.slew_derate_from_library))
     writer.attribute("nom_process", number(1.0))
-    writer.attribute("nom_voltage", number(corner.vdd / scale.voltage_scale))
-    writer.attribute("nom_temperature", number(corner.temp))
+    writer.attribute("nom_voltage", attributes["nom_voltage"])
+    writer.attribute("nom_temperature", attributes["nom_temperature"])
     writer.open(f"operating_conditions ({corner.name})")
     writer.attribute("process", number(1.0))
-    writer.attribute("voltage", number(corner.vdd / scale.voltage_scale))
-    writer.attribute("temperature", number(corner.temp))
+    writer.attribute("voltage", attributes["nom_voltage"])
+    writer.attribute("temperature", attributes["nom_temperature"])
     writer.close()
     writer.attribute("default_operating_conditions", corner.name)
-    writer.line("define (overt_extrapolated, library, string);")
-    writer.attribute("overt_extrapolated", "true" if corner.extrapolated else "false", quoted=True)
+    for name in ("overt_process", "overt_extrapolated", "overt_grid_corner"):
+        writer.line(f"define ({name}, library, string);")
+        writer.attribute(name, attributes[name], quoted=True)
     names = sorted({pg["voltage_name"] for view in cell_views for pg in view.pg_pins.values() if pg.get("voltage_name")})
     for name in names:
         volts = corner.vdd if re.search(r"PWR|VDD|VPB", name, re.I) else 0.0
@@ -286,16 +303,27 @@ def cell_group(writer, result):
     writer.close()
 
 
-def write(path, corner, results):
-    """One library file holding the given cell results of one corner."""
+def render(corner, results, run=None, note=None):
+    """The text of one library holding the given cell results of one corner."""
     writer = Writer()
     first = results[0]
     sizes = [(len(result.slews), len(result.loads), len(result.constraint_slews)) for result in results]
-    header(writer, corner, first.header, sizes, [result.cell.view for result in results], first.grid)
+    header(writer, corner, first.header, sizes, [result.cell.view for result in results], first.grid, run, note)
     for result in results:
         cell_group(writer, result)
     writer.close()
-    return write_file(path, writer.text())
+    return writer.text()
+
+
+def write(path, corner, results, run=None, note=None):
+    """One library file holding the given cell results of one corner."""
+    return write_file(path, render(corner, results, run, note))
+
+
+def same_but_run(text, other):
+    """Whether two library texts differ in their run line alone."""
+    pattern = re.compile(rf"(?m)^{re.escape(RUN_LINE)}.*\n")
+    return pattern.sub("", text) == pattern.sub("", other)
 
 
 # Merge
@@ -320,17 +348,59 @@ def groups(text):
     return text[:starts[0]], found
 
 
-def merge(paths, target):
-    """One library of a corner from its per-cell files; the header of the first file is kept."""
+def written_for(text):
+    """{attribute: value} of corner_attributes as a written file states them, and the run line's text."""
+    head = text[:text.find("cell (")] if "cell (" in text else text
+    found = {}
+    for name in ("nom_voltage", "nom_temperature", "default_operating_conditions", "overt_process", "overt_extrapolated",
+                 "overt_grid_corner"):
+        match = re.search(rf'(?m)^\s*{name}\s*:\s*"?([^";]*?)"?\s*;', head)
+        if match:
+            found[name] = match[1]
+    match = re.search(rf"(?m)^{re.escape(RUN_LINE)}(.+)$", head)
+    return found, match[1].strip() if match else None
+
+
+def check_corner(path, text, expected, corner_name):
+    """Refuse a per-cell file written for another definition of the corner, in one line that names it."""
+    found, _ = written_for(text)
+    for name, value in expected.items():
+        if name not in found:
+            raise ConfigError(f"{path}: has no {name}, so the corner it was written for is not known; it is not merged "
+                              f"into {corner_name}, so run the cell again or remove the file")
+        if found[name] != value:
+            raise ConfigError(f"{path}: {name} is {found[name]}, where corner {corner_name} being merged has {value}, so "
+                              "the file was written for another definition of the corner; run the cell again or remove the file")
+
+
+def with_note(text, note):
+    """A library text whose header comment carries note as its reason for standing outside build/lib, or none."""
+    text = re.sub(rf"(?m)^{re.escape(NOTE_LINE)}.*\n", "", text)
+    if not note:
+        return text
+    end = text.index("\n") + 1
+    run = re.match(rf"{re.escape(RUN_LINE)}.*\n", text[end:])
+    end += run.end() if run else 0
+    return text[:end] + f"{NOTE_LINE}{note}\n" + text[end:]
+
+
+def merge(paths, target, expected=None, corner_name=None, note=None):
+    """One library of a corner from its per-cell files, with the header of the first; the cells and the runs
+    that wrote them are listed in its comment. expected holds the corner_attributes every file must state."""
     paths = sorted(Path(path) for path in paths)
     if not paths:
         raise ConfigError(f"no per-cell Liberty files for {target}")
-    head, cells = None, []
+    head, cells, runs = None, [], []
     for path in paths:
+        text = path.read_text()
+        if expected is not None:
+            check_corner(path, text, expected, corner_name)
         try:
-            top, found = groups(path.read_text())
+            top, found = groups(text)
         except (ValueError, UnicodeDecodeError):
             raise ConfigError(f"{path}: holds no complete cell group, so it cannot be merged") from None
+        run = written_for(text)[1] or "not named"
+        runs += [(re.match(r"\s*cell\s*\(\s*\"?([^\s\")]+)", group)[1], run) for group in found]
         if head is None:
             head = top
         else:
@@ -339,4 +409,16 @@ def merge(paths, target):
                 if f"({match[1]})" not in head:
                     head += match[0]
         cells += found
-    return write_file(target, head + "\n".join(cells) + "\n}\n")
+
+    # List every cell with its run in place of the first file's run line
+    head = re.sub(rf"(?m)^{re.escape(RUN_LINE)}.*\n", "", head)
+    listed = "".join(f"{CELL_RUN_LINE}{name}, run {run}\n" for name, run in runs)
+    end = head.index("\n") + 1 if head.startswith("/*") else 0
+    head = with_note(head[:end] + listed + head[end:], note)
+    text = head + "\n".join(cells) + "\n}\n"
+
+    # Leave an unchanged library alone, so that its sha256, which signoff records, still holds
+    target = Path(target)
+    if target.is_file() and target.read_text() == text:
+        return target
+    return write_file(target, text)

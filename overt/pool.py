@@ -3,6 +3,7 @@
 import contextlib
 import ctypes
 import dataclasses
+import fcntl
 import hashlib
 import json
 import math
@@ -21,7 +22,7 @@ from pathlib import Path
 
 import joblib
 
-from .errors import SpiceError, write_file
+from .errors import ConfigError, SpiceError, WriteError, reason, write_file
 
 NGSPICE = "ngspice"
 PROGRESS_SECONDS = 30      # report interval of a running deck, not a limit
@@ -280,20 +281,26 @@ def _pool(tasks, jobs, scheduler):
     return spread()
 
 
-def _reach(scheduler):
-    """Fail at once, with one line, when nothing listens at a scheduler address."""
+def address(scheduler):
+    """(host, port) of a scheduler address of the form tcp://HOST:PORT or tls://HOST:PORT, else a one-line refusal."""
     try:
         from distributed.comm import parse_address
         from distributed.comm.addressing import parse_host_port
     except ImportError:
-        raise SpiceError(f"scheduler {scheduler} needs dask.distributed, which is not installed") from None
+        raise ConfigError(f"scheduler {scheduler} needs dask.distributed, which is not installed; install the "
+                          "project with its dask extra (pip install -e '.[dask]')") from None
     try:
         scheme, location = parse_address(scheduler)
         if scheme not in ("tcp", "tls"):
-            raise SpiceError(f"scheduler {scheduler}: the scheme must be tcp or tls, not {scheme}")
-        host, port = parse_host_port(location)
+            raise ConfigError(f"scheduler {scheduler}: the scheme must be tcp or tls, not {scheme}")
+        return parse_host_port(location)
     except (TypeError, ValueError) as error:
-        raise SpiceError(f"scheduler {scheduler}: not an address of the form tcp://HOST:PORT ({error})") from None
+        raise ConfigError(f"scheduler {scheduler}: not an address of the form tcp://HOST:PORT ({error})") from None
+
+
+def _reach(scheduler):
+    """Fail at once, with one line, when nothing listens at a scheduler address."""
+    host, port = address(scheduler)
 
     # Open one plain TCP connection first, so that a refused port fails at once. The dask Client would retry
     # for distributed.comm.timeouts.connect seconds, and a limit in seconds must not decide whether a run fails.
@@ -302,6 +309,34 @@ def _reach(scheduler):
             pass
     except OSError as error:
         raise SpiceError(f"scheduler {scheduler}: cannot connect ({error.strerror or error})") from None
+
+
+@contextlib.contextmanager
+def hold(build, command, progress=print):
+    """Hold build/.lock while a run or a benchmark works on the project, so that a second one waits for it rather
+    than simulating every missing deck a second time."""
+    path = Path(build) / ".lock"
+    try:
+        descriptor = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
+    except OSError as error:
+        raise WriteError(f"cannot write {path}: {reason(error)}") from None
+    with os.fdopen(descriptor, "r+") as file:
+        try:
+            fcntl.flock(file, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            holder = file.read().strip() or "another overt command"
+            progress(f"overt: waiting for {holder}, which holds {path}")
+            fcntl.flock(file, fcntl.LOCK_EX)
+        file.seek(0)
+        file.truncate()
+        file.write(f"overt {command} of process {os.getpid()}\n")
+        file.flush()
+        try:
+            yield
+        finally:
+            file.seek(0)
+            file.truncate()
+            fcntl.flock(file, fcntl.LOCK_UN)
 
 
 def _first_line(error):

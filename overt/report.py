@@ -2,6 +2,7 @@
 
 import functools
 import hashlib
+import json
 import re
 import subprocess
 import tomllib
@@ -10,8 +11,9 @@ from pathlib import Path
 from . import __version__
 from .characterise import GROUPS, STEPS
 from . import pool
-from .errors import ConfigError, SpiceError, write_file
+from .errors import ConfigError, SpiceError, remove_file, write_file
 from .kits import adapter
+from .kits.liberty_header import read_header
 from .liberty import FROM_KIT
 from .measure import OPTIONS, options_of, settle
 from . import startup
@@ -23,13 +25,57 @@ ERRORS_HEADING = "## Error against the kit"
 SUMMARY = re.compile(r"^Summary: (\d+) cells written, (\d+) left out, ([\d.]+) CPU s\.$", re.M)
 
 
-def write(folder, corners, results, root=None):
-    """build/report/KIT/CORNER.md for every corner, and report.md that lists every corner report in the folder."""
+def write(folder, corners, results, root=None, placed=None, run=None):
+    """build/report/KIT/CORNER.md for every corner, and report.md that lists every corner report in the folder.
+
+    placed holds, by corner label, the library.Placed of every cell that a library of the corner holds, those that
+    earlier runs wrote among them. Each cell's part of the report is kept beside it as CORNER/CELL.json, so that a
+    later run that carries the cell shows it again."""
     folder = Path(folder)
     for corner in corners:
         own = [result for result in results if result.corner == corner]
-        write_file(folder / corner.kit / f"{corner.name}.md", corner_text(corner, own, root))
+        parts = [cell_part(result, run) for result in own]
+        where = (placed or {}).get(corner.label)
+        if where is not None:
+            parts = placed_parts(folder / corner.kit / corner.name, parts, where, root)
+        write_file(folder / corner.kit / f"{corner.name}.md", corner_text(corner, own, root, parts))
     return write_index(folder)
+
+
+def placed_parts(folder, parts, placed, root):
+    """This run's parts with where each cell was written, then the kept parts of the cells that earlier runs wrote.
+    The part of a cell that failed now is removed with its Liberty."""
+    where = {entry.cell: entry for entry in placed}
+    for part in parts:
+        entry = where.get(part["cell"])
+        path = folder / f"{part['cell']}.json"
+        if entry is None:
+            if path.exists():
+                remove_file(path)
+            continue
+        part.update(run=entry.run, place=place_text(entry, root), kept_out=bool(entry.missing))
+        write_file(path, json.dumps(part, indent=1) + "\n")
+    for entry in placed:
+        if not entry.carried:
+            continue
+        path = folder / f"{entry.cell}.json"
+        try:
+            part = json.loads(path.read_text())
+            if not isinstance(part, dict) or not isinstance(part.get("provenance"), list):
+                raise ValueError("not a cell part")
+        except (OSError, ValueError) as error:
+            part = {"cell": entry.cell, "written": True, "cpu": 0.0, "provenance": [], "cost": None, "details": [],
+                    "status": f"its part of the report was not read ({path.name}: {getattr(error, 'strerror', None) or error})"}
+        part.update(run=entry.run, carried=True, place=place_text(entry, root), kept_out=bool(entry.missing))
+        parts.append(part)
+    return parts
+
+
+def place_text(entry, root):
+    shown = entry.path.relative_to(root) if root else entry.path
+    if entry.missing:
+        return f"written to {shown}, outside build/lib, because signoff/pending lists it as missing ({entry.missing})"
+    return f"written to {shown}"
 
 
 def write_index(folder):
@@ -94,39 +140,47 @@ def start_up(kit, cell):
             f"{outputs} holds that value before the first clock edge; {kit.start_reason}")
 
 
-def provenance(corner, results, root):
+def provenance(corner, results, root, parts=None):
     """What made the corner's tables: project, simulator, models, netlists, kit Liberty, grids and options."""
     kit = adapter(corner.kit)
+    parts = [cell_part(result) for result in results] if parts is None else parts
     lines = ["## Provenance", "", "| item | source |", "|---|---|",
              f"| project | {project_version(root)} |",
              f"| simulator | {ngspice_version()}, one thread a run |",
              f"| device models | {kit.model_summary(corner)} |"]
     for path in kit.model_files(corner):
         lines.append(f"| model file | {path} (sha256 {file_hash(path)}) |")
-    for result in results:
-        header = result.header
-        time, cap = header.time_scale, header.capacitance_scale
-        time_unit, cap_unit = header.time_unit, f"{header.capacitive_load_unit[0]:g} {header.capacitive_load_unit[1]}"
-        lines += [f"| {result.cell.name} netlist | {kit.netlist_kind}, {result.cell.netlist_path} (sha256 {file_hash(result.cell.netlist_path)}) |",
-                  f"| {result.cell.name} kit Liberty | {header.path} (sha256 {file_hash(header.path)}), the source of: "
-                  + "; ".join(FROM_KIT) + " |",
-                  f"| {result.cell.name} index grids | {grid_source(corner, result.grid)} |",
-                  f"| {result.cell.name} slews | {shown(result.slews, time)} (unit {time_unit}) |",
-                  f"| {result.cell.name} loads | {shown(result.loads, cap)} (unit {cap_unit}) |",
-                  f"| {result.cell.name} constraint slews | {shown(result.constraint_slews, time)} (unit {time_unit}) |"]
-    if results:
-        thresholds = results[0].header.thresholds
+    for part in parts:
+        if part.get("carried"):
+            lines.append(f"| {part['cell']} run | {part['run']}, an earlier run, whose rows of the cell follow |")
+        lines += part["provenance"]
+    if parts:
+        thresholds = read_header(kit.reference_library()).thresholds
         lines.append("| thresholds | " + ", ".join(f"{key} {value:g} %" for key, value in thresholds.items()) + " |")
-    for result in results:
-        lines.append(f"| {result.cell.name} bench start | {start_up(kit, result.cell)} |")
     leakage = LEAKAGE_OPTIONS if kit.leakage_bench else "not built on this kit, so no leakage is written (signoff/pending)"
-    for result in results:
-        if result.settle == result.settle:
-            lines.append(f"| {result.cell.name} settling time | {result.settle * 1e9:.3g} ns from the clock's threshold until every "
-                         f"output is within {settle.TOLERANCE * 100:g} % of its rail, at the last slew into the last load, so the "
-                         f"benches' fixed times are scaled by {result.pace:g} |")
     lines += [f"| timing bench options | {options_of(kit)} (settling, clock-to-Q, clear and pin benches); {OPTIONS} (searches) |",
               f"| leakage bench options | {leakage} |", ""]
+    return lines
+
+
+def cell_rows(result):
+    """The provenance rows of one cell."""
+    kit = adapter(result.corner.kit)
+    header = result.header
+    time, cap = header.time_scale, header.capacitance_scale
+    time_unit, cap_unit = header.time_unit, f"{header.capacitive_load_unit[0]:g} {header.capacitive_load_unit[1]}"
+    name = result.cell.name
+    lines = [f"| {name} netlist | {kit.netlist_kind}, {result.cell.netlist_path} (sha256 {file_hash(result.cell.netlist_path)}) |",
+             f"| {name} kit Liberty | {header.path} (sha256 {file_hash(header.path)}), the source of: " + "; ".join(FROM_KIT) + " |",
+             f"| {name} index grids | {grid_source(result.corner, result.grid)} |",
+             f"| {name} slews | {shown(result.slews, time)} (unit {time_unit}) |",
+             f"| {name} loads | {shown(result.loads, cap)} (unit {cap_unit}) |",
+             f"| {name} constraint slews | {shown(result.constraint_slews, time)} (unit {time_unit}) |",
+             f"| {name} bench start | {start_up(kit, result.cell)} |"]
+    if result.settle == result.settle:
+        lines.append(f"| {name} settling time | {result.settle * 1e9:.3g} ns from the clock's threshold until every "
+                     f"output is within {settle.TOLERANCE * 100:g} % of its rail, at the last slew into the last load, so the "
+                     f"benches' fixed times are scaled by {result.pace:g} |")
     return lines
 
 
@@ -192,25 +246,13 @@ def missing_row(root, corner):
     """(configuration, reason) of the signoff/pending row that lists the corner as a missing corner of a configuration
     of its kit (NAME:liberty:CORNER/present), or None."""
     from .kit_error import ComparisonError
+    from .library import missing
 
-    root = Path(root)
-    pending = root / "signoff/pending"
-    if not pending.is_file():
-        return None
-    pattern = re.compile(rf"^(\S+):liberty:{re.escape(corner.name)}/present\s+(\S.*)$")
-    for line in pending.read_text().splitlines():
-        match = pattern.match(line)
-        if not match:
-            continue
-        configuration = root / "signoff" / f"{match[1]}.toml"
-        try:
-            kit = tomllib.loads(configuration.read_text()).get("kit")
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise ComparisonError(f"signoff/pending: the row of {match[1]}:liberty:{corner.name}/present names "
-                                  f"{configuration.relative_to(root)}, which cannot be read ({error})") from None
-        if kit == adapter(corner.kit).signoff_kit:
-            return match[1], match[2]
-    return None
+    try:
+        whole, _ = missing(root, corner)
+    except ConfigError as error:
+        raise ComparisonError(str(error)) from None
+    return (whole[0].split(":")[0], whole[1]) if whole else None
 
 
 def judged_inputs(folder, root):
@@ -239,24 +281,28 @@ def judged_inputs(folder, root):
 
 
 def errors_section(corner, names, root):
-    """The error section of one corner: at a shipped corner the kit comparison of every written cell."""
+    """The error section of one corner: at a shipped corner the kit comparison of every cell its library holds."""
     from .kit_error import kit_errors, markdown
+    from .library import folders
 
     kit = adapter(corner.kit)
     match = kit.shipped_match(corner)
     if match is None:
         return errors_placeholder(corner)
     root = Path(root)
-    owns = {name: root / "build/lib" / corner.kit / corner.name / f"{name}.lib" for name in names}
-    written = [name for name, own in owns.items() if own.exists()]
     lines = [ERRORS_HEADING, ""]
+    missing = missing_row(root, corner)
+    if missing is not None:
+        configuration, reason = missing
+        return lines + [f"The kit ships this corner as {match.name}, but its library is left out of the signoff "
+                        f"configuration {configuration}, so signoff judged nothing at it. signoff/pending lists the "
+                        f"corner as missing: {reason}", ""]
+
+    # Every cell of the library, the listed ones first, and those that earlier runs wrote
+    own_folder, missed_folder = folders(root, corner)
+    names = list(dict.fromkeys([*names, *(path.stem for path in sorted(own_folder.glob("*.lib")))]))
+    written = [name for name in names if (own_folder / f"{name}.lib").exists()]
     if written:
-        missing = missing_row(root, corner)
-        if missing is not None:
-            configuration, reason = missing
-            return lines + [f"The kit ships this corner as {match.name}, but its library is left out of the signoff "
-                            f"configuration {configuration}, so signoff judged nothing at it. signoff/pending lists the "
-                            f"corner as missing: {reason}", ""]
         folder = signoff_run(root, corner)
         library = Path("build/lib") / corner.kit / f"{corner.name}.lib"
         lines += [f"The kit ships this corner as {match.name}. Each written cell is set against the kit's tables in "
@@ -266,11 +312,14 @@ def errors_section(corner, names, root):
                   "Liberty files by the project's own reader.", ""]
     else:
         lines += [f"The kit ships this corner as {match.name}, but no cell was written at it.", ""]
-    for name, own in owns.items():
-        if name not in written:
+    for name in names:
+        if name in written:
+            lines += markdown(kit_errors(own_folder / f"{name}.lib", match.path, name, corner.name, folder))
+        elif (missed_folder / f"{name}.lib").exists():
+            lines += [f"{name} is written to {(missed_folder / f'{name}.lib').relative_to(root)}, outside build/lib, "
+                      "because signoff/pending lists it as missing at this corner, so it is not compared here.", ""]
+        else:
             lines += [f"{name} was left out of the library at this corner, so it is not compared.", ""]
-            continue
-        lines += markdown(kit_errors(own, match.path, name, corner.name, folder))
     return lines
 
 
@@ -344,14 +393,64 @@ def total_cost(result):
     return text
 
 
-def corner_text(corner, results, root=None):
-    written = sum(1 for result in results if not result.error)
-    total = sum(sum(result.cpu.values()) for result in results)
+def cell_part(result, run=None):
+    """The lines of one cell in the corner report, as a table that a later report can show again."""
+    if result.error:
+        status = f"left out of the library. {result.error}"
+    else:
+        status = (f"written on a {len(result.slews)} by {len(result.loads)} grid of slew and load, constraints on "
+                  f"{len(result.constraint_slews)} by {len(result.constraint_slews)} slews, from the kit's index of corner "
+                  f"{result.grid.name}.")
+    details = []
+    if result.clear_sides:
+        names = ", ".join(f"clock {SIDES[side][0]} and data {SIDES[side][1]}" for side in result.clear_sides)
+        details += [f"The clear arcs of {result.cell.name} were simulated in all four clock and data levels at the four "
+                    f"corners of the grid, and inside it only in the levels that were slowest at a corner ({names}).", ""]
+    details += searches_section(result)
+    return {"cell": result.cell.name, "run": run, "written": not result.error, "cpu": sum(result.cpu.values()),
+            "provenance": cell_rows(result), "cost": cost_table([result])[2], "status": status, "details": details}
+
+
+def searches_section(result):
+    if not result.searches:
+        return []
+    widest = max(record["bracket"] for record in result.searches)
+    error = option_error(result.corner.kit)
+    steps = [record["steps"] for record in result.searches]
+    lines = [f"## Setup and hold of {result.cell.name}", "",
+             f"{len(steps)} searches for a 10 % push-out of clock-to-Q over its value with the data held, each but "
+             f"the first of its kind seeded from the search before it, and closed by regula falsi to a bracket of at "
+             f"most 1 ps. They took "
+             f"{sum(steps)} transients, {min(steps)} to {max(steps)} a search, {sum(steps) / len(steps):.1f} on average. "
+             f"The widest final bracket is {widest * 1e12:.3g} ps, and the simulator options move a value by up to "
+             f"{error * 1e12:.3g} ps against a run at reltol 1e-5, so the resolution is {max(widest, error) * 1e12:.3g} ps. "
+             "The value written is the passing end of each bracket. The other data pins are held at the side "
+             "levels given, and where a pin is searched at two of them the later value is written.", "",
+             "| pin | side levels | kind | data edge | clock slew | data slew | value | bracket | transients | written |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for record in result.searches:
+        lines.append(f"| {record['pin']} | {record['side'] or 'none'} | {record['kind']} | {record['edge']} "
+                     f"| {record['clock_slew'] * 1e12:.4g} ps | {record['data_slew'] * 1e12:.4g} ps "
+                     f"| {record['value'] * 1e12:.2f} ps | {record['bracket'] * 1e12:.2f} ps | {record['steps']} "
+                     f"| {'yes' if record['written'] else 'no'} |")
+    return lines + [""]
+
+
+def corner_text(corner, results, root=None, parts=None):
+    parts = [cell_part(result) for result in results] if parts is None else parts
+    written = sum(1 for part in parts if part["written"] and not part.get("kept_out"))
+    carried = [part["cell"] for part in parts if part.get("carried")]
+    total = sum(part["cpu"] for part in parts)
     lines = [f"# {corner.kit} {corner.name}", "",
              f"Process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C"
              + (", extrapolated beyond the kit's shipped range." if corner.extrapolated else "."), "",
-             f"Summary: {written} cells written, {len(results) - written} left out, {total:.1f} CPU s.", ""]
-    lines += provenance(corner, results, root)
+             f"Summary: {written} cells written, {len(parts) - written} left out, {total:.1f} CPU s.", ""]
+    if carried:
+        one = len(carried) == 1
+        lines += [f"Of these, {', '.join(carried)} {'was' if one else 'were'} written by an earlier run and not "
+                  f"characterised in this one. The library holds {'it' if one else 'them'} as written then, and "
+                  f"{'its' if one else 'their'} rows below are that run's.", ""]
+    lines += provenance(corner, results, root, parts)
     lines += errors_placeholder(corner)
 
     # benchmark
@@ -361,49 +460,16 @@ def corner_text(corner, results, root=None):
               "its decks that finished in parentheses, because the job pool keeps no cost of a failed run. Not run "
               "marks decks that wait for ones that failed (inner arcs are the clear arcs inside the grid), and none a "
               "step the cell does not have. A total counts only the decks that finished.", ""]
-    lines += cost_table(results)
+    lines += cost_table([])[:2] + [part["cost"] for part in parts if part.get("cost")]
     lines.append("")
 
     # status
     lines += ["## Cells", ""]
-    for result in results:
-        if result.error:
-            lines.append(f"- {result.cell.name}: left out of the library. {result.error}")
-        else:
-            lines.append(f"- {result.cell.name}: written on a {len(result.slews)} by {len(result.loads)} grid of slew and load, "
-                         f"constraints on {len(result.constraint_slews)} by {len(result.constraint_slews)} slews, "
-                         f"from the kit's index of corner {result.grid.name}.")
+    for part in parts:
+        run = f" Run {part['run']}" + (", an earlier run." if part.get("carried") else ".") if part.get("run") else ""
+        place = f" It is {part['place']}." if part.get("place") else ""
+        lines.append(f"- {part['cell']}: {part['status']}{place}{run}")
     lines.append("")
-
-    # clear side states
-    for result in results:
-        if result.clear_sides:
-            names = ", ".join(f"clock {SIDES[side][0]} and data {SIDES[side][1]}" for side in result.clear_sides)
-            lines += [f"The clear arcs of {result.cell.name} were simulated in all four clock and data levels at the four "
-                      f"corners of the grid, and inside it only in the levels that were slowest at a corner ({names}).", ""]
-
-    # searches
-    for result in results:
-        if not result.searches:
-            continue
-        widest = max(record["bracket"] for record in result.searches)
-        error = option_error(result.corner.kit)
-        steps = [record["steps"] for record in result.searches]
-        lines += [f"## Setup and hold of {result.cell.name}", "",
-                  f"{len(steps)} searches for a 10 % push-out of clock-to-Q over its value with the data held, each but "
-                  f"the first of its kind seeded from the search before it, and closed by regula falsi to a bracket of at "
-                  f"most 1 ps. They took "
-                  f"{sum(steps)} transients, {min(steps)} to {max(steps)} a search, {sum(steps) / len(steps):.1f} on average. "
-                  f"The widest final bracket is {widest * 1e12:.3g} ps, and the simulator options move a value by up to "
-                  f"{error * 1e12:.3g} ps against a run at reltol 1e-5, so the resolution is {max(widest, error) * 1e12:.3g} ps. "
-                  "The value written is the passing end of each bracket. The other data pins are held at the side "
-                  "levels given, and where a pin is searched at two of them the later value is written.", "",
-                  "| pin | side levels | kind | data edge | clock slew | data slew | value | bracket | transients | written |",
-                  "|---|---|---|---|---|---|---|---|---|---|"]
-        for record in result.searches:
-            lines.append(f"| {record['pin']} | {record['side'] or 'none'} | {record['kind']} | {record['edge']} "
-                         f"| {record['clock_slew'] * 1e12:.4g} ps | {record['data_slew'] * 1e12:.4g} ps "
-                         f"| {record['value'] * 1e12:.2f} ps | {record['bracket'] * 1e12:.2f} ps | {record['steps']} "
-                         f"| {'yes' if record['written'] else 'no'} |")
-        lines.append("")
+    for part in parts:
+        lines += part["details"]
     return "\n".join(lines)

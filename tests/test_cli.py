@@ -49,17 +49,14 @@ def test_jobs_must_be_a_positive_count(capsys, tmp_path, value, reason):
     assert not (tmp_path / "build").exists()
 
 
-def test_merge_refuses_a_folder_without_cells(capsys, tmp_path):
-    assert main(["merge", str(tmp_path / "absent")]) == 2
-    assert "absent" in one_line(capsys)
-    folder = tmp_path / "tt"
-    folder.mkdir()
-    assert main(["merge", str(folder)]) == 2
-    assert str(folder) in one_line(capsys)
+def test_merge_refuses_a_cut_cell(capsys, tmp_path):
+    folder = tmp_path / "build/lib/ihp-sg13g2/typ_1p20V_25C"
+    folder.mkdir(parents=True)
     (folder / "cut.lib").write_text("library (x) {\n  cell (y) {\n    area : 1;\n")
-    assert main(["merge", str(folder)]) == 2
+    assert main(["--root", str(tmp_path), "merge", "--corners", str(CASES / "corners_ihp.toml"),
+                 "--cells", str(CASES / "cells_ihp.toml")]) == 2
     assert "cut.lib" in one_line(capsys)
-    assert not (tmp_path / "tt.lib").exists()
+    assert not folder.with_suffix(".lib").exists()
 
 
 def test_a_wrong_pdk_root_names_the_variable_and_the_path(capsys, tmp_path, monkeypatch):

@@ -14,7 +14,7 @@ import pytest
 
 from overt import pool
 from overt.cli import main
-from overt.errors import SpiceError
+from overt.errors import ConfigError, SpiceError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -157,7 +157,7 @@ def test_unreachable_scheduler_fails_with_one_line(tmp_path):
     ("inproc://127.0.0.1/1/2", "the scheme must be tcp or tls, not inproc"),
 ], ids=["no_port", "port_not_a_number", "scheme"])
 def test_garbled_scheduler_address_fails_with_one_line(tmp_path, address, problem):
-    with pytest.raises(SpiceError) as caught:
+    with pytest.raises(ConfigError) as caught:
         pool.run(decks(), tmp_path, scheduler=address, progress=print)
     message = str(caught.value)
     print(message)
@@ -184,3 +184,18 @@ def test_run_with_an_unreachable_scheduler_exits_with_status_1(capsys, tmp_path)
     assert printed.err.startswith(f"overt: error: scheduler {address}: cannot connect")
     assert printed.err.count("\n") == 1
     assert not any((tmp_path / "build/runs").iterdir()), "a deck was run"
+
+
+@pytest.mark.parametrize("address, problem", [
+    ("garbage", "not an address"), ("tcp://127.0.0.1", "not an address"), ("inproc://127.0.0.1/1/2", "not inproc"),
+], ids=["word", "no_port", "scheme"])
+def test_run_refuses_a_garbled_scheduler_address_before_the_extraction(capsys, tmp_path, address, problem):
+    # a sky130 cell would be extracted by Magic first, so an empty build folder shows that no work was done
+    with pytest.raises(SystemExit) as stopped:
+        main(["--root", str(tmp_path), "run", "--corners", str(CASES / "config/corners_sky130.toml"),
+              "--cells", str(CASES / "config/cells_sky130.toml"), "--scheduler", address])
+    error = capsys.readouterr().err.strip()
+    print(error)
+    assert stopped.value.code == 2
+    assert "\n" not in error and error.startswith("overt: error: argument --scheduler: ") and problem in error
+    assert not (tmp_path / "build").exists()

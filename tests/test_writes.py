@@ -9,12 +9,13 @@ import pytest
 
 import overt.characterise
 import overt.errors
-from overt import config, pool
+from overt import config, liberty, pool
 from overt.characterise import CellResult
 from overt.cli import main
 from overt.errors import WriteError, check_writable, write_file
 from overt.kits import adapter
 from overt.kits.liberty_header import read_header
+from test_liberty import made_up_result
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/config"
@@ -142,7 +143,7 @@ def test_bench_into_a_file_in_the_place_of_build_stops_before_any_deck(capsys, m
     (tmp_path / "build").write_text("not a folder\n")
     called = no_simulation(monkeypatch)
     assert main(["--root", str(tmp_path), "bench", *RUN[1:]]) == 1
-    assert str(tmp_path / "build/bench") in one_line(capsys)
+    assert one_line(capsys) == f"overt: cannot write {tmp_path / 'build'}: {tmp_path / 'build'} is a file, not a folder"
     assert called == []
 
 
@@ -182,15 +183,56 @@ def test_a_full_disk_at_the_error_section_keeps_the_report(capsys, monkeypatch, 
 
 
 def test_a_full_disk_at_the_merge_keeps_the_merged_library(capsys, monkeypatch, tmp_path):
-    folder = tmp_path / "typ"
-    folder.mkdir()
-    (folder / "a.lib").write_text("library (x) {\n  cell (a) {\n    area : 1;\n  }\n}\n")
+    made = made_up_result()
+    made.corner = config.load(ROOT, *RUN[2:5:2])[0][0]
+    made.grid = adapter("ihp-sg13g2").neighbour(made.corner)
+    folder = tmp_path / "build/lib/ihp-sg13g2/typ_1p20V_25C"
+    liberty.write(folder / "sg13g2_dfrbp_1.lib", made.corner, [made], run="an earlier run")
     folder.with_suffix(".lib").write_text("old library\n")
-    full_disk(monkeypatch, keep=20)
-    assert main(["merge", str(folder)]) == 1
+    full_disk(monkeypatch, named="typ_1p20V_25C.lib", keep=20)
+    assert main(["--root", str(tmp_path), "merge", *RUN[1:5]]) == 1
     assert one_line(capsys) == f"overt: cannot write {folder.with_suffix('.lib')}: {FULL}"
     assert folder.with_suffix(".lib").read_text() == "old library\n"
     assert leftovers(tmp_path) == []
+
+
+def refused_in(monkeypatch, folder):
+    """Refuse every write of overt.errors inside folder, as a read-only folder does for a user other than root."""
+    real = open
+
+    def refused(path, mode="r", *arguments, **options):
+        if "w" in mode and Path(path).parent == folder:
+            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(path))
+        return real(path, mode, *arguments, **options)
+
+    monkeypatch.setattr(overt.errors, "open", refused, raising=False)
+
+
+@pytest.mark.parametrize("corners, cells, folder", [
+    ("corners_ihp.toml", "cells_ihp.toml", "lib/ihp-sg13g2/typ_1p20V_25C"),
+    ("corners_ihp.toml", "cells_ihp.toml", "report/ihp-sg13g2"),
+    ("corners_sky130.toml", "cells_sky130.toml", "extracted"),
+    ("corners_sky130.toml", "cells_sky130.toml", "signoff"),
+], ids=["corner library", "kit report", "extraction", "extraction report"])
+def test_a_read_only_folder_of_the_run_stops_it_before_any_deck(capsys, monkeypatch, tmp_path, corners, cells, folder):
+    called = no_simulation(monkeypatch)
+    refused_in(monkeypatch, tmp_path / "build" / folder)
+    assert main(["--root", str(tmp_path), "run", "--corners", str(CASES / corners), "--cells", str(CASES / cells)]) == 1
+    assert one_line(capsys) == f"overt: cannot write {tmp_path / 'build' / folder}: {os.strerror(errno.EACCES)}"
+    assert called == []
+    assert leftovers(tmp_path) == []
+
+
+def test_a_read_only_folder_of_a_missing_corner_stops_the_run_before_any_deck(capsys, monkeypatch, tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/ihp-sg13g2.toml").write_text('kind = "models"\nkit = "ihp-sg13g2"\n')
+    (tmp_path / "signoff/pending").write_text("ihp-sg13g2:liberty:typ_1p20V_25C/present  not met: a made-up row\n")
+    called = no_simulation(monkeypatch)
+    refused_in(monkeypatch, tmp_path / "build/missed/ihp-sg13g2/typ_1p20V_25C")
+    assert main(["--root", str(tmp_path), *RUN]) == 1
+    assert one_line(capsys) == (f"overt: cannot write {tmp_path / 'build/missed/ihp-sg13g2/typ_1p20V_25C'}: "
+                                f"{os.strerror(errno.EACCES)}")
+    assert called == []
 
 
 def test_a_full_disk_inside_the_pool_is_one_line(capsys, monkeypatch, tmp_path):

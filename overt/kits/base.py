@@ -96,6 +96,7 @@ class Kit:
     temp_range = (-40.0, 125.0)
     install = ""           # folder under PDK_ROOT that holds the kit
     netlist_kind = ""
+    extraction = ()   # folders under build/ that the netlist's extraction writes
 
     # Extrapolation limits; the user guide gives their reasons
     extreme_temp_range = (-55.0, 150.0)

@@ -28,6 +28,7 @@ class Sky130(Kit):
     config = "signoff/sky130hd.toml"
     install = "sky130A"
     netlist_kind = "Magic extraction of the kit layout by signoff extract"
+    extraction = ("extracted", "signoff")
     highest_vdd = 1.95
 
     # The combined models take 5 to 8 s to load, several times one transient of a batch, so every slew of a

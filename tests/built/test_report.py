@@ -100,3 +100,17 @@ def test_a_corner_left_out_of_signoff_names_its_pending_row():
     print(section[:600])
     assert "left out of the signoff configuration sky130hd-ss" in section
     assert "signoff/pending lists the corner as missing: not met:" in section
+
+
+def test_the_missed_corner_stands_outside_build_lib():
+    # signoff/pending lists ss_100C_1v60 as missing from sky130hd-ss, so a flow that reads build/lib must not find it
+    assert not (ROOT / "build/lib/sky130/ss_100C_1v60.lib").exists()
+    assert not list((ROOT / "build/lib/sky130").glob("ss_100C_1v60/*.lib"))
+    for path in (ROOT / "build/missed/sky130/ss_100C_1v60.lib", ROOT / "build/missed/sky130/ss_100C_1v60/sky130_fd_sc_hd__dfxtp_1.lib"):
+        comment = path.read_text()[:path.read_text().index("*/")]
+        print(f"{path.relative_to(ROOT)}:", [line for line in comment.splitlines() if "Left out" in line])
+        assert "Left out of build/lib: signoff/pending lists it as missing (sky130hd-ss:liberty:ss_100C_1v60/present): not met:" in comment
+    text = (ROOT / "build/report/sky130/ss_100C_1v60.md").read_text()
+    assert "Summary: 0 cells written, 1 left out" in text
+    assert ("written to build/missed/sky130/ss_100C_1v60/sky130_fd_sc_hd__dfxtp_1.lib, outside build/lib, because "
+            "signoff/pending lists it as missing (sky130hd-ss:liberty:ss_100C_1v60/present)") in text

@@ -1,0 +1,4 @@
+# One sky130 cell
+[[cell]]
+kit = "sky130"
+name = "sky130_fd_sc_hd__dfxtp_1"

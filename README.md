@@ -2,7 +2,7 @@
 
 OVERT re-characterises flip-flops of the open process kits at corners the kits do not ship. Every table comes from the project's own ngspice runs on the kit's device models, and the result is Liberty in the kit's own units and thresholds, which OpenSTA and Yosys read. A flow reads it after the kit's library, because a cell that is in both is timed from the library read last (user guide, Using the library in a flow).
 
-This release characterises the first-release cells of sky130 and IHP and the first cell of ASAP7, each at its kit's reference corner, and sky130_fd_sc_hd__dfxtp_1 also at the shipped sky130 corner ss_100C_1v60, on the kit's own index grid of that corner. There it misses the kit median bound (11.99 % against 10 %), because the kit's ss tables follow the kit's older model set and not the combined models, so it is left out of its signoff configuration and `signoff/pending` lists it (user guide, Comparison with the kit).
+This release characterises the first-release cells of sky130 and IHP and the first cell of ASAP7, each at its kit's reference corner, and sky130_fd_sc_hd__dfxtp_1 also at the shipped sky130 corner ss_100C_1v60, on the kit's own index grid of that corner. There it misses the kit median bound (11.99 % against 10 %), because the kit's ss tables follow the kit's older model set and not the combined models, so it is left out of its signoff configuration, `signoff/pending` lists it (user guide, Comparison with the kit), and its library is written to `build/missed/` rather than `build/lib/`.
 
 | Kit | Cells | Netlist characterised | Corner |
 |---|---|---|---|
@@ -24,13 +24,35 @@ make test   # unit tests, the characterisation, signoff run on every configurati
 
 From a fresh clone of commit f984a17 on 2 cores, `make` took 551 s of wall time (cores 2 and 3, while a `.ci/run` used cores 0 and 1) and `make test` 1126 s (its `.ci/run`, 18 min 46 s in all). `make` prints a line for every deck as it finishes, and a line every 30 s for each deck that has run longer than that.
 
-`make` writes one Liberty file per cell and corner under `build/lib/KIT/CORNER/CELL.lib`, the merged library `build/lib/KIT/CORNER.lib`, and the report under `build/report/`. `overt run` merges the libraries of the corners it ran, so they are current after every run. Set `JOBS` to limit the ngspice runs at once (`make JOBS=2`); the default is the number of cores. `make bench` characterises the same corners and cells from an empty cache and prints the CPU seconds and transient analyses of every step. The user guide, `doc/user_guide.md`, describes the benches, the setup and hold search and the simulator options.
+`make` writes one Liberty file per cell and corner under `build/lib/KIT/CORNER/CELL.lib`, the merged library `build/lib/KIT/CORNER.lib`, and the report under `build/report/`. `overt run` merges the libraries of the corners it ran, so they are current after every run, and the report names every cell of each merged library with the run that wrote it. A corner or cell that `signoff/pending` lists as missing is written in the same layout under `build/missed/` instead, with its header and report saying why, so that a flow that reads `build/lib/` takes only what is signed off or not yet judged (user guide, Libraries). Set `JOBS` to limit the ngspice runs at once (`make JOBS=2`); the default is the number of cores. `make bench` characterises the same corners and cells from an empty cache and prints the CPU seconds and transient analyses of every step. The user guide, `doc/user_guide.md`, describes the benches, the setup and hold search and the simulator options.
 
-The project needs these tools on `PATH`: ngspice (45), `signoff`, Magic (for the extraction that `signoff extract` runs), OpenSTA (`sta`) and Yosys. `PDK_ROOT` defaults to `/opt/pdk`, and `FLOW_HOME`, which holds the ASAP7 Liberty files under `platforms/asap7/lib/NLDM`, to `/opt/orfs/flow`.
+`overt run --scheduler tcp://HOST:PORT` runs the decks on the workers of a `dask.distributed` scheduler, which the project's `dask` extra installs (`.venv/bin/pip install -e '.[dask]'`; `make` installs it too, with the test tools). The project needs these tools on `PATH`: ngspice (45), `signoff`, Magic (for the extraction that `signoff extract` runs), OpenSTA (`sta`) and Yosys. `PDK_ROOT` defaults to `/opt/pdk`, and `FLOW_HOME`, which holds the ASAP7 Liberty files under `platforms/asap7/lib/NLDM`, to `/opt/orfs/flow`.
 
 `signoff` is the project's sign-off. `make test` runs `signoff run` on each configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. `signoff/sky130hd-ss.toml` ends so while ss_100C_1v60 stands there, and is therefore not signed off.
 
 ## Inputs
+
+A corner list of your own names the corners to characterise, and a cell list the cells. This pair characterises sky130_fd_sc_hd__dfxtp_1 at ss_125C_1v60, a corner that sky130 does not ship, on the index grids of its shipped neighbour ss_100C_1v60. Run it from the project folder after `make`:
+
+```
+cat > my_corners.toml <<'EOF'
+[[corner]]
+name = "ss_125C_1v60"
+kit = "sky130"
+process = "ss"
+vdd = 1.60
+temp = 125
+cells = ["sky130_fd_sc_hd__dfxtp_1"]
+EOF
+cat > my_cells.toml <<'EOF'
+[[cell]]
+kit = "sky130"
+name = "sky130_fd_sc_hd__dfxtp_1"
+EOF
+.venv/bin/overt run --corners my_corners.toml --cells my_cells.toml
+```
+
+It writes `build/lib/sky130/ss_125C_1v60.lib` and `build/report/sky130/ss_125C_1v60.md`. The files named by `--corners` and `--cells` are read relative to the current folder, while `build/` and the default lists belong to the `--root` folder.
 
 The corner list and the cell list are TOML files. `config/corners.toml` and `config/cells.toml` are used when you give none (`overt run --corners FILE --cells FILE`). The project folder is given before the subcommand, as in `overt --root DIR run`.
 
@@ -44,7 +66,7 @@ The corner list and the cell list are TOML files. `config/corners.toml` and `con
 | `extrapolated` | must be `true` for a temperature outside -40 to 125 C or a supply outside the kit's shipped range; the Liberty header carries the flag. The limits of extrapolation are in the user guide (Corners) |
 | `cells` | optional list of cells of the corner's kit, all of them in the cell list; only these are characterised at the corner. Without it, every cell of the kit is |
 
-A cell list holds `[[cell]]` tables with `kit` and `name`. A corner or cell that breaks these rules, a kit OVERT does not know, or a kit header that lacks a unit or threshold is refused with a one-line error that names the field, before any simulation starts. `overt corners KIT` lists the kit's shipped corners, marks those of your list, and names the shipped corner whose index grids each one takes.
+A corner that bears the name of a shipped corner must match its process, its supply within 1 mV and its temperature within 0.5 C. A cell list holds `[[cell]]` tables with `kit` and `name`. A corner or cell that breaks these rules, a kit OVERT does not know, or a kit header that lacks a unit or threshold is refused with a one-line error that names the field, before any simulation starts. `overt corners KIT` lists the kit's shipped corners, marks those of your list, and names the shipped corner whose index grids each one takes.
 
 ## Method
 

@@ -11,13 +11,18 @@ OVERT characterises flip-flops of the open kits with ngspice and writes Liberty 
 | `overt report` | after `signoff run`, writes the errors against the kit into the report of every shipped corner |
 | `make bench` | characterises the default corners and cells from an empty cache under `build/bench/` and prints the CPU seconds and transient analyses of every step of every cell, with the wall time and the number of cores |
 | `overt run --corners FILE --cells FILE` | characterises other lists |
+| `overt merge` | merges the per-cell files of every listed corner again, places them as the pending list says, and rewrites the corner reports |
 | `overt corners KIT` | lists the kit's shipped corners, marks those of your list, and names the shipped corner whose index grids each one takes |
 
-`overt run` and `make bench` write and remove a small file in `build/` and in each folder they fill before any deck is rendered, so that a read-only `build/` or a file in its place is refused at once. Every Liberty file and report is written under a temporary name and then renamed, so a full disk ends the run with a one-line error and exit status 1 and leaves each earlier file whole.
+The files named by `--corners` and `--cells` are read relative to the folder you start the command in, not to `--root`, while `build/`, `signoff/` and the default lists `config/corners.toml` and `config/cells.toml` are those of the `--root` folder.
+
+One command at a time works on a project. `overt run`, `overt merge` and `make bench` hold `build/.lock` while they work, after their inputs are checked and before any deck is rendered. A second command on the same project prints `overt: waiting for overt run of process N, which holds build/.lock` and starts when the first one ends. A waiting run then serves from the cache what the first one simulated rather than simulating it a second time, and a benchmark is never timed beside another command's ngspice runs. Ctrl-C ends a waiting command.
+
+`overt run` and `make bench` write and remove a small file in `build/` and in each folder they fill before any deck is rendered, so that a read-only `build/` or a file in its place is refused at once. For `overt run` these are the library folder of every corner (`build/lib/KIT/CORNER/`, and `build/missed/KIT/CORNER/` where the pending list names the corner or a cell at it), the report folder of every kit, and on sky130 the folders that `signoff extract` fills (`build/extracted/` and `build/signoff/`). Every Liberty file and report is written under a temporary name and then renamed, so a full disk ends the run with a one-line error and exit status 1 and leaves each earlier file whole.
 
 Set `JOBS` to limit the ngspice runs at once. Each run uses one thread and its own folder under `build/runs/`. Results are cached under `build/cache/`, keyed by the deck text, its start-up file and environment, and the version line that `ngspice -v` prints (ngspice-45 : Circuit level simulation program). A second `make` simulates only what changed, and another ngspice version simulates every deck again. If `ngspice -v` cannot be run or prints no version line, the command stops with a one-line error and exit status 1 before any deck is served or run. An entry that cannot be read is simulated again and replaced. Ctrl-C ends every ngspice run with the command, and the next run resumes from the decks that had finished. The deck that was running starts again from its beginning.
 
-To run the decks on more than one machine, start a `dask.distributed` scheduler and its workers, and give its address to `overt run --scheduler tcp://HOST:PORT`. Each thread of a worker runs one deck at a time in a folder of its own, so the workers' threads set the number of runs at once, and `--jobs` is not used. Every worker needs the same `overt` package and the same ngspice as the command, because a worker whose `ngspice -v` prints another version line fails each deck it is given. A worker runs its decks in `build/runs/` under the command's own absolute path, so that path must be writable on every machine, and the progress of a long deck is reported only where that folder is shared with the command. The cache stays with the command. An address where nothing listens ends the command with a one-line error and exit status 1, before any deck runs. Ctrl-C ends the command, but a deck that is running on a worker goes on to its end there and is not kept.
+To run the decks on more than one machine, start a `dask.distributed` scheduler and its workers, and give its address to `overt run --scheduler tcp://HOST:PORT`. Each thread of a worker runs one deck at a time in a folder of its own, so the workers' threads set the number of runs at once, and `--jobs` is not used. Every worker needs the same `overt` package and the same ngspice as the command, because a worker whose `ngspice -v` prints another version line fails each deck it is given. A worker runs its decks in `build/runs/` under the command's own absolute path, so that path must be writable on every machine, and the progress of a long deck is reported only where that folder is shared with the command. The cache stays with the command. The scheduler needs `dask.distributed`, which the project's `dask` extra installs (`.venv/bin/pip install -e '.[dask]'`). `make` installs it too, with the test tools. An address that is not of the form `tcp://HOST:PORT` or `tls://HOST:PORT` is refused with the other inputs, with exit status 2 before any work. An address where nothing listens ends the command with a one-line error and exit status 1, before any deck runs. Ctrl-C ends the command, but a deck that is running on a worker goes on to its end there and is not kept.
 
 ## Corners
 
@@ -35,7 +40,25 @@ A cell list is checked against the corner list as a whole. Every kit of the cell
 
 A cell is characterised on the index grids of one shipped Liberty file of its kit, in that file's own units. A corner that the kit ships takes the grids of its own file. A corner that the kit does not ship takes those of its shipped neighbour, which is the shipped corner of the same process with the nearest supply, then the nearest temperature, and then the first by name. A process that the kit ships no table of (sf and fs on sky130 and IHP) takes the typical (tt) corners by the same rule. So sky130 ss_125C_1v60 takes the grids of ss_100C_1v60, whose dfxtp_1 tables reach 5 ns and 346 fF against 1.5 ns and 162 fF at tt_025C_1v80. IHP and ASAP7 use one grid at every corner. Units, thresholds and driver waveforms still come from the reference corner's file. The header comment of a written library and the provenance table of the corner report name the corner whose grids were taken.
 
+A corner that bears the name of a corner the kit ships must hold that corner's process, supply and temperature, because its files would otherwise pass for the kit's corner. It is taken as the shipped corner when its supply lies within 1 mV and its temperature within 0.5 C of the shipped one, and refused otherwise.
+
 A corner may set `cells`, a list of cells of its kit from the cell list, and then only those cells are characterised at that corner. Without the field every cell of the kit is. The default list uses it to characterise sky130_fd_sc_hd__dfxtp_1 alone at ss_100C_1v60. An empty list, an entry that is not a string, a repeated name, a name that is not a cell of the kit in the cell list, and a cell that is at no corner are refused with a one-line error that names `corner[N].cells` or the cell.
+
+## Libraries
+
+Each cell is written at each corner as a library of its own, `build/lib/KIT/CORNER/CELL.lib`, and every run merges the files of a corner's folder into `build/lib/KIT/CORNER.lib`, one whole library with one header. A flow takes its libraries from `build/lib/`, which holds only what signoff has passed or not yet judged.
+
+| Where | Holds |
+|---|---|
+| `build/lib/KIT/CORNER/CELL.lib` | one cell at one corner |
+| `build/lib/KIT/CORNER.lib` | the merged library of the corner |
+| `build/missed/KIT/CORNER/CELL.lib`, `build/missed/KIT/CORNER.lib` | the same for a corner or a cell that `signoff/pending` lists as missing (`NAME:liberty:CORNER/present` or `NAME:liberty:CELL/CORNER/present` of a configuration of its kit) |
+| `build/report/KIT/CORNER.md` | the corner report, which names every cell of both libraries |
+| `build/report/KIT/CORNER/CELL.json` | the cell's part of the corner report, kept for later runs |
+
+Each file's header comment names the run that wrote it (the time in UTC and the project's version and commit), and a merged library lists every cell with its run. A file under `build/missed/` also says in its header which pending row keeps it there and why. A run places every file of a corner again, so a cell moves to `build/missed/` when its row is added and back to `build/lib/` when the row is removed.
+
+A run of some cells of a corner leaves the files of the others in place, and the merged library and the report hold them too. The report marks such a cell as written by an earlier run, with that run, and shows its provenance, cost and searches from its kept part. A cell that fails in a run is removed from both folders. Every file also states the corner it was written for (`nom_voltage`, `nom_temperature`, `default_operating_conditions`, `overt_process`, `overt_extrapolated` and `overt_grid_corner`). A file of a cell that the run does not characterise, written for another process, supply, temperature, extrapolation flag or grid corner under the same corner name, is refused with a one-line error that names it and the attribute, before any deck is rendered. Run the cell again or remove the file.
 
 ## Using the library in a flow
 
