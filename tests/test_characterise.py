@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from overt import pool, report
-from overt.characterise import characterise
+from overt.characterise import characterise, context_of, decks_of
 from overt.measure import settle
 from overt.corner import Corner
 from overt.errors import SpiceError
@@ -24,12 +24,14 @@ class FakePool:
         self.failing = failing
         self.calls = []
         self.costs = {}
+        self.texts = {}
 
     def __call__(self, decks, build, jobs=1, progress=print, keep_going=False, scheduler=None):
         decks = list(decks)
         self.calls.append([deck.name for deck in decks])
         results = []
         for deck in decks:
+            self.texts[deck.name] = deck.text
             step = deck.name.rsplit("/", 1)[1]
             # Give each deck its own cost, so that a sum over the wrong decks cannot match
             seconds, transients = 1.5 + 0.25 * len(self.costs), 2 + len(self.costs) % 5
@@ -173,6 +175,42 @@ def test_an_unsettled_cell_keeps_the_cost_of_its_tries(monkeypatch, tmp_path):
     assert "try 1 ran no transient" in result.error or "had not settled" in result.error
     assert result.status["settle"] == "failed"
     assert result.cpu["settle"] == pytest.approx(fake.spent(result, "settle")[0], abs=0.001)
+
+
+# The pace of each cell
+
+def test_every_bench_runs_at_the_pace_of_its_own_cell(monkeypatch, tmp_path):
+    fake = FakePool({})
+    monkeypatch.setattr(pool, "run", fake)
+
+    # Give the two cells unequal settling times, so that a pace taken from the wrong cell or left at 1 shows
+    times = {"sg13g2_dfrbp_1": 9e-9, "sg13g2_dfrbp_2": 6.5e-9}
+    monkeypatch.setattr(settle, "parse", lambda context, result: (times[context.cell.name], settle.pace(times[context.cell.name])))
+    lines = []
+    results = characterise([IHP], {IHP.kit: list(times)}, ROOT, progress=lines.append, build=tmp_path)
+    for line in lines:
+        print(line)
+    assert [result.cell.name for result in results] == list(times)
+
+    for result in results:
+        name = result.cell.name
+        pace = settle.pace(times[name])
+        print(f"{name}: settling time {result.settle * 1e9:g} ns, pace {result.pace:g}")
+        assert pace > 1
+        assert result.settle * 1e9 == pytest.approx(times[name] * 1e9, abs=1e-9)
+        assert result.pace == pace
+        assert any(f"{name} (settling time {times[name] * 1e9:.3g} ns, pace {pace:g})" in line for line in lines)
+
+        # Render every step's decks at the cell's pace and at 1, and find the first in the pool
+        context = context_of(IHP, name, ROOT)
+        context.pace = pace
+        slow = decks_of(context)
+        context.pace = 1.0
+        quick = decks_of(context)
+        for step, decks in slow.items():
+            for deck, unpaced in zip(decks, quick[step], strict=True):
+                assert fake.texts[deck.name] == deck.text != unpaced.text, deck.name
+        print(f"{name}: {sum(map(len, slow.values()))} decks ran at pace {pace:g}")
 
 
 # The cells of one corner

@@ -206,6 +206,47 @@ def test_scan_enable_setup_is_the_later_of_its_side_states(tmp_path, edges):
     assert later <= tables["SCE", "setup", RISE][0, 0] <= later + constraints.RESOLUTION
 
 
+def scan_latches():
+    """A scan flip-flop that stores (SCE ? SCD : D) in a master and a slave capacitor, each charged through a conductance
+    while the clock is low and high. Unlike scan_made_up it holds its state, so that a search starts from the value
+    its preparation stored. Each node has a leak of 1e12 ohm to give the operating point a path to ground."""
+    text = f"""\
+.subckt scan_latches CLK D SCD SCE Q VDD VSS
+bmaster VSS master i = (v(D) + (v(SCD) - v(D)) * v(SCE) / {VDD:g} - v(master)) * (v(CLK) < {VDD / 2:g} ? 1 : 0)
+cmaster master VSS 1p
+rmaster master VSS 1e12
+bslave VSS slave i = (v(master) - v(slave)) * (v(CLK) > {VDD / 2:g} ? 0.05 : 0)
+cslave slave VSS 1p
+rslave slave VSS 1e12
+bq Q VSS v = v(slave)
+.ends
+"""
+    inputs = ["CLK", "D", "SCD", "SCE"]
+    return Cell("scan_latches", "nokit", [*inputs, "Q", "VDD", "VSS"], {"VDD"}, {"VSS"}, inputs, ["Q"], "CLK",
+                ["D", "SCE", "SCD"], None, 0, {"Q": False}, None, text, "", "", "(D&!SCE) | (SCD&SCE)")
+
+
+@pytest.mark.parametrize("start", ["op", "ic"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_a_select_pin_of_inverse_sense_is_prepared_in_its_sense(tmp_path, kind, start):
+    # With D high and SCD low the cell stores the inverse of SCE, so the preparation drives SCE to the inverse of the
+    # value it stores. Each such search meets the mirror of a direct-sense search of the other edge, and finds its value.
+    own = context(scan_latches(), start=start)
+    chosen = {(group[0].side, group[0].edge): group[:2] for group in constraints.groups(own)
+              if group[0].pin == "SCE" and group[0].kind == kind}
+    assert [search.sense for search, *_ in chosen.values()] == [True, True, False, False]
+    found = {}
+    for (side, edge), group in chosen.items():
+        print(f"running the first two SCE {kind} searches of side {side}, {'rising' if edge == RISE else 'falling'} SCE, "
+              f"which store {1 - group[0].captured} before the measured edge")
+        result = run(own, tmp_path / f"side_{side}_{edge}", group)
+        found[side, edge] = constraints.parse(own, [result], [group])[1]
+    for edge in (RISE, FALL):
+        for inverse, direct in zip(found[1, edge], found[0, 1 - edge], strict=True):
+            print(f"{kind}: inverse side {inverse['value'] * 1e12:.3f} ps, direct side {direct['value'] * 1e12:.3f} ps")
+            assert inverse["value"] * 1e12 == pytest.approx(direct["value"] * 1e12, abs=constraints.RESOLUTION * 1e12)
+
+
 # Driver waveforms
 
 WAVEFORMS = Path(__file__).parent / "cases/header/driver_waveform.lib"

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 
 from overt import pool
-from overt.bench import Thresholds
+from overt.bench import RISE, Thresholds
 from overt.cell import Cell
 from overt.errors import MeasureError
 from overt.measure import QUICK_SLEW, SETTLE, Context, constraints, nldm, pins, reset, settle
@@ -17,18 +17,22 @@ VDD = 1.2
 LOAD = 1e-12
 
 
-def made_up(resistance):
+def made_up(resistance, closing=0.5, high=1.0, low=0.0):
     """A master-slave flip-flop of ideal switches whose Q follows the slave through a resistor into the bench's load,
-    so that Q settles as an RC of resistance times LOAD after the clock crosses half the supply. The master's
-    capacitor is 1e5 times the slave's, so that sharing their charge moves the slave by 1e-5 of the supply."""
+    so that Q settles as an RC of resistance times LOAD after the slave's switch closes. That switch closes once the
+    clock passes closing of the supply, so a slower clock settles later by (closing - 0.5) of its ramp. Q ends at high
+    and low of the supply in place of the rails. The master's capacitor is 1e5 times the slave's, so that sharing
+    their charge moves the slave by 1e-5 of the supply."""
     text = f"""\
 .subckt made_up CLK D Q VDD VSS
 .model gate sw vt={VDD / 2:g} vh=0 ron=1 roff=1e15
+.model late sw vt={closing * VDD:g} vh=0 ron=1 roff=1e15
 smaster master D VDD CLK gate
-sslave slave master CLK VSS gate
+sslave slave master CLK VSS late
 cmaster master VSS 100p
 cslave slave VSS 1f
-eout drive VSS slave VSS 1
+eout drive shift slave VSS {high - low:g}
+vshift shift VSS {low * VDD:g}
 rout drive Q {resistance:g}
 .ends
 """
@@ -115,6 +119,39 @@ def test_parse_refuses_a_settled_try_without_its_crossing():
         settle.parse(context(made_up(1e3)), result)
 
 
+# Level at the end of one capture as a share of the supply, and whether it lies within 2 % of its rail
+RAILS = [(1, 0.9801, True), (1, 0.9799, False), (1, 1.0199, True), (1, 1.0201, False),
+         (2, 0.0199, True), (2, 0.0201, False), (2, -0.0199, True), (2, -0.0201, False)]
+RAIL_NAMES = ["high inside", "high just past inside", "high above vdd", "high just past above vdd",
+              "low inside", "low just past inside", "low below 0", "low just past below 0"]
+
+
+@pytest.mark.parametrize("capture, level, settled", RAILS, ids=RAIL_NAMES)
+def test_parse_judges_an_output_on_both_sides_of_its_rail(capture, level, settled):
+    # End the first try at the level under test and the second at the rails, each with its own settling time
+    found = {}
+    for number, times in enumerate(((5e-9, 4e-9), (20e-9, 19e-9))):
+        found |= {f"v1_q_0_r{number}": VDD, f"v2_q_0_r{number}": 0.0, f"s1_q_0_r{number}": times[0], f"s2_q_0_r{number}": times[1]}
+    found[f"v{capture}_q_0_r0"] = level * VDD
+    result = Result("made-up/settle", {key: [value] for key, value in found.items()}, "", 0.0, 2, False)
+    time, _ = settle.parse(context(made_up(1e3)), result)
+    print(f"capture {capture} ended at {level:g} of the supply; settling time {time * 1e9:g} ns")
+    assert time * 1e9 == pytest.approx(5.0 if settled else 20.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("times", [((3e-9, 2e-9), (7e-9, 6e-9)), ((7e-9, 6e-9), (3e-9, 2e-9))], ids=["Q_N later", "Q later"])
+def test_parse_takes_the_later_of_two_outputs(times):
+    own = context(made_up(1e3))
+    own.cell.outputs, own.cell.inverted = ["Q", "Q_N"], {"Q": False, "Q_N": True}
+    found = {"v1_q_0_r0": VDD, "v2_q_0_r0": 0.0, "v1_q_n_0_r0": 0.0, "v2_q_n_0_r0": VDD}
+    for pin, (first, second) in zip(("q", "q_n"), times):
+        found |= {f"s1_{pin}_0_r0": first, f"s2_{pin}_0_r0": second}
+    result = Result("made-up/settle", {key: [value] for key, value in found.items()}, "", 0.0, 1, False)
+    time, pace = settle.parse(own, result)
+    assert time * 1e9 == pytest.approx(7.0, abs=1e-6)
+    assert pace == 1.75
+
+
 def test_parse_refuses_a_garbled_level():
     result = values(1, 0.0, (5e-9, 4e-9))
     result.values["v2_q_0_r0"] = [math.nan]
@@ -165,6 +202,49 @@ def test_settling_time_against_the_rc_of_a_slow_cell(tmp_path):
     assert result.transients == 2
     assert found * 1e9 == pytest.approx(exact(resistance) * 1e9, abs=0.1)
     assert pace == math.ceil(exact(resistance) / settle.DESIGN_SETTLE * 4) / 4
+
+
+@pytest.mark.parametrize("order", [
+    "increasing",
+    pytest.param("decreasing", marks=pytest.mark.xfail(
+        strict=True, reason="the settling run takes the last slew and load of the grid, the slowest only on an increasing index")),
+])
+def test_settling_run_times_the_slowest_point_of_the_grid(tmp_path, order):
+    # The slower clock adds 2 ns and the larger load 6.3 ns, so that each axis alone moves the settling time
+    resistance, closing = 1e3, 0.9
+    slews, loads = [10e-12, 3e-9], [0.4e-12, 2e-12]
+    if order == "decreasing":
+        slews, loads = slews[::-1], loads[::-1]
+    own = context(made_up(resistance, closing), slews, loads)
+    points = {(slew, load): (closing - 0.5) * own.thresholds.ramp(slew, RISE) + resistance * load * math.log(1 / settle.TOLERANCE)
+              for slew in slews for load in loads}
+    print("settling time at each point of the grid: " + ", ".join(
+        f"{slew * 1e12:g} ps into {load * 1e12:g} pF {time * 1e9:.3f} ns" for (slew, load), time in points.items()))
+
+    print(f"running the settling deck on the grid in {order} order")
+    result = pool.run([settle.deck(own)], tmp_path, progress=print)[0]
+    found, pace = settle.parse(own, result)
+    slowest = points[max(slews), max(loads)]
+    print(f"settling time {found * 1e9:.3f} ns, pace {pace:g}; the slowest point settles in {slowest * 1e9:.3f} ns")
+    assert found * 1e9 == pytest.approx(slowest * 1e9, abs=0.1)
+    assert pace == settle.pace(slowest) == 2.25
+
+
+@pytest.mark.parametrize("rail, level, settled", [(("high", "low")[capture - 1], level, settled) for capture, level, settled in RAILS],
+                         ids=RAIL_NAMES)
+def test_the_stop_check_judges_an_output_on_both_sides_of_its_rail(tmp_path, rail, level, settled):
+    print(f"running the settling deck of a cell whose {rail} level is {level:g} of the supply")
+    own = context(made_up(200.0, **{rail: level}))
+    result = pool.run([settle.deck(own)], tmp_path, progress=print)[0]
+    print(", ".join(f"{name} {found[-1]:.7g} V" for name, found in sorted(result.values.items()) if name.startswith("v")))
+
+    # ngspice stops after the first try only where every output ended within 2 % of its rail
+    assert result.transients == (1 if settled else settle.MOST_TRIES)
+    if settled:
+        assert settle.parse(own, result)[1] == 1.0
+    else:
+        with pytest.raises(MeasureError, match="had not settled"):
+            settle.parse(own, result)
 
 
 def test_pace_stretches_the_clear_and_pin_benches():
