@@ -64,6 +64,11 @@ def grids(cell, header, view=None):
     if not constrained:
         raise ConfigError(f"cell {cell.name}: {file} has no setup table to take the constraint slews from")
     kind = next(iter(constrained[0]["tables"]))
+    for name, index in (("cell_rise index_1", index_1), ("cell_rise index_2", index_2),
+                        (f"{kind} index_1", constrained[0]["tables"][kind][0])):
+        if not index or any(later <= earlier for earlier, later in zip(index, index[1:])) or index[0] <= 0:
+            raise ConfigError(f"cell {cell.name}: the {name} of {file} is not a rising list of positive values ({index}), "
+                              "so no bench can take its grid")
     shipped = sorted(set(constrained[0]["tables"][kind][0]))
     # three slews: the first, the middle and the last of the kit's index
     chosen = [shipped[0], shipped[len(shipped) // 2], shipped[-1]] if len(shipped) > 3 else shipped

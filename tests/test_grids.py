@@ -1,5 +1,6 @@
 # Index grids of each corner and the shipped neighbour of an absent one
 
+import re
 from pathlib import Path
 
 import pytest
@@ -185,6 +186,27 @@ def test_a_cell_missing_from_the_neighbour_file_is_refused(monkeypatch, tmp_path
     message = str(caught.value)
     print(message)
     assert DFXTP in message and str(path) in message and "\n" not in message
+
+
+@pytest.mark.parametrize("index", ["index_1", "index_2"], ids=["slews swapped", "load repeated"])
+def test_a_garbled_grid_index_is_refused(monkeypatch, tmp_path, index):
+    shipped = next(found.path for found in adapter("sky130").shipped if found.name == "tt_025C_1v80")
+    cell = cell_text(shipped.read_text(), DFXTP)[0]
+    found = re.search(r'cell_rise\s*\([^)]*\)\s*\{\s*index_1\s*\(("[^"]*")\);\s*index_2\s*\(("[^"]*")\)', cell)
+    original = found[1] if index == "index_1" else found[2]
+    values = original.strip('"').split(", ")
+
+    # The first two slews swapped, or the last load repeated
+    values = [values[1], values[0], *values[2:]] if index == "index_1" else values[:-1] + values[-2:-1]
+    cell = cell.replace(original, '"' + ", ".join(values) + '"')
+    path = tmp_path / "garbled.lib"
+    path.write_text(header_text(shipped).rstrip().removesuffix("}") + cell + "\n}\n")
+    neighbour_file(monkeypatch, path)
+    with pytest.raises(ConfigError) as caught:
+        context_of(Corner("ss_125C_1v60", "sky130", "ss", 1.60, 125.0), DFXTP, ROOT)
+    message = str(caught.value)
+    print(message)
+    assert f"the cell_rise {index} of garbled.lib is not a rising list" in message and "\n" not in message
 
 
 def test_every_shipped_file_has_the_units_and_thresholds_of_the_reference():

@@ -204,11 +204,7 @@ def test_settling_time_against_the_rc_of_a_slow_cell(tmp_path):
     assert pace == math.ceil(exact(resistance) / settle.DESIGN_SETTLE * 4) / 4
 
 
-@pytest.mark.parametrize("order", [
-    "increasing",
-    pytest.param("decreasing", marks=pytest.mark.xfail(
-        strict=True, reason="the settling run takes the last slew and load of the grid, the slowest only on an increasing index")),
-])
+@pytest.mark.parametrize("order", ["increasing", "decreasing"])
 def test_settling_run_times_the_slowest_point_of_the_grid(tmp_path, order):
     # The slower clock adds 2 ns and the larger load 6.3 ns, so that each axis alone moves the settling time
     resistance, closing = 1e3, 0.9

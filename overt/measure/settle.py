@@ -28,7 +28,7 @@ def windows(context):
 def deck(context):
     """Clock-to-Q at the slowest clock slew into the largest load, tried with ever longer capture windows."""
     cell, vdd = context.cell, context.vdd
-    slew, load = context.slews[-1], context.loads[-1]
+    slew, load = max(context.slews), max(context.loads)
     runs = []
     for window in windows(context):
         label, benches, measures, _, stop, step = nldm.run(context, slew, [load], window)
