@@ -28,16 +28,23 @@ def held(build):
 
 def test_a_second_holder_waits_with_a_line_until_the_first_lets_go(tmp_path):
     first = held(tmp_path / "build")
-    waiting, entered, said = threading.Event(), threading.Event(), []
+    waiting, entered, said, failed = threading.Event(), threading.Event(), [], []
 
+    # A second holder that fails or enters at once also ends the wait, so that the test never hangs on it
     def second():
-        with pool.hold(tmp_path / "build", "bench", lambda text: said.append(text) or waiting.set()):
-            entered.set()
+        try:
+            with pool.hold(tmp_path / "build", "bench", lambda text: said.append(text) or waiting.set()):
+                entered.set()
+        except BaseException as error:
+            failed.append(error)
+        finally:
+            waiting.set()
 
     thread = threading.Thread(target=second)
     thread.start()
     waiting.wait()
-    print(said)
+    print(said, failed)
+    assert not failed and not entered.is_set()
     assert said == [f"overt: waiting for overt run of process 4242, which holds {tmp_path / 'build/.lock'}"]
     assert not entered.is_set()
     first.close()
