@@ -179,6 +179,8 @@ Each transient starts with the cell already holding the value that the measured 
 
 On IHP such nodes drift over tens of nanoseconds (net12 of sg13g2_dfrbp_1 is at 0.80, 0.86 and 0.89 V at 1, 10 and 30 ns after the capture), and hold at the fastest clock slew follows by up to 3 ps. The preparation run therefore leaves 10 ns, times the pace, between its last edge and the state it keeps, close to the gap between the first capture and the measured edge in the layout before. This is a property of the cell, so a library that states hold at the fastest clock to better than 3 ps must also state the idle time before the edge.
 
+On DFFHQNx1_ASAP7_75t_R the node that matters is `n_13`, between the two PMOS devices of the master latch's clocked feedback (N17, gated by the latch's inverted node, and N16, gated from the clock). It floats between captures. A capture with D high leaves it at 0.12 V, and it is at 0.118 V 10 ns later and 0.26 V after 1 us. When the clock rises after a falling D, N16 joins that node to the master's node, so setup of a falling D follows its voltage. With the kept value of the node replaced in the search deck at 5 ps clock and data slews, setup was 3.08, 2.59, 1.71 and 0.52 ps at 0, 0.12, 0.35 and 0.70 V. Where D falls and rises again after the last capture, the node is charged to the supply (0.76 V 10 ns later), and a hand-written bench with that history gave 0.32 ps. The preparation stores the value with D already at its level, so the search starts from the state after a capture with D unchanged, which gives the later of the two setups. Hold of a rising D moved by under 0.01 ps with the node at 0, 0.35 and 0.70 V, because D is low before its edge and N17 then holds the node at the supply.
+
 On sky130 and IHP each preparation starts from the operating point, with the searched pin at the level that stores the value and the clock low, and its clock pulse comes 2 ns later, times the pace of the corner (Timing at the corner). A node that floats while a pin is static therefore holds the level it settles to, as in a cell whose inputs have stood still, and not the level that the preparation before left. The preparation's capture then sets the nodes that the clock reaches, such as the master's pull-up stack above, so the search transients still start in the state after a capture. This matters on the scan path of sky130_fd_sc_hd__sdfxtp_1, whose multiplexer has two such nodes between transistors gated by SCE and SCD (`a_657_47` and `a_640_369` of the extraction). At commit dbc2ec7, where each preparation started from the state of the one before with SCE stepped at its start, the SCE setup of a rising edge came out 8.8 ps and 9.6 ps earlier at the two points of `tests/built/test_scan_setup.py`, and the hand-written bench found push-outs of 19.8 % and 13.1 % at the written values. From the operating point (commit 2d6d685) the written values, 275.4 and 420.9 ps, give 9.9 % and 10.0 % there. The same change moved no setup or hold value of a D pin by more than 0.6 ps, and in the build of commit 2d6d685, against the libraries of commit 33e5a02 the cells built before moved by at most 0.47 ps (sky130_fd_sc_hd__dfxtp_1), 0.44 ps (sg13g2_dfrbp_1) and 0.05 ps (DFFHQNx1_ASAP7_75t_R), within the resolution. ASAP7 cells find no operating point alone, so there each preparation after the first starts from the state the one before left and moves the searched pin to its new level by an edge with the clock low. The first preparation of every deck on ASAP7 starts with every node at 0 V, which is why the clock pulse waits 2 ns (clocked 50 ps after such a start, the scan path of sky130_fd_sc_hd__sdfxtp_1 stored a 1 with SCD low).
 
 `tests/built/test_stored_start.py` compares the reference clock-to-Q of every search deck with a hand-written bench that simulates the first capture, and requires them to agree within 1 ps. In the `.ci/run` of commit 05a4dc4 they agreed within 0.16 ps on both kits. A transient whose output does not start at the stored value ends the deck with an error.
@@ -236,6 +238,28 @@ The kit's library stores the inverse of the data (`ff (IQN, IQNN)` with `next_st
 A bench on ASAP7 does not rely on the operating point to pick the stored value. The adapter finds the slave latch from the netlist (the node whose inverter drives QN, and the inverter that feeds it back), and every bench sets those two nodes with `.ic` to the value it stores first. The master latch is transparent while the clock is low, so the data level sets it. Each bench then measures QN before its first clock edge and the deck stops with an error if QN is not at that value, so a bench that starts in the wrong state fails and is not measured. Without `.ic` the cell found an operating point at TT 0.70 V 25 C with QN high, a state that no input decides, and at FF 0.77 V -40 C it found none from a zero start.
 
 At cold corners the `.ic` on the slave latch alone still left the operating point unsolved, and ngspice stopped with a singular matrix at nodes of the parasitic network (n_4_25 and n_8_12 of DFFHQNx1_ASAP7_75t_R). The ASAP7 settling, clock-to-Q and pin benches therefore add `rshunt=1e10`, a 1e10 ohm resistor from every node to ground, which draws 70 pA a node at 0.7 V against microamperes of drive. The searches start from `.ic` on every net and need no shunt, and with it their transients at reltol 1e-5 stopped with a time step too small at tt_0p70V_25C. Without the shunt, the settling run of the cell failed at 0.567 V at -55, -40, -25 and 0 C, at 0.63 V and 0.70 V at -40 C and at FF 0.77 V -40 C, and converged at -10 and 10 C. A 1e12 ohm shunt left four of these failing, and a 1e10 ohm shunt none. These runs were made on the code of commit a0667ab with the shunt left out or changed by hand. At tt_0p70V_25C the shunt moved the written delays by at most 0.07 ps, the transitions by at most 1.4 ps (0.35 %) and the energies by at most 0.0034 fJ, and left setup and hold as they were (the build of commit 81dd100 against that of commit 97c4a14).
+
+### Setup and hold at the fastest slews
+
+A search transient starts from `.ic` on every net, 50 ps before its first edge. A hand-written bench that simulates the whole history instead, from a zero start with a quick clock pulse at 2 ns that stores a 1, D moved to its level at 3 ns and the measured edges 10 ns later, gives the same setup of a falling D and hold of a rising D at 5 ps clock and data slews. Each setting in the table was changed alone, and wherever both decks were run with it they agreed within 0.07 ps. The runs were made at tt_0p70V_25C on the code of commit 5aff730, the search deck holding that one search with its bracket narrowed to 0.02 ps and the bench bisected to 0.02 ps (0.05 ps at the 0.1 ps step). The written values, 3.00 and -4.00 ps, are the passing ends of brackets of 0.5 ps.
+
+| Setting changed | Setup, search | Setup, bench | Hold, search | Hold, bench |
+|---|---|---|---|---|
+| none (20 ps largest step, PreDriver20.5 edges, 10 ns settling, 0.72 fF) | 2.63 ps | 2.57 ps | -4.35 ps | -4.35 ps |
+| 1 ps largest step | 2.64 ps | 2.61 ps | -4.35 ps | -4.35 ps |
+| 0.1 ps largest step | not run | 2.63 ps | not run | -4.37 ps |
+| reltol 1e-5 | 2.63 ps | 2.62 ps | -4.38 ps | -4.38 ps |
+| 1 ns settling | 2.57 ps | 2.50 ps | -4.14 ps | -4.13 ps |
+| 30 ns settling | 2.65 ps | 2.61 ps | -4.43 ps | -4.43 ps |
+| straight ramps of the same slew | not run | 2.73 ps | not run | -4.37 ps |
+| no load (1e-18 F) | 3.47 ps | 3.44 ps | -4.30 ps | -4.30 ps |
+| 5.76 fF load | 0.75 ps | 0.74 ps | -4.50 ps | -4.50 ps |
+| `uic` start in place of `.ic` at 0 V | not applicable | 2.57 ps | not applicable | -4.35 ps |
+| the kit's model file and a separate netlist reader | not applicable | 2.57 ps | not applicable | -4.35 ps |
+
+At a 1 ps step the bench captures at the written 3.00 ps with a push-out of 9.42 % (53.92 against 49.28 ps), and at 5.12 ps with 7.14 %. A hold of a rising D at -2.88 ps gives 0.20 %, and the written -4.00 ps gives 4.93 %. Only the load and the history of `n_13` (Stored state) move these values by more than the resolution.
+
+`tests/built/test_asap7_setup.py` runs this bench with straight ramps and a 1 ps step on the written values of both searches. The cell must capture within a 10 % push-out at the written value plus 0.4 ps, and must not at the written value less 1.4 ps (the 1 ps bracket and the same 0.4 ps), so a value 2 ps off its crossing fails one of the two. With the written value moved by 2 ps either way in a copy of the library, each of the four cases failed.
 
 No leakage is written for the ASAP7 cell yet. The bench of the other kits found no operating point at reltol 1e-4. A transient at the timing options settled too slowly, with the supply current of the clock-low states still moving by several percent after 1 ms. `signoff/pending` gives the measurements.
 
