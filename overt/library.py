@@ -84,7 +84,8 @@ def row_of(rows, name):
 
 def note(row):
     key, why = row
-    return f"signoff/pending lists it as missing ({key}): {why}"
+    # The note stands in a Liberty comment, which a */ in the reason would close
+    return f"signoff/pending lists it as missing ({key}): {why}".replace("*/", "* /")
 
 
 def expected(corner):

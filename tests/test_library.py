@@ -299,3 +299,11 @@ def test_a_carried_file_takes_the_reason_of_its_row_now_and_one_place(capsys, mo
     comment = (missed / "sg13g2_dfrbp_2.lib").read_text().split("*/")[0]
     assert "hold 2.6 ps off" in comment and "hold 3.1 ps off" not in comment
     assert cells_in(missed.with_suffix(".lib")) == ["sg13g2_dfrbp_2"]
+
+
+def test_a_reason_that_would_close_the_comment_keeps_the_library_whole(capsys, monkeypatch, tmp_path):
+    pending(tmp_path, [f"ihp-sg13g2-slow:liberty:{CORNER}/present  not met: 27.1 % */ at the median"])
+    assert run(capsys, monkeypatch, tmp_path, SLOW, CASES / "cells_one.toml")[0] == 0
+    path = tmp_path / f"build/missed/{KIT}/{CORNER}.lib"
+    assert cells_in(path) == ["sg13g2_dfrbp_1"]
+    assert "not met: 27.1 % * / at the median" in path.read_text().split("*/")[0]
