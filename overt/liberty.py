@@ -350,7 +350,8 @@ def groups(text):
 
 def written_for(text):
     """{attribute: value} of corner_attributes as a written file states them, and the run line's text."""
-    head = text[:text.find("cell (")] if "cell (" in text else text
+    first = re.search(r"(?m)^\s*cell\s*\(", text)
+    head = text[:first.start()] if first else text
     found = {}
     for name in ("nom_voltage", "nom_temperature", "default_operating_conditions", "overt_process", "overt_extrapolated",
                  "overt_grid_corner"):
