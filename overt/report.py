@@ -61,8 +61,12 @@ def placed_parts(folder, parts, placed, root):
         path = folder / f"{entry.cell}.json"
         try:
             part = json.loads(path.read_text())
-            if not isinstance(part, dict) or not isinstance(part.get("provenance"), list):
-                raise ValueError("not a cell part")
+            kinds = {"cell": str, "written": bool, "cpu": (int, float), "provenance": list, "cost": (str, type(None)),
+                     "status": str, "details": list}
+            if not isinstance(part, dict) or any(not isinstance(part.get(key, ...), kind) for key, kind in kinds.items()):
+                raise ValueError("not a cell part of the report")
+            if part["cell"] != entry.cell:
+                raise ValueError(f"the part of {part['cell']}")
         except (OSError, ValueError) as error:
             part = {"cell": entry.cell, "written": True, "cpu": 0.0, "provenance": [], "cost": None, "details": [],
                     "status": f"its part of the report was not read ({path.name}: {getattr(error, 'strerror', None) or error})"}

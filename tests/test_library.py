@@ -101,14 +101,23 @@ def test_a_cell_that_fails_now_leaves_the_library_and_the_report_names_it(capsys
     assert "- sg13g2_dfrbp_2: left out of the library. a made-up failure" in text
 
 
-def test_a_carried_cell_whose_part_is_garbled_says_so(capsys, monkeypatch, tmp_path):
+@pytest.mark.parametrize("garble, reason", [
+    (lambda text: "{ cut", "Expecting property name"),
+    (lambda text: text.replace('"details"', '"detail"'), "not a cell part of the report"),
+    (lambda text: text.replace('"cpu": 21.0', '"cpu": "21"'), "not a cell part of the report"),
+    (lambda text: text.replace('"cell": "sg13g2_dfrbp_2"', '"cell": "sg13g2_dfrbp_1"'), "the part of sg13g2_dfrbp_1"),
+], ids=["cut", "key missing", "number as text", "other cell"])
+def test_a_carried_cell_whose_part_is_garbled_says_so(capsys, monkeypatch, tmp_path, garble, reason):
     assert run(capsys, monkeypatch, tmp_path, SLOW, CASES / "cells_two.toml")[0] == 0
-    (tmp_path / f"build/report/{KIT}/{CORNER}/sg13g2_dfrbp_2.json").write_text("{ cut")
+    path = tmp_path / f"build/report/{KIT}/{CORNER}/sg13g2_dfrbp_2.json"
+    garbled = garble(path.read_text())
+    assert garbled != path.read_text()
+    path.write_text(garbled)
     assert run(capsys, monkeypatch, tmp_path, SLOW, CASES / "cells_one.toml")[0] == 0
     text = (tmp_path / f"build/report/{KIT}/{CORNER}.md").read_text()
     line = next(line for line in text.splitlines() if line.startswith("- sg13g2_dfrbp_2:"))
     print(line)
-    assert "its part of the report was not read (sg13g2_dfrbp_2.json" in line and "an earlier run" in line
+    assert "its part of the report was not read (sg13g2_dfrbp_2.json" in line and reason in line and "an earlier run" in line
 
 
 # A file written for another definition of the corner
