@@ -83,7 +83,7 @@ def merge(arguments):
     corners, _ = config.load(root, arguments.corners, arguments.cells)
     for corner in corners:
         library.check_earlier(root, corner, ())
-    check_writable(root / "build", ("report", *library.writable(root, corners)))
+    check_writable(root / "build", ("report", *library.writable(root, corners, extraction=False)))
     say = lambda text: print(text, flush=True)
     with pool.hold(root / "build", "merge", say):
         placed = {corner.label: library.place(root, corner, [], None, say) for corner in corners}

@@ -32,6 +32,7 @@ CONSTRAINT_TEMPLATE = "overt_constraint"
 RUN_LINE = "   Run: "
 CELL_RUN_LINE = "   Cell: "
 NOTE_LINE = "   Left out of build/lib: "
+RUN_PATTERN = re.compile(rf"(?m)^{re.escape(RUN_LINE)}(.*)\n")
 
 
 def number(value):
@@ -322,8 +323,7 @@ def write(path, corner, results, run=None, note=None):
 
 def same_but_run(text, other):
     """Whether two library texts differ in their run line alone."""
-    pattern = re.compile(rf"(?m)^{re.escape(RUN_LINE)}.*\n")
-    return pattern.sub("", text) == pattern.sub("", other)
+    return RUN_PATTERN.sub("", text) == RUN_PATTERN.sub("", other)
 
 
 # Merge
@@ -358,8 +358,8 @@ def written_for(text):
         match = re.search(rf'(?m)^\s*{name}\s*:\s*"?([^";]*?)"?\s*;', head)
         if match:
             found[name] = match[1]
-    match = re.search(rf"(?m)^{re.escape(RUN_LINE)}(.+)$", head)
-    return found, match[1].strip() if match else None
+    match = RUN_PATTERN.search(head)
+    return found, match[1].strip() or None if match else None
 
 
 def check_corner(path, text, expected, corner_name):
@@ -380,8 +380,8 @@ def with_note(text, note):
     if not note:
         return text
     end = text.index("\n") + 1
-    run = re.match(rf"{re.escape(RUN_LINE)}.*\n", text[end:])
-    end += run.end() if run else 0
+    run = RUN_PATTERN.match(text, end)
+    end = run.end() if run else end
     return text[:end] + f"{NOTE_LINE}{note}\n" + text[end:]
 
 
@@ -412,7 +412,7 @@ def merge(paths, target, expected=None, corner_name=None, note=None):
         cells += found
 
     # List every cell with its run in place of the first file's run line
-    head = re.sub(rf"(?m)^{re.escape(RUN_LINE)}.*\n", "", head)
+    head = RUN_PATTERN.sub("", head)
     listed = "".join(f"{CELL_RUN_LINE}{name}, run {run}\n" for name, run in runs)
     end = head.index("\n") + 1 if head.startswith("/*") else 0
     head = with_note(head[:end] + listed + head[end:], note)

@@ -168,7 +168,6 @@ def place(root, corner, results, run, progress=print):
         # A move cut short leaves the file in both folders, and the one at its place is taken
         source = target if target in paths else paths[0]
         text = source.read_text()
-        liberty.check_corner(shown(source), text, wanted, corner.name)
         run_of = liberty.written_for(text)[1] or "not named"
         noted = liberty.with_note(text, note(row) if row else None)
         if source != target or noted != text:
@@ -199,12 +198,14 @@ def place(root, corner, results, run, progress=print):
     return sorted(placed, key=lambda entry: entry.cell)
 
 
-def writable(root, corners):
-    """Every folder under build/ that a run of these corners fills, to be probed before the first deck."""
+def writable(root, corners, extraction=True):
+    """Every folder under build/ that a run of these corners fills, to be probed before the first deck; the
+    extraction's folders only where the netlists are extracted, which a merge does not do."""
     found = {f"lib/{corner.kit}/{corner.name}" for corner in corners} | {f"report/{corner.kit}" for corner in corners}
     for corner in corners:
         whole, cells = missing(root, corner)
         if whole or cells:
             found.add(f"missed/{corner.kit}/{corner.name}")
-        found.update(adapter(corner.kit).extraction)
+        if extraction:
+            found.update(adapter(corner.kit).extraction)
     return sorted(found)

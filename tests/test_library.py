@@ -316,3 +316,11 @@ def test_a_reason_that_would_close_the_comment_keeps_the_library_whole(capsys, m
     path = tmp_path / f"build/missed/{KIT}/{CORNER}.lib"
     assert cells_in(path) == ["sg13g2_dfrbp_1"]
     assert "not met: 27.1 % * / at the median" in path.read_text().split("*/")[0]
+
+
+def test_only_a_run_probes_the_extraction_folders(tmp_path):
+    corners, _ = config.load(ROOT, ROOT / "tests/cases/config/corners_sky130.toml", ROOT / "tests/cases/config/cells_sky130.toml")
+    run_folders, merge_folders = library.writable(tmp_path, corners), library.writable(tmp_path, corners, extraction=False)
+    print(run_folders, merge_folders)
+    assert run_folders == ["extracted", "lib/sky130/tt_025C_1v80", "report/sky130", "signoff"]
+    assert merge_folders == ["lib/sky130/tt_025C_1v80", "report/sky130"]
