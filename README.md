@@ -80,7 +80,7 @@ Input edges follow the driver waveform that the kit's Liberty names for the inpu
 | `clear` and `preset` arcs from an asynchronous clear | one transient per clear slew, one cell per load and per level of clock and data at the corners of the grid, inside it only the levels that were slowest at a corner; the slowest is written |
 | `setup_rising`, `hold_rising` | a search for a 10 % push-out of clock-to-Q over its value with the data held, on three clock slews by three data slews, for every pin of the `next_state` function with the other data pins at levels under which it decides the stored value: one cell a deck, started in its stored state, each search seeded from the one before and closed by regula falsi on the interpolated time of Q's last crossing; the passing end of a 1 ps bracket is written, and the later of the two pairings of D and SCD for a scan enable |
 | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge from the pin's source over the swing, with no output moving |
-| `internal_power` of inputs | supply energy of each edge with no output moving, less leakage, per clock level and per side state of the other data pins under which the pin decides the stored value |
+| `internal_power` of inputs | supply energy of each edge with no output moving, less leakage, per clock level and per side state of the other data pins under which the pin decides the stored value; the CLK tables hold the two states with every data pin at the stored value (D&Q and !D&!Q on sky130_fd_sc_hd__dfxtp_1), so a falling clock with the next state unlike the stored value, which flips the master latch, has no table |
 | `internal_power` of outputs | supply energy of each capture, less leakage and half the load's CV^2 for each switching output, shared among the outputs that switch |
 | `leakage_power`, `cell_leakage_power` | supply and input currents in every state of the inputs and the stored value, after 1 ms of settling, with gmin at 1e-16 S (not on ASAP7 yet, see `signoff/pending`) |
 

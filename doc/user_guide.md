@@ -134,7 +134,7 @@ Input edges follow the driver waveform that the kit's Liberty names for the cell
 | `clear` and `preset` arcs | one transient per clear slew, one instance per load and clock and data level; the slowest level is written |
 | `setup_rising`, `hold_rising` | searches for a 10 % push-out of clock-to-Q, described below |
 | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge from the pin's source over the swing, with no output moving |
-| `internal_power` | supply energy of each event less leakage and, for outputs, half the load's CV^2; a data input toggles in each side state under which it decides the stored value (SCD with SCE high, SCE with D and SCD apart) |
+| `internal_power` | supply energy of each event less leakage and, for outputs, half the load's CV^2; a data input toggles in each side state under which it decides the stored value (SCD with SCE high, SCE with D and SCD apart); the CLK tables hold the two states with every data pin at the stored value (D&Q and !D&!Q on sky130_fd_sc_hd__dfxtp_1), so a falling clock with the next state unlike the stored value, which flips the master latch, has no table |
 | `leakage_power`, `cell_leakage_power` | supply and input currents in every state, after 1 ms, with gmin at 1e-16 S |
 
 ### Timing at the corner
@@ -171,7 +171,7 @@ The clock and data levels at the time of the clear edge change the clear delay, 
 
 ## Setup and hold
 
-Setup and hold are the data-to-clock offsets at which clock-to-Q is pushed out by 10 % over its value with the data held at the captured level. Each is searched at three clock slews by three data slews, the first, middle and last of the kit's constraint index.
+Setup and hold are the data-to-clock offsets at which clock-to-Q is pushed out by 10 % over its value with the data held at the captured level. Every output of the searched cell is loaded with the first load of the cell's clock-to-Q index. Setup and hold are each searched at three clock slews by three data slews, the first, middle and last of the kit's constraint index. Between these points the tables are interpolated and miss the specification's 5 % or 2 ps, on the unsafe side too. At some slews between the grid points the cell does not capture or hold at the interpolated value. The grid refinement that closes this is not built (`signoff/pending`).
 
 ### Layout
 
